@@ -1,0 +1,24 @@
+* ==============================================================================
+* input_net.spice -- input termination, coupling and gate bias
+* ==============================================================================
+
+.subckt input_net inp inn gp gn vgn vss
+
+* termination at the pins
+xrtp inp ct vss rppd w=12u l=2.2u b=0   ; 50 ohm with the contact heads
+xrtn inn ct vss rppd w=12u l=2.2u b=0
+xct  ct vss cap_cmim w=40u l=40u        ; 2.4 pF centre-tap decoupling
+
+* coupling capacitors
+xccp inp gp cap_cmim w=100u l=100u      ; 15 pF, 0.4 dB lost to the gate capacitance
+xccn inn gn cap_cmim w=100u l=100u
+
+* gate bias
+xrbp vgn gp vss rppd w=0.5u l=20u b=0   ; 10 kohm, far above the 50 ohm source
+xrbn vgn gn vss rppd w=0.5u l=20u b=0
+
+* pin and plate wiring estimate
+xwirep inp vss cparasitic c=60f
+xwiren inn vss cparasitic c=60f
+
+.ends input_net

@@ -1,0 +1,46 @@
+.. ==============================================================================
+.. failures.rst -- design failures met, with cause and fix
+.. ==============================================================================
+
+Design failures
+===============
+
+Each entry is a failure met while the design was brought up, with its cause
+and the fix that went into the sources. Figures are from the schematic at tt
+unless another corner is named.
+
+1 Gain far below the budget on the first array
+----------------------------------------------
+
+The first array, with 2 um input fingers, reached 8.6 dB at 2 GHz on code 17
+and -7.3 dB of S11 (sparam bench, tt). The gm_cell bench showed 3.2 fF of gate
+capacitance per 2 um finger, 1.33 pF per side, where the budget allowed
+0.7 pF. The coupling capacitor divided the signal by 1.1 dB against it, and
+the gate capacitance alone broke the input match. The device figures of the
+plan had used the model's intrinsic capacitance, which leaves out overlap and
+the Miller part from the cascode node.
+
+Fix: 1 um input fingers at about 31 uA each (gm/Id near 8), 0.69 pF of gate
+per side, and 15 pF coupling capacitors.
+
+2 Load impedance lost to the series resistor and the stabiliser
+---------------------------------------------------------------
+
+With 20 ohm of rppd a side in series with the inductor and a 0.2 pF
+stabiliser, the differential load reached only 57 ohm at 2 GHz, because the
+series resistance lowers the parallel resistance of the inductor branch to
+about 340 ohm and the stabiliser's series R-C dissipates in the band.
+
+Fix: about 2 ohm of rppd a side, a 55 fF stabiliser with 260 ohm a side, PMOS
+sources at 0.3 um and Vsg near 0.65 V (less drain capacitance for the same
+output resistance) and the inductor retuned to 7 nH. The load now reaches
+about 71 ohm at 2 GHz.
+
+3 Upper steps too large from disabled-cell loading
+--------------------------------------------------
+
+With the plain weights the steps rose from 1.47 dB at the bottom to 1.88 dB
+from code 16 to 17 (sparam, tt), because a disabled finger adds 21 uS of
+output conductance through its two cascodes on a shared source (gm_cell
+bench). The counts are now solved with that loading in pga/fingers.py, which
+predicts 1.42 to 1.60 dB.
