@@ -1,0 +1,135 @@
+.. ==============================================================================
+.. design_review.rst -- faults found in the plan, and their coverage
+.. ==============================================================================
+
+Design review
+=============
+
+1 Plan review
+-------------
+
+The plan was reviewed before design by reviewers who had no part in it, from
+the requirements and the plan alone, by hand arithmetic with assumed device
+figures. Nine faults were found. The table gives each failing case, its
+severity, the fix that the design carries, and the test or run of this
+project that covers it. A fault covered by a part that is not built yet names
+the row of signoff/pending that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 120 mS per side needs 0.5 to 0.8 pF of gate, against 0.2 pF in the
+       budget; S11 reaches -10 dB near 0.67 pF behind the coupling capacitors.
+     - high
+     - Termination at the pins ahead of the coupling capacitors, 10 kohm of
+       rppd from vgn to each gate, 1 um input fingers. The gm_cell bench
+       measures 1.66 fF a finger, 0.69 pF a side.
+     - sparam input_match at every corner; gm_cell bench (cin_state1_ff).
+   * - R2
+     - 0.8 pF on each output and a few hundred ohm of PMOS output resistance
+       leave no margin on peak gain when the R-L branch cannot peak.
+     - high
+     - The inductor resonates the output node near 2 GHz with about 2 ohm of
+       rppd a side in series, and the split straight cascode keeps the drain
+       capacitance down.
+     - sparam peak_gain at every corner. The row is unmet (signoff/pending).
+   * - R3
+     - A disabled half loads the outputs through two cascodes on a shared
+       source; the step from code 16 to 17 reaches 1.75 to 2.13 dB.
+     - high
+     - Finger counts solved for the measured loading of a disabled finger
+       (pga/fingers.py, from the gm_cell bench at tt).
+     - sparam step_min and step_max at every corner and in the mismatch run.
+   * - R4
+     - A model of input transfer, gm and one load impedance misses the output
+       loading of seventeen disabled cells at code 0 (0.8 to 2.4 dB).
+     - high
+     - The model is to add each cell's output admittance in its enabled and
+       disabled state and the array's capacitance at every code.
+     - model_gain; the model is not built yet (signoff/pending).
+   * - R5
+     - Decoder flip-flops have no defined state in an operating point, so
+       every code would read the same.
+     - medium
+     - Benches that start from an operating point use pga_core with kit
+       buffers driven from bench levels, and the post scripts fail unless
+       every enable is within 10 % of the rail of its code.
+     - The enable check of sparam, compression, noise, cmfb_loop and the
+       whole bench's references; the whole bench's code 31.
+   * - R6
+     - With one straight and one crossed cascode the source node moves with
+       the code, the array current changes by up to 8 % and the output
+       common mode jumps.
+     - medium
+     - Always-on, switched and crossed cascodes of one size, two on in either
+       state.
+     - cmfb_loop settling after both full-range jumps; whole bench
+       vocm_settle figures.
+   * - R7
+     - The 17 to 0 jump charges about 1 pC of cascode gate from vcas, which
+       droops by 30 mV.
+     - medium
+     - Buffered vcas with 48 pF of cap_cmim, one net for cascodes and
+       drivers.
+     - whole bench vcas_settle figures. The 2 mV target is missed at tt
+       (signoff/pending, vcas_settling).
+   * - R8
+     - At ss_cold an NMOS error-amplifier pair has no room for its tail and
+       a PMOS pair would need 1.25 V.
+     - high
+     - Sensed level and vcm scaled by the same rppd ratio of about 0.55 into
+       a PMOS pair.
+     - cmfb_loop phase margin at every corner; function at ss_cold.
+   * - R9
+     - The constant-gm current rises hot and eats the stack margin at the
+       P1dB swing.
+     - medium
+     - Stack budgeted at 85 C with the reference current there.
+     - compression p1db at ss_hot. The crossing runs are not made yet
+       (signoff/pending, crossings).
+
+2 Second review
+---------------
+
+Two further cases came from a second reading of the plan and the
+specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - C1
+     - OIP3 on the model cannot see output distortion: at -3 dBm the outputs
+       swing 0.16 V while the gates swing 45 mV, so the PMOS sources and
+       cascodes distort first, and a model of the input transfer curve alone
+       reads them as linear.
+     - high
+     - The model, when built, characterises the cell and PMOS load currents
+       against output voltage as well as input voltage, uses both in the
+       two-tone and ACPR calculations, and compares its P1dB with the
+       compression bench at every corner.
+     - Not built yet (signoff/pending, model_output_distortion).
+   * - C2
+     - Driver resistance unbalances the disabled cascode pair at 2 GHz: with
+       the always-on gate on vcas and the crossed gate behind a PMOS, about
+       wRC/2 of the signal fails to cancel.
+     - medium
+     - Both halves share each cascode gate net, which is a virtual ground for
+       the differential signal, and the always-on net has a matched held-on
+       driver. The gm_cell bench reads a leak ratio of 4.9e-6 at tt with the
+       always-on gates tied straight to vcas as in the case, and 2.2e-2 only
+       when each half gets its own crossed gate net.
+     - gm_cell disabled_leak row at every corner and the planted fault
+       crossed_gate_per_half.

@@ -1,0 +1,267 @@
+# ==============================================================================
+# post.py -- figures of the sparam, compression, whole and loop benches
+# ==============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pga import MeasurementError
+from pga.enables import HIGHEST_CODE, check_enables, decoder_supply
+from pga.loop import tian_loop_gain, unity_gain
+from pga.ngspice_data import log_edges, log_tone, log_windows, read_log, read_wrdata
+from pga.rf import (adjacent_steps, band_values, complex_at, dbm_from_amplitude,
+                    p1db_output_dbm, rollet, s_matrix, wrap_degrees)
+from pga.waveform import amplitude_in_window, sample_at, time_average
+
+Z0           = 100.0
+LOAD_OHM     = 100.0
+CODES        = range(HIGHEST_CODE + 1)
+LOOP_CODES   = (0, HIGHEST_CODE)
+CENTRE_HZ    = 2.0e9
+BAND_HZ      = (1.6e9, 2.4e9)
+STABILITY_HZ = (0.1e9, 10e9)
+SETTLE_S     = 1.5e-9
+
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+
+def read_sweep(path, columns):
+    """An .ac result: frequency plus complex vectors."""
+    data = read_wrdata(path, scale="frequency", columns=columns)
+    for name in columns:
+        if not np.iscomplexobj(data[name]):
+            raise MeasurementError(f"{path}: vector {name} is real, an .ac result is complex")
+    return data
+
+
+def read_transient(path, columns):
+    """A .tran result: time plus real vectors."""
+    data = read_wrdata(path, scale="time", columns=columns)
+    for name in columns:
+        if np.iscomplexobj(data[name]):
+            raise MeasurementError(f"{path}: vector {name} is complex, a transient is real")
+    return data
+
+
+def same_grid(first, second, path):
+    if len(first) != len(second) or not np.allclose(first, second, rtol=1e-9, atol=0):
+        raise MeasurementError(f"{path}: frequency points differ from its companion run")
+
+
+# ------------------------------------------------------------------------------
+# sparam
+# ------------------------------------------------------------------------------
+
+def sparam_figures(directory):
+    check_enables(directory, decoder_supply(), required_codes=CODES)
+
+    gains, phases = {}, {}
+    s11_peaks, k_lows, delta_highs = [], [], []
+    gain_min = None
+    for code in CODES:
+        runs = []
+        for port in (1, 2):
+            path = directory / f"sp_code{code:02d}_port{port}.txt"
+            runs.append((path, read_sweep(path, ("v1", "i1", "v2", "i2"))))
+        freq = runs[0][1]["frequency"]
+        same_grid(freq, runs[1][1]["frequency"], runs[1][0])
+        what = f"code {code:02d}"
+
+        s = s_matrix(runs[0][1], runs[1][1], Z0)
+        k, delta = rollet(s)
+        s21_db = 20 * np.log10(np.abs(s[:, 1, 0]))
+        s11_db = 20 * np.log10(np.abs(s[:, 0, 0]))
+
+        gains[code], phases[code] = complex_at(freq, s[:, 1, 0], CENTRE_HZ, what)
+        s11_peaks.append(band_values(freq, s11_db, *BAND_HZ, what).max())
+        k_lows.append(band_values(freq, k, *STABILITY_HZ, what).min())
+        delta_highs.append(band_values(freq, np.abs(delta), *STABILITY_HZ, what).max())
+        if code == HIGHEST_CODE:
+            gain_min = band_values(freq, s21_db, *BAND_HZ, what).min()
+
+    steps = [step for _, step in adjacent_steps(gains, CODES)]
+    phase_steps = [abs(wrap_degrees(step)) for _, step in adjacent_steps(phases, CODES)]
+
+    figures = [
+        ("gain_min_db",        gain_min),
+        ("step_min_db",        min(steps)),
+        ("step_max_db",        max(steps)),
+        ("s11_max_db",         max(s11_peaks)),
+        ("k_min",              min(k_lows)),
+        ("delta_max",          max(delta_highs)),
+        ("phase_step_max_deg", max(phase_steps)),
+    ]
+    figures += [(f"gain_code{code:02d}_db", gains[code]) for code in CODES]
+    figures += [(f"phase_code{code:02d}_deg", float(wrap_degrees(phases[code]))) for code in CODES]
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# compression
+# ------------------------------------------------------------------------------
+
+def compression_figures(directory):
+    check_enables(directory, decoder_supply())
+
+    log_path = directory / "run.log"
+    lines = read_log(log_path)
+    tone = log_tone(lines, log_path)
+    windows = log_windows(lines, path=log_path)
+    data = read_transient(directory / "compression_tran.txt", ("vin", "vout"))
+    time = data["time"]
+
+    pin, pout = [], []
+    for window in windows:
+        span = (tone, window["start"], window["stop"])
+        pin.append(dbm_from_amplitude(amplitude_in_window(time, data["vin"], *span), LOAD_OHM))
+        pout.append(dbm_from_amplitude(amplitude_in_window(time, data["vout"], *span), LOAD_OHM))
+    p1db, gain_small = p1db_output_dbm(pin, pout)
+
+    figures = [("p1db_dbm", p1db), ("gain_small_db", gain_small)]
+    for window, power_in, power_out in zip(windows, pin, pout):
+        figures.append((f"pin_w{window['index']}_dbm", power_in))
+        figures.append((f"pout_w{window['index']}_dbm", power_out))
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# whole
+# ------------------------------------------------------------------------------
+
+def reference_gain_db(path, tone):
+    """20 log10 |vout/vin| at the sweep point that is exactly the tone."""
+    data = read_sweep(path, ("vin", "vout"))
+    match = np.flatnonzero(np.abs(data["frequency"] - tone) <= 1e-9 * tone)
+    if len(match) != 1:
+        raise MeasurementError(f"{path}: no sweep point at exactly {tone:.6g} Hz")
+    point = match[0]
+    return 20 * math.log10(abs(data["vout"][point] / data["vin"][point]))
+
+
+def whole_figures(directory):
+    log_path = directory / "run.log"
+    lines = read_log(log_path)
+    tone = log_tone(lines, log_path)
+    windows = log_windows(lines, with_code=True, path=log_path)
+    edges = log_edges(lines, log_path)
+    missing = [window["index"] for window in windows if window["index"] not in edges]
+    if missing:
+        raise MeasurementError(f"{log_path}: no 'edge' line for window(s) {missing}")
+
+    reference_codes = sorted({min(window["code"], HIGHEST_CODE) for window in windows})
+    check_enables(directory, decoder_supply(), required_codes=reference_codes)
+    reference = {code: reference_gain_db(directory / f"whole_ref_code{code:02d}.txt", tone)
+                 for code in reference_codes}
+
+    columns = ("vin", "vout", "ivdd", "ivddd", "vcas", "vocm")
+    data = read_transient(directory / "whole_tran.txt", columns)
+    time = data["time"]
+
+    errors, settling = [], []
+    for window in windows:
+        span = (tone, window["start"], window["stop"])
+        gain = 20 * math.log10(amplitude_in_window(time, data["vout"], *span)
+                               / amplitude_in_window(time, data["vin"], *span))
+        errors.append(gain - reference[min(window["code"], HIGHEST_CODE)])
+        settled = edges[window["index"]] + SETTLE_S
+        settling.append([1e3 * (sample_at(time, data[name], settled)
+                                - sample_at(time, data[name], window["stop"]))
+                         for name in ("vcas", "vocm")])
+
+    figures = [
+        ("amp_error_db", max(abs(error) for error in errors)),
+        ("idd_ma",       1e3 * time_average(time, data["ivdd"] + data["ivddd"])),
+    ]
+    for window, error, (vcas, vocm) in zip(windows, errors, settling):
+        index = window["index"]
+        figures += [(f"amp_error_w{index}_db", error),
+                    (f"vcas_settle_w{index}_mv", vcas),
+                    (f"vocm_settle_w{index}_mv", vocm)]
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# cmfb_loop
+# ------------------------------------------------------------------------------
+
+def cmfb_loop_figures(directory):
+    check_enables(directory, decoder_supply(), required_codes=LOOP_CODES)
+
+    margins, crossings = {}, {}
+    for code in LOOP_CODES:
+        voltage_path = directory / f"tian_code{code:02d}_v.txt"
+        current_path = directory / f"tian_code{code:02d}_i.txt"
+        voltage_run = read_sweep(voltage_path, ("va", "vb", "iprobe"))
+        current_run = read_sweep(current_path, ("va", "vb", "iprobe"))
+        same_grid(voltage_run["frequency"], current_run["frequency"], current_path)
+
+        what = f"code {code:02d}"
+        loop_gain = tian_loop_gain(voltage_run, current_run, what)
+        crossings[code], margins[code] = unity_gain(voltage_run["frequency"], loop_gain, what)
+
+    figures = [("phase_margin_deg", min(margins.values()))]
+    for code in LOOP_CODES:
+        figures += [(f"phase_margin_code{code:02d}_deg", margins[code]),
+                    (f"unity_gain_mhz_code{code:02d}", crossings[code] / 1e6)]
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# enables alone, for decks that print their own figures
+# ------------------------------------------------------------------------------
+
+def enables_figures(directory):
+    codes = check_enables(directory, decoder_supply())
+    return [("enable_files", float(len(codes) if codes is not None else 0))]
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+BENCHES = {
+    "sparam":      sparam_figures,
+    "compression": compression_figures,
+    "whole":       whole_figures,
+    "cmfb_loop":   cmfb_loop_figures,
+    "enables":     enables_figures,
+}
+
+
+def run(bench, directory):
+    """All figures of a bench as (name, value) pairs, every value finite."""
+    figures = BENCHES[bench](Path(directory))
+    for name, value in figures:
+        if value is None or not math.isfinite(value):
+            raise MeasurementError(f"figure {name} is {value}")
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m pga.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    directory = os.environ.get("SIGNOFF_DIR")
+    if not directory or not Path(directory).is_dir():
+        print(f"{bench}: SIGNOFF_DIR is not set to a run folder", file=sys.stderr)
+        return 1
+    try:
+        figures = run(bench, directory)
+    except MeasurementError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

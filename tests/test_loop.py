@@ -1,0 +1,139 @@
+# ==============================================================================
+# test_loop.py -- Tian loop gain and phase margin
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pga import MeasurementError
+from pga.loop import tian_loop_gain, unity_gain
+from pga.ngspice_data import read_wrdata
+
+CASES = Path(__file__).resolve().parent / "cases" / "tian_loop"
+FREQ  = np.logspace(4, 11, 701)
+
+
+def injections(rest_of_loop, driver_impedance, load_impedance):
+    """Both Tian runs of a unilateral loop broken between driver a and load b.
+
+    The driver is a Thevenin source -H vb behind Zo, the load is Zb to ground.
+    Voltage run: vb = va + 1. Current run: 1 A into b, iprobe from a to b.
+    """
+    h, zo, zb = rest_of_loop, driver_impedance, load_impedance
+    vb = 1 / (1 + h + zo / zb)
+    voltage_run = {"va": vb - 1, "vb": vb, "iprobe": vb / zb}
+    node = 1 / (1 / zb + (h + 1) / zo)
+    current_run = {"va": node, "vb": node, "iprobe": -(h + 1) * node / zo}
+    return voltage_run, current_run
+
+
+def load(freq, resistance=100e3, capacitance=1e-12):
+    return resistance / (1 + 2j * math.pi * freq * resistance * capacitance)
+
+
+def two_pole(gain, first_hz, second_hz, freq=FREQ):
+    return gain / ((1 + 1j * freq / first_hz) * (1 + 1j * freq / second_hz))
+
+
+def margin_by_bisection(gain, first_hz, second_hz):
+    low, high = first_hz, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(gain, first_hz, second_hz, middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 180 - math.degrees(math.atan(low / first_hz) + math.atan(low / second_hz))
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+def test_tian_recovers_loaded_loop_gain():
+    h = 100 / (1 + 1j * FREQ / 1e9)
+    zo, zb = 20e3, load(FREQ)
+    expected = h * zb / (zo + zb)
+    voltage_run, current_run = injections(h, zo, zb)
+    assert tian_loop_gain(voltage_run, current_run) == pytest.approx(expected, rel=1e-9)
+
+    # Either return ratio alone is off by the driver and load impedances.
+    voltage_ratio = -voltage_run["va"] / voltage_run["vb"]
+    current_ratio = -current_run["iprobe"] / (current_run["iprobe"] + 1)
+    assert abs(voltage_ratio[0] / expected[0] - 1) > 0.1
+    assert abs(current_ratio[0] / expected[0] - 1) > 0.1
+
+
+def test_voltage_source_polarity_does_not_matter():
+    h, zo, zb = 50.0 + 0 * FREQ, 1e3, load(FREQ)
+    voltage_run, current_run = injections(h, zo, zb)
+    flipped = {name: -value for name, value in voltage_run.items()}
+    assert tian_loop_gain(flipped, current_run) == pytest.approx(tian_loop_gain(voltage_run, current_run))
+
+
+def test_swapped_runs_fail():
+    voltage_run, current_run = injections(100.0 + 0 * FREQ, 20e3, load(FREQ))
+    with pytest.raises(MeasurementError, match="vb - va at 1 V"):
+        tian_loop_gain(current_run, voltage_run)
+
+
+# ------------------------------------------------------------------------------
+# Unity gain and margin
+# ------------------------------------------------------------------------------
+
+def test_one_pole_loop_reads_90_degrees():
+    crossing, margin = unity_gain(FREQ, 1e4 / (1 + 1j * FREQ / 1e5))
+    assert crossing == pytest.approx(1e9, rel=1e-3)
+    assert margin == pytest.approx(90.0, abs=0.05)
+
+
+def test_two_pole_margin():
+    crossing, margin = unity_gain(FREQ, two_pole(1000, 1e5, 1e8))
+    expected_crossing, expected_margin = margin_by_bisection(1000, 1e5, 1e8)
+    assert crossing == pytest.approx(expected_crossing, rel=2e-3)
+    assert margin == pytest.approx(expected_margin, abs=0.2)
+    assert 45 < margin < 60
+
+
+def test_worst_crossing_is_reported():
+    # A resonance at 1 GHz takes |T| above 1 again, where the phase is past -180 deg.
+    resonance = 1 + 300 / (1 + 50j * (FREQ / 1e9 - 1e9 / FREQ))
+    crossing, margin = unity_gain(FREQ, two_pole(1000, 1e5, 1e8) * resonance)
+    assert crossing < 1e8
+    assert margin < 0
+
+
+@pytest.mark.parametrize("loop_gain, message", [
+    (0.5 / (1 + 1j * FREQ / 1e5), "below 1 at the lowest frequency"),
+    (1e3 + 0 * FREQ, "never crosses 1"),
+    (-1e4 / (1 + 1j * FREQ / 1e5), "not a negative-feedback loop"),
+])
+def test_bad_loops_fail(loop_gain, message):
+    with pytest.raises(MeasurementError, match=message):
+        unity_gain(FREQ, loop_gain)
+
+
+# ------------------------------------------------------------------------------
+# ngspice case
+# ------------------------------------------------------------------------------
+
+def read_case(name, tmp_path):
+    """A generated case, without its first line that names the generator."""
+    text = (CASES / name).read_text().split("\n", 1)
+    assert text[0].startswith("# generated by tests/cases/make_tian_cases.py")
+    (tmp_path / name).write_text(text[1])
+    return read_wrdata(tmp_path / name, scale="frequency", columns=("va", "vb", "iprobe"))
+
+
+@pytest.mark.parametrize("code, co", [(0, 13e-15), (17, 40e-15)])
+def test_ngspice_loop_matches_its_equation(tmp_path, code, co):
+    voltage_run = read_case(f"tian_code{code:02d}_v.txt", tmp_path)
+    current_run = read_case(f"tian_code{code:02d}_i.txt", tmp_path)
+    freq = voltage_run["frequency"]
+    h = 100 / (1 + 2j * math.pi * freq * 10e3 * co)
+    zb = load(freq)
+    expected = h * zb / (20e3 + zb)
+    assert tian_loop_gain(voltage_run, current_run) == pytest.approx(expected, rel=1e-5)
