@@ -37,7 +37,7 @@ The figures below come from `signoff sim signoff/pga.toml BENCH --corner tt` on 
 
 | Row | Limit | tt | Run |
 |---|---|---|---|
-| Peak gain, code 17, 1.6 to 2.4 GHz | at least 10 dB | 9.93 dB (unmet) | sparam, schematic |
+| Peak gain, code 17, 1.6 to 2.4 GHz | at least 10 dB | 9.93 dB (unmet; 7.82 dB at ss_cold in signoff run) | sparam, schematic |
 | Gain at 2 GHz, code 17 | | 10.39 dB | sparam, schematic |
 | Steps at 2 GHz | 1.0 to 2.0 dB | 1.42 to 1.60 dB | sparam, schematic |
 | S11, every code | at most -10 dB | -10.8 dB | sparam, schematic |
