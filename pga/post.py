@@ -218,7 +218,7 @@ def cmfb_loop_figures(directory):
 
 def enables_figures(directory):
     codes = check_enables(directory, decoder_supply())
-    return [("enable_files", float(len(codes) if codes is not None else 0))]
+    return [("enable_files", float(len(codes)))]
 
 
 # ------------------------------------------------------------------------------
