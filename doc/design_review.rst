@@ -30,7 +30,7 @@ the row of signoff/pending that holds it.
      - high
      - Termination at the pins ahead of the coupling capacitors, 10 kohm of
        rppd from vgn to each gate, 1 um input fingers. The gm_cell bench
-       measures 1.66 fF a finger, 0.69 pF a side.
+       measures 1.66 fF a finger, 0.69 pF a side (schematic, tt).
      - sparam input_match at every corner; gm_cell bench (cin_state1_ff).
    * - R2
      - 0.8 pF on each output and a few hundred ohm of PMOS output resistance
@@ -128,7 +128,7 @@ specification.
      - medium
      - Both halves share each cascode gate net, which is a virtual ground for
        the differential signal, and the always-on net has a matched held-on
-       driver. The gm_cell bench reads a leak ratio of 4.9e-6 at tt with the
+       driver. The gm_cell bench reads a leak ratio of 4.9e-6 (schematic, tt) with the
        always-on gates tied straight to vcas as in the case, and 2.2e-2 only
        when each half gets its own crossed gate net.
      - gm_cell disabled_leak row at every corner and the planted fault

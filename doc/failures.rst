@@ -34,7 +34,8 @@ about 340 ohm and the stabiliser's series R-C dissipates in the band.
 Fix: about 2 ohm of rppd a side, a 55 fF stabiliser with 260 ohm a side, PMOS
 sources at 0.3 um and Vsg near 0.65 V (less drain capacitance for the same
 output resistance) and the inductor retuned to 7 nH. The load now reaches
-about 71 ohm at 2 GHz.
+about 71 ohm at 2 GHz (a scratch current-injection deck on the schematic at
+tt, not kept in the project).
 
 3 Upper steps too large from disabled-cell loading
 --------------------------------------------------
@@ -44,3 +45,23 @@ from code 16 to 17 (sparam, tt), because a disabled finger adds 21 uS of
 output conductance through its two cascodes on a shared source (gm_cell
 bench). The counts are now solved with that loading in pga/fingers.py, which
 predicts 1.42 to 1.60 dB.
+
+4 Peak gain below 10 dB at every corner
+----------------------------------------
+
+Code 17 reaches 7.82 dB at ss_cold and at most 9.86 dB over the four corners
+from 1.6 to 2.4 GHz (signoff run, schematic). The transconductance per gate
+capacitance is bounded by the input match, and the load by the 100 ohm PA,
+so the gain stays near 10.5 dB at 26 mA. At ss_cold the constant-gm reference
+also falls to 61 % of its tt current. Not fixed yet; the row is in
+signoff/pending.
+
+5 vcas settles too slowly after the 17 to 0 jump
+------------------------------------------------
+
+vcas is 10.9 mV from its final value 1.5 ns after the jump, against 2 mV
+(whole bench, schematic, tt). The rising crossed-cascode gates draw about
+0.8 pC from vcas while the falling switched gates dump theirs to vss, so the
+charge is not returned, and the buffer recovers it with about 3.5 ns of time
+constant. The amplitude error stays at 0.08 dB. Not fixed yet; the item is in
+signoff/pending.
