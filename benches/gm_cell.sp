@@ -10,9 +10,9 @@
 
 .param fingers = 28
 .param state = 1
-.param vgate = 0.68
+.param vgate = 0.62
 .param vcascode = 0.92
-.param vout = 0.66
+.param vout = 0.68
 .param drive = 1
 
 * supplies and bias

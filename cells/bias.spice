@@ -24,10 +24,10 @@ xsi  pg   st   nb   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ pulls pg toward nb 
 * ------------------------------------------------------------------------------
 * Replica of four unit fingers of a cell half
 * ------------------------------------------------------------------------------
-xpr  vgn  pg   vdd  vdd  sg13_lv_pmos w=93u  l=1u    ng=31 $ 31 fingers, 124 uA, 31 uA for each replica finger
+xpr  vgn  pg   vdd  vdd  sg13_lv_pmos w=54u  l=1u    ng=18 $ 18 fingers, 72 uA, 18 uA for each replica finger
 xri  rsrc vgn  vss  vss  sg13_lv_nmos w=4u   l=0.13u ng=4  $ four input fingers of 1u
-xrc1 vgn  vcas rsrc vss  sg13_lv_nmos w=3u   l=0.13u ng=4  $ four cascode fingers of 0.75u
-xrc2 vgn  vcas rsrc vss  sg13_lv_nmos w=3u   l=0.13u ng=4  $ second cascode of each finger
+xrc1 vgn  vcas rsrc vss  sg13_lv_nmos w=1.68u  l=0.13u ng=4  $ four cascode fingers of 0.75u
+xrc2 vgn  vcas rsrc vss  sg13_lv_nmos w=1.68u  l=0.13u ng=4  $ second cascode of each finger
 xcgn vgn  vss  cap_cmim w=45u l=45u                        $ 3 pF, vgn only supplies leakage through the gate resistors
 
 * ------------------------------------------------------------------------------

@@ -5,13 +5,13 @@
 .subckt load outp outn vpg vdd vss
 
 * current sources, 11 mA a side
-xsrcp outp vpg vdd vdd sg13_lv_pmos w=1300u l=0.3u ng=130 ; Vsg 0.65 V, Vdsat 0.25 V, ro near 400 ohm
-xsrcn outn vpg vdd vdd sg13_lv_pmos w=1300u l=0.3u ng=130
+xsrcp outp vpg vdd vdd sg13_lv_pmos w=1000u l=0.3u ng=100 ; Vsg 0.65 V, Vdsat 0.25 V, ro near 400 ohm
+xsrcn outn vpg vdd vdd sg13_lv_pmos w=1000u l=0.3u ng=100
 
 * shunt-peaked load, no DC current
-xrlp outp lp vss rppd w=80u l=0.5u b=0  ; about 2 ohm a side, sets the low-frequency gain
-xpeak lp ln peaking_inductor inductance=7n ; resonates the output capacitance near 2 GHz
-xrln outn ln vss rppd w=80u l=0.5u b=0
+xrlp outp lp vss rppd w=160u l=0.5u b=0  ; about 1 ohm a side, little loss beside the coil
+xpeak lp ln peaking_inductor inductance=7.5n ; resonates the output capacitance near 2 GHz
+xrln outn ln vss rppd w=160u l=0.5u b=0
 
 * stabiliser
 xrsp outp sp vss rppd w=2u l=2u b=0     ; about 260 ohm a side

@@ -11,8 +11,9 @@ finger that the gm_cell bench measures.  The gain of code k is therefore
     A(k) ~ T(k) / (G_load + g_off * D(k))
 
 with T(k) the enabled fingers and D(k) the disabled ones.  The counts solve
-A(k) = r**(k - 17) * A(17), rounded to whole fingers, with the array total of
-the uncorrected weights on a base of 22 fingers for cell 0.
+A(k) = r**(k - 17) * A(17), rounded to whole fingers, with whole cells of an even
+number of fingers, so that every cell splits into two mirrored halves about
+the centre of the drawn array.
 
 Run as a script to write cells/gm_array.spice.
 """
@@ -23,15 +24,16 @@ import sys
 
 STEP_DB = 1.5
 CELLS = 18
-BASE_FINGERS = 22
+ARRAY_FINGERS = 740
+QUANTUM = 2
 
 # extra output conductance of a disabled finger, one side, at 2 GHz
 # (gm_cell bench at tt: gout_state0_us - gout_state1_us)
-DISABLED_CONDUCTANCE = 21.0e-6
+DISABLED_CONDUCTANCE = 11.5e-6
 
 # conductance one output sees from everything but the disabled fingers, at
 # 2 GHz (sparam bench at tt, from the excess of the step from code 16 to 17)
-LOAD_CONDUCTANCE = 31e-3
+LOAD_CONDUCTANCE = 32e-3
 
 # estimated wire loads of the array, farad
 WIRE_LOAD = {
@@ -52,25 +54,45 @@ def weights(cells: int = CELLS, step_db: float = STEP_DB) -> list[float]:
     return [1.0] + [ratio ** (k - 1) * (ratio - 1) for k in range(1, cells)]
 
 
-def nominal_counts() -> list[int]:
-    return [round(BASE_FINGERS * weight) for weight in weights()]
-
-
 def load_factor(counts: list[int], code: int, loading: float) -> float:
     disabled = sum(counts[code + 1 :])
     return 1 + loading * disabled
 
 
+def code_gain(total: int, array: int, loading: float) -> float:
+    return total / (1 + loading * (array - total))
+
+
 def finger_counts(loading: float = DISABLED_CONDUCTANCE / LOAD_CONDUCTANCE) -> list[int]:
-    # The full array sets the gain of code 17, so its total stays that of the
-    # nominal counts. The enabled total T(k) of code k then solves
-    # T / (1 + loading * (N - T)) = N * r**(k - 17).
+    # The full array sets the gain of code 17. The enabled total T(k) of
+    # code k then solves T / (1 + loading * (N - T)) = N * r**(k - 17).
+    # Each T(k) may round down or up to the quantum; the choice is the path
+    # with the least worst step error, found layer by layer.
     ratio = step_ratio()
-    total = sum(nominal_counts())
-    totals = []
-    for code in range(CELLS):
-        target = total * ratio ** (code - CELLS + 1)
-        totals.append(round(target * (1 + loading * total) / (1 + loading * target)))
+    array = QUANTUM * round(ARRAY_FINGERS / QUANTUM)
+    choices = []
+    for code in range(CELLS - 1):
+        target = array * ratio ** (code - CELLS + 1)
+        exact = target * (1 + loading * array) / (1 + loading * target)
+        low = QUANTUM * math.floor(exact / QUANTUM)
+        choices.append(sorted({max(low, QUANTUM), low + QUANTUM}))
+    choices.append([array])
+
+    def error(lower: int, upper: int) -> float:
+        step = 20 * math.log10(code_gain(upper, array, loading) / code_gain(lower, array, loading))
+        return abs(step - STEP_DB)
+
+    paths = {total: (0.0, [total]) for total in choices[0]}
+    for layer in choices[1:]:
+        paths = {
+            total: min(
+                ((max(worst, error(previous, total)), path + [total])
+                 for previous, (worst, path) in paths.items() if previous < total),
+                key=lambda candidate: candidate[0],
+            )
+            for total in layer
+        }
+    totals = paths[array][1]
     counts = [totals[0]] + [totals[k] - totals[k - 1] for k in range(1, CELLS)]
     if min(counts) < 1:
         raise ValueError(f"a cell has no finger: {counts}")
