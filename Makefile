@@ -12,12 +12,13 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: views
 
 include mk/decoder.mk
+include mk/layout.mk
 
 # ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
 
-views: decoder generated
+views: decoder generated layout
 
 # cells/gm_array.spice is committed; it must equal what its generator writes
 generated:
