@@ -4,12 +4,12 @@
 """Draws gm_array into a GDS file.
 
 Every cell is drawn as two copies (pga/slices.py), placed point-symmetric
-about the array centre.  A copy is a slice of two columns, p and n, mirrored
-about a channel that carries the cascode gate nets.  Each column stacks, from
-the bottom: substrate tie, gate buses, input device, the three cascodes, the
-NMOS and PMOS gate drivers and the well tie.  Row buses run along the slices
-and meet rails at both ends of the array; the enables come down to a band at
-the centre.
+about the array centre.  A copy is a slice: its n half at the bottom, its
+gate drivers in the middle and its p half mirrored on top, with a channel on
+one side for the cascode gate nets.  A half stacks, from its outer edge, the
+substrate tie, the gate bus, the input device and the three cascodes.  The
+buses of each half run along the row of slices and meet rails at both ends
+of the array, and the enables come down to a band at the centre.
 
 Run with KLAYOUT_PATH set to the kit's klayout folder.
 """
@@ -27,11 +27,11 @@ sys.path += [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
 
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
-from pga.slices import plan, read_devices  # noqa: E402
 from pga.fingers import finger_counts  # noqa: E402
+from pga.slices import plan, read_devices  # noqa: E402
 
 # ------------------------------------------------------------------------------
-# Layers and rules
+# Layers and stack
 # ------------------------------------------------------------------------------
 
 LAYERS = {
@@ -42,33 +42,37 @@ LAYERS = {
 }
 VIA = 0.19
 CONT = 0.16
-ROWS_PER_HALF = 4
-SLICE_GAP = 1.2
-CHANNEL = 2.6
-
-# row stack, um from the substrate tie of the row
-Y_PTAP = (0.0, 0.4)
-Y_GP = 0.9
-Y_GN = 1.5
-Y_IN = 2.3
-Y_VSS_IN = 2.55
-Y_SOURCE = 3.05
-Y_ON, Y_SW, Y_CR = 4.2, 5.5, 6.8
-Y_ND = 8.1
-Y_VSS_ND = 8.705
-Y_LINES = {"gon": 9.4, "gsw": 9.95, "gcr": 10.5, "en": 11.05, "enb": 11.6}
-Y_NWELL = 9.8
-Y_PD = 12.55
-Y_VCAS = 13.455
-Y_NTAP = (14.0, 14.5)
-Y_TOP = 14.8
-ROW_PITCH = 15.6
-BAND_HALF = 0.6
-OUT_BUS = {"upper": 7.01, "lower": 4.41}
 PAD_Y = -0.34
-LINE_WIDTH = 0.3
-BUS_WIDTH = 0.3
+ROWS_PER_HALF = 2
+SLICE_GAP = 1.2
+CHANNEL = 2.4
+TRACKS = {"gon": 0.9, "gsw": 1.4, "gcr": 1.9}
+GATE_CONTACT_EVERY = 4
+
+# half, um from its substrate tie
+Y_PTAP = (0.0, 0.4)
+Y_IN = 1.7
+Y_GATE_BUS = (Y_IN + PAD_Y - 0.23, Y_IN + PAD_Y + 0.13)
+Y_VSS_IN = 1.95
+Y_SOURCE = 2.45
+Y_CASCODE = {"gon": 3.6, "gsw": 4.9, "gcr": 6.2}
+OUT_BUS = {"own": 3.81, "other": 6.41}
 OUT_WIDTH = 0.8
+
+# drivers, um from the n half's substrate tie; row k of each kind is a pair
+Y_ND = (7.5, 9.0, 10.5)
+Y_PD = (17.6, 15.8, 14.0)
+Y_LINES = {"gon": 11.65, "gsw": 12.2, "gcr": 12.75, "en": 13.3, "enb": 13.85}
+Y_NWELL = (11.9, 19.8)
+Y_NTAP = (19.0, 19.5)
+LINE_WIDTH = 0.3
+
+# slice and rows
+HEIGHT = 27.0
+ROW_PITCH = HEIGHT + 0.6
+BAND_HALF = 0.6
+BAND_PITCH = 0.42
+BUS_WIDTH = 0.3
 
 
 def um(value):
@@ -190,128 +194,151 @@ def comb(pen, device, x, y, net_via=True):
 
 
 # ------------------------------------------------------------------------------
-# One column of a copy, drawn with the channel on its right at x = 0
+
+
+# ------------------------------------------------------------------------------
+# Half of a copy, channel to the right of x = 0
 # ------------------------------------------------------------------------------
 
+CORE = (("in", Y_IN), ("gon", Y_CASCODE["gon"]), ("gsw", Y_CASCODE["gsw"]), ("gcr", Y_CASCODE["gcr"]))
+CORE_NAMES = {"in": "xin", "gon": "xon", "gsw": "xsw", "gcr": "xcr"}
 
-def draw_column(pen, layout, parts, drivers, half, out_nets):
-    """half is 'p' or 'n'; drivers is a list of (name, nmos part, pmos part)."""
-    devices = read_devices_cached()
-    models = {d.name: d.model for d in devices}
+
+def draw_half(pen, layout, parts, half):
+    """Input and cascodes of one half; own outputs on the lower Metal4 bus."""
+    models = {device.name: device.model for device in read_devices_cached()}
     core = {}
-    for role in ("in", "on", "sw", "cr"):
-        name = {"in": f"xin{half}", "on": f"xon{half}", "sw": f"xsw{half}", "cr": f"xcr{half}"}[role]
+    for role, y in CORE:
+        name = CORE_NAMES[role] + half
         part = parts[name]
-        core[role] = Device(layout, models[name], part.width, part.count)
-
-    rows = {"in": Y_IN, "on": Y_ON, "sw": Y_SW, "cr": Y_CR}
-    for role, device in core.items():
+        device = Device(layout, models[name], part.width, part.count)
+        core[role] = device
         x = -device.width
-        y = rows[role]
         pen.place(device, x, y)
 
         if role == "in":
-            # gate contacts every two fingers, down to the gate bus
-            pads = [x + gx1 + 0.065 + 0.255 for gx1, _, _ in device.gates[0::2]]
+            # gate contacts on the bar, which the gate bus runs under
+            pads = [x + gx1 + 0.32 for gx1, _, _ in device.gates[0::GATE_CONTACT_EVERY]]
             gate_bar(pen, device, x, y, pads)
-            bus = Y_GP if half == "p" else Y_GN
-            for pad in pads:
-                pen.box("m1", pad - 0.13, bus, pad + 0.13, y + PAD_Y)
-                pen.via(1, pad, bus, horizontal=False, upper=False)
             strip_vias(pen, [x + s for s in device.even()], Y_VSS_IN)
             odds = [x + s for s in device.odd()]
             for sx in odds:
-                pen.box("m1", sx - 0.08, y, sx + 0.08, Y_CR + core["cr"].top)
+                pen.box("m1", sx - 0.08, y, sx + 0.08, Y_CASCODE["gcr"] + 0.42)
             strip_vias(pen, odds, Y_SOURCE)
             m2_track(pen, odds, Y_SOURCE)
             continue
 
-        # cascode: gate pad at the channel end, drains on a Metal2 track
-        pad = 0.29
-        gate_bar(pen, device, x, y, [pad])
+        # cascode: gate to its channel track, drains on a Metal2 track
+        gate_bar(pen, device, x, y, [0.29])
+        track = TRACKS[role]
+        pen.box("m1", 0.16, y + PAD_Y - 0.13, track + 0.15, y + PAD_Y + 0.13)
+        pen.via(1, track, y + PAD_Y)
+        pen.centred("via2", track, y + PAD_Y, VIA, VIA)
         middle = y + device.top / 2
         evens = [x + s for s in device.even()]
         strip_vias(pen, evens, middle)
         m2_track(pen, evens, middle)
 
-    # output straps: Metal3 from the tracks to the Metal4 buses
-    evens = [-core["on"].width + s for s in core["on"].even()]
-    own, other = out_nets
-    own_bus = "lower" if own == "outp" else "upper"
-    other_bus = "lower" if other == "outp" else "upper"
-    mid = {role: rows[role] + core[role].top / 2 for role in ("on", "sw", "cr")}
+    # output straps from the drain tracks to the Metal4 buses
+    mid = {role: y + core[role].top / 2 for role, y in CORE[1:]}
+    evens = [-core["gon"].width + s for s in core["gon"].even()]
     for index, sx in enumerate(evens):
         if index % 4 == 0:
-            ys = [mid["on"], mid["sw"], OUT_BUS[own_bus]]
-            pen.box("m3", sx - 0.1, min(ys) - 0.15, sx + 0.1, max(ys) + 0.15)
-            pen.centred("via2", sx, mid["on"], VIA, VIA)
-            pen.centred("via2", sx, mid["sw"], VIA, VIA)
-            pen.centred("via3", sx, OUT_BUS[own_bus], VIA, VIA)
+            pen.box("m3", sx - 0.1, mid["gon"] - 0.15, sx + 0.1, mid["gsw"] + 0.15)
+            pen.centred("via2", sx, mid["gon"], VIA, VIA)
+            pen.centred("via2", sx, mid["gsw"], VIA, VIA)
+            pen.centred("via3", sx, OUT_BUS["own"], VIA, VIA)
         elif index % 4 == 2:
-            ys = [mid["cr"], OUT_BUS[other_bus]]
-            pen.box("m3", sx - 0.1, min(ys) - 0.57, sx + 0.1, max(ys) + 0.15)
-            pen.centred("via2", sx, mid["cr"], VIA, VIA)
-            pen.centred("via3", sx, OUT_BUS[other_bus], VIA, VIA)
-
-    draw_drivers(pen, layout, drivers)
+            pen.box("m3", sx - 0.1, mid["gcr"] - 0.57, sx + 0.1, mid["gcr"] + 0.15)
+            pen.centred("via2", sx, mid["gcr"], VIA, VIA)
+            pen.centred("via3", sx, OUT_BUS["other"], VIA, VIA)
 
 
-def draw_drivers(pen, layout, drivers):
-    """Driver pairs side by side from the channel outwards."""
-    x_right = -0.6
-    for name, nmos_part, pmos_part, gate_net, drain_net in drivers:
+def half_width(parts):
+    return max(width_of(parts[f"xin{half}"]) for half in "pn")
+
+
+# ------------------------------------------------------------------------------
+# Gate drivers of a copy
+# ------------------------------------------------------------------------------
+
+DRIVERS = (
+    ("xdonn", "xdonp", "vss", "gon"),
+    ("xdswn", "xdswp", "enb", "gsw"),
+    ("xdcrn", "xdcrp", "en", "gcr"),
+)
+
+
+def driver_pairs(parts):
+    """(nmos part, pmos part, gate net, drain net, row) from the channel outwards."""
+    pairs = [(parts[n], parts[p], gate, drain, row) for row, (n, p, gate, drain) in enumerate(DRIVERS)]
+    pairs.append((parts["xenbn"], parts["xenbp"], "en", "enb", 0))
+    return pairs
+
+
+def place_drivers(layout, parts):
+    """Right edges and strap places; straps of different pairs keep apart."""
+    taken = [x for x in TRACKS.values()]
+    placed = []
+    for row, (nmos_part, pmos_part, gate, drain, _) in enumerate(driver_pairs(parts)):
         nmos = Device(layout, "sg13_lv_nmos", nmos_part.width, nmos_part.count)
         pmos = Device(layout, "sg13_lv_pmos", pmos_part.width, pmos_part.count)
-        for device, y, source_bus in ((nmos, Y_ND, Y_VSS_ND), (pmos, Y_PD, Y_VCAS)):
-            x = x_right - device.width
+        right = 0.1 - row * 1.0 if row < 3 else placed[0][0] - max(placed[0][1].width, placed[0][2].width) - 1.0
+        for _ in range(100):
+            gate_x = right + 0.29
+            odd = [right - nmos.width + s for s in nmos.odd()]
+            free = [x for x in reversed(odd) if all(abs(x - t) > 0.43 for t in taken + [gate_x])]
+            if all(abs(gate_x - t) > 0.43 for t in taken) and free:
+                break
+            right -= 0.51
+        else:
+            raise RuntimeError("no room for the straps of a driver")
+        taken += [gate_x, free[0]]
+        placed.append((right, nmos, pmos, gate, drain, gate_x, free[0]))
+    return placed
+
+
+def draw_drivers(pen, layout, parts):
+    for index, (right, nmos, pmos, gate, drain, gate_x, drain_x) in enumerate(place_drivers(layout, parts)):
+        row = driver_pairs(parts)[index][4]
+        inverter = index == 3
+        for device, y in ((nmos, Y_ND[row]), (pmos, Y_PD[row])):
+            x = right - device.width
             pen.place(device, x, y)
-            pad = x_right + 0.29
-            gate_bar(pen, device, x, y, [pad])
-            pen.via(1, pad, y + PAD_Y)
-            pen.centred("via2", pad, y + PAD_Y, VIA, VIA)
-            middle = y + device.top / 2
+            gate_bar(pen, device, x, y, [gate_x])
+            pen.via(1, gate_x, y + PAD_Y)
+            pen.centred("via2", gate_x, y + PAD_Y, VIA, VIA)
             odds = [x + s for s in device.odd()]
-            strip_vias(pen, odds, middle)
-            m2_track(pen, odds, middle)
+            strip_vias(pen, odds, y + device.top / 2)
+            m2_track(pen, odds, y + device.top / 2)
+            pen.centred("via2", drain_x, y + device.top / 2, VIA, VIA)
             comb_y = comb(pen, device, x, y)
-            if name == "inverter" and device is pmos:
-                # inverter source goes to vdd, under the vcas bus
+            if inverter and device is pmos:
+                # inverter source to the well tie, under the vcas bus
                 sx = x + device.even()[0]
                 pen.box("m1", sx - 0.13, comb_y, sx + 0.13, Y_NTAP[0] + 0.1)
             else:
                 for sx in device.even():
-                    pen.via(1, x + sx, comb_y, upper=False)
-        # drains of the pair, one strap to their line
-        drain_x = x_right - nmos.width + nmos.odd()[len(nmos.odd()) // 2]
-        n_mid = Y_ND + nmos.top / 2
-        p_mid = Y_PD + pmos.top / 2
-        pen.box("m3", drain_x - 0.1, n_mid - 0.15, drain_x + 0.1, p_mid + 0.15)
-        pen.centred("via2", drain_x, n_mid, VIA, VIA)
-        pen.centred("via2", drain_x, p_mid, VIA, VIA)
-        pen.centred("via3", drain_x, Y_LINES[drain_net], VIA, VIA)
-        # gates of the pair, one strap
-        gate_x = x_right + 0.29
-        pen.box("m3", gate_x - 0.1, Y_ND + PAD_Y - 0.15, gate_x + 0.1, Y_PD + PAD_Y + 0.15)
-        if gate_net == "vss":
-            pen.centred("via2", gate_x, Y_VSS_ND, VIA, VIA)
+                    pen.centred("via1", x + sx, comb_y, VIA, VIA)
+                    pen.centred("m1", x + sx, comb_y, 0.29, 0.21)
+
+        pen.box("m3", drain_x - 0.1, Y_ND[row] + nmos.top / 2 - 0.15, drain_x + 0.1, Y_PD[row] + pmos.top / 2 + 0.15)
+        pen.centred("via3", drain_x, Y_LINES[drain], VIA, VIA)
+        pen.box("m3", gate_x - 0.1, Y_ND[row] + PAD_Y - 0.15, gate_x + 0.1, Y_PD[row] + PAD_Y + 0.15)
+        if gate == "vss":
+            pen.centred("via2", gate_x, Y_ND[row] + 0.605, VIA, VIA)
         else:
-            pen.centred("via3", gate_x, Y_LINES[gate_net], VIA, VIA)
-        x_right -= max(nmos.width, pmos.width) + 1.0
+            pen.centred("via3", gate_x, Y_LINES[gate], VIA, VIA)
 
 
-def driver_span(drivers):
-    total = 0.6
-    for _, nmos_part, pmos_part, _, _ in drivers:
-        total += max(Device.width_of(nmos_part, 0.57 if nmos_part.width < 0.3 else 0.51),
-                     Device.width_of(pmos_part)) + 1.0
-    return total
+def drivers_width(layout, parts):
+    placed = place_drivers(layout, parts)
+    return max(max(nmos.width, pmos.width) - right for right, nmos, pmos, *_ in placed)
 
 
 def width_of(part, pitch=0.51):
     return part.count * pitch + 0.3
 
-
-Device.width_of = staticmethod(width_of)
 
 _DEVICES = []
 
@@ -323,110 +350,103 @@ def read_devices_cached():
 
 
 # ------------------------------------------------------------------------------
-# Copies, rows and the array
+# Copy, dummies and row buses
 # ------------------------------------------------------------------------------
 
-DRIVERS = (
-    ("cr", "xdcrn", "xdcrp", "en", "gcr"),
-    ("sw", "xdswn", "xdswp", "enb", "gsw"),
-    ("on", "xdonn", "xdonp", "vss", "gon"),
-)
+
+def mirrored():
+    """Frame of the p half: mirrored about the copy's horizontal middle."""
+    return db.DTrans(db.DTrans.M0, db.DVector(0, HEIGHT))
 
 
-def column_drivers(parts, half):
-    """Driver pairs of one column: the first column takes the larger share."""
-    from pga.slices import column_parts
-
-    drivers = []
-    for name, nmos_name, pmos_name, gate, drain in DRIVERS:
-        nmos_p, nmos_n = column_parts(parts[nmos_name])
-        pmos_p, pmos_n = column_parts(parts[pmos_name])
-        nmos_part, pmos_part = (nmos_p, pmos_p) if half == "p" else (nmos_n, pmos_n)
-        if nmos_part is not None:
-            drivers.append((name, nmos_part, pmos_part, gate, drain))
-    if half == "p":
-        drivers.append(("inverter", parts["xenbn"], parts["xenbp"], "en", "enb"))
-    return drivers
+def slice_width(layout, parts):
+    return max(half_width(parts), drivers_width(layout, parts)) + CHANNEL + SLICE_GAP
 
 
-def slice_width(parts):
-    widths = []
-    for half in ("p", "n"):
-        core = width_of(parts[f"xin{half}"])
-        widths.append(max(core, driver_span(column_drivers(parts, half))) + SLICE_GAP / 2)
-    return max(widths)
+def draw_slice(pen, layout, parts, left):
+    """One copy with its channel's right edge at x = CHANNEL; left is its outer edge."""
+    draw_half(pen, layout, parts, "n")
+    draw_half(pen.moved(mirrored()), layout, parts, "p")
+    draw_drivers(pen, layout, parts)
 
-
-def draw_slice(pen, layout, parts, column):
-    """Two mirrored columns about a channel centred at x = 0."""
-    half_channel = CHANNEL / 2
-    sides = (("p", ("outp", "outn"), db.DTrans(db.DVector(-half_channel, 0))),
-             ("n", ("outn", "outp"), db.DTrans(db.DTrans.M90, db.DVector(half_channel, 0))))
-    for half, outs, trans in sides:
-        draw_column(pen.moved(trans), layout, parts, column_drivers(parts, half), half, outs)
-
-    # cascode gates of both columns joined across the channel
-    tracks = {"gon": -0.55, "gsw": 0.0, "gcr": 0.55}
-    for role, y in (("gon", Y_ON), ("gsw", Y_SW), ("gcr", Y_CR)):
-        pen.box("m1", -half_channel + 0.16, y + PAD_Y - 0.13, half_channel - 0.16, y + PAD_Y + 0.13)
-        x = tracks[role]
-        pen.via(1, x, y + PAD_Y)
-        pen.centred("via2", x, y + PAD_Y, VIA, VIA)
-        pen.box("m3", x - 0.1, y + PAD_Y - 0.15, x + 0.1, Y_LINES[role] + 0.15)
+    # cascode gate tracks from the n half through the drivers to the p half
+    for role, x in TRACKS.items():
+        low = Y_CASCODE[role] + PAD_Y
+        pen.box("m3", x - 0.1, low - 0.15, x + 0.1, HEIGHT - low + 0.15)
         pen.centred("via3", x, Y_LINES[role], VIA, VIA)
 
-    # driver lines across the copy
-    for net, y in Y_LINES.items():
-        pen.box("m4", -column, y - LINE_WIDTH / 2, column, y + LINE_WIDTH / 2)
+    for y in Y_LINES.values():
+        pen.box("m4", left, y - LINE_WIDTH / 2, CHANNEL + SLICE_GAP / 2 - 0.3, y + LINE_WIDTH / 2)
 
 
 def draw_dummy(pen, layout, x):
     """Core rows of two fingers at a row end, every terminal on vss."""
-    for y, width in ((Y_IN, 1.0), (Y_ON, 0.42), (Y_SW, 0.42), (Y_CR, 0.42)):
+    for y, width in ((Y_IN, 1.0), (Y_CASCODE["gon"], 0.42), (Y_CASCODE["gsw"], 0.42), (Y_CASCODE["gcr"], 0.42)):
         device = Device(layout, "sg13_lv_nmos", width, 2)
         pen.place(device, x, y)
         pad = x + device.width + 0.29
         gate_bar(pen, device, x, y, [pad])
         middle = y + device.top / 2 if y != Y_IN else Y_VSS_IN
         pen.box("m1", pad - 0.13, y + PAD_Y, pad + 0.13, middle + 0.1)
-        xs = [x + s for s in (device.strips[0][0], device.strips[1][0], device.strips[2][0])] + [pad]
+        xs = [x + strip[0] for strip in device.strips] + [pad]
         strip_vias(pen, xs, middle)
         pen.box("m1", xs[0] - 0.16, middle - 0.15, xs[-1] + 0.16, middle + 0.15)
         pen.box("m2", xs[0] - 0.15, middle - 0.1, xs[-1] + 0.15, middle + 0.1)
     strap = x + Device(layout, "sg13_lv_nmos", 0.42, 2).strips[1][0]
-    pen.box("m3", strap - 0.1, Y_VSS_IN - 0.15, strap + 0.1, Y_CR + 0.21 + 0.15)
-    for y in (Y_VSS_IN, Y_ON + 0.21, Y_SW + 0.21, Y_CR + 0.21):
+    pen.box("m3", strap - 0.1, Y_VSS_IN - 0.15, strap + 0.1, Y_CASCODE["gcr"] + 0.21 + 0.15)
+    for y in (Y_VSS_IN, *[value + 0.21 for value in Y_CASCODE.values()]):
         pen.centred("via2", strap, y, VIA, VIA)
-    return 0.51 * 2 + 0.3 + 0.6
 
 
-def draw_row_buses(pen, left, right):
-    # substrate tie
+DUMMY = 2 * 0.51 + 0.3 + 0.6 + 0.6
+
+
+def draw_half_buses(pen, left, right):
+    """Row buses of one half; the gate bus stops short of the dummies."""
     pen.box("activ", left, Y_PTAP[0], right, Y_PTAP[1])
     pen.box("psd", left - 0.1, Y_PTAP[0] - 0.1, right + 0.1, Y_PTAP[1] + 0.1)
     pen.box("m1", left, Y_PTAP[0], right, Y_PTAP[1])
-    # well tie
-    pen.box("activ", left, Y_NTAP[0], right, Y_NTAP[1])
-    pen.box("m1", left, Y_NTAP[0], right, Y_NTAP[1])
-    pen.box("nwell", left - 0.4, Y_NWELL, right + 0.4, Y_TOP)
     x = left + 0.2
     while x + 0.2 < right:
         pen.centred("cont", x, sum(Y_PTAP) / 2, CONT, CONT)
-        pen.centred("cont", x, sum(Y_NTAP) / 2, CONT, CONT)
         x += 0.5
     x = left + 0.5
     while x + 0.5 < right:
         pen.centred("via1", x, sum(Y_PTAP) / 2, VIA, VIA)
-        pen.centred("via1", x, sum(Y_NTAP) / 2, VIA, VIA)
         x += 2.0
-    for y in (sum(Y_PTAP) / 2, sum(Y_NTAP) / 2):
-        pen.box("m2", left, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2)
-    for y in (Y_GP, Y_GN, Y_VSS_IN):
-        pen.box("m2", left, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2)
-    for y in (Y_VSS_ND, Y_VCAS):
-        pen.box("m2", left, y - 0.1, right, y + 0.1)
+    pen.box("m2", left, sum(Y_PTAP) / 2 - BUS_WIDTH / 2, right, sum(Y_PTAP) / 2 + BUS_WIDTH / 2)
+    pen.box("m2", left, Y_VSS_IN - BUS_WIDTH / 2, right, Y_VSS_IN + BUS_WIDTH / 2)
+
+    # gate bus: Metal1 under the bars, Metal2 past the dummies
+    gate_y = sum(Y_GATE_BUS) / 2
+    inner_left, inner_right = left + DUMMY, right - DUMMY
+    pen.box("m1", inner_left, Y_GATE_BUS[0], inner_right, Y_GATE_BUS[1])
+    for x in (inner_left + 0.2, inner_right - 0.2):
+        pen.centred("via1", x, gate_y, VIA, VIA)
+    pen.box("m2", left, gate_y - 0.1, inner_left + 0.4, gate_y + 0.1)
+    pen.box("m2", inner_right - 0.4, gate_y - 0.1, right, gate_y + 0.1)
+
     for y in OUT_BUS.values():
         pen.box("m4", left, y - OUT_WIDTH / 2, right, y + OUT_WIDTH / 2)
+
+
+def draw_driver_buses(pen, left, right):
+    for y in Y_ND:
+        pen.box("m2", left, y + 0.605 - 0.1, right, y + 0.605 + 0.1)
+    for y in Y_PD:
+        pen.box("m2", left, y + 0.905 - 0.1, right, y + 0.905 + 0.1)
+    pen.box("nwell", left - 0.4, Y_NWELL[0], right + 0.4, Y_NWELL[1])
+    pen.box("activ", left, Y_NTAP[0], right, Y_NTAP[1])
+    pen.box("m1", left, Y_NTAP[0], right, Y_NTAP[1])
+    x = left + 0.2
+    while x + 0.2 < right:
+        pen.centred("cont", x, sum(Y_NTAP) / 2, CONT, CONT)
+        x += 0.5
+    x = left + 0.5
+    while x + 0.5 < right:
+        pen.centred("via1", x, sum(Y_NTAP) / 2, VIA, VIA)
+        x += 2.0
+    pen.box("m2", left, sum(Y_NTAP) / 2 - BUS_WIDTH / 2, right, sum(Y_NTAP) / 2 + BUS_WIDTH / 2)
 
 
 # ------------------------------------------------------------------------------
@@ -446,6 +466,18 @@ def arrange(widths, rows):
     return content
 
 
+def rail_nets():
+    """Rails at both ends: net, metal of the row bus, heights in a row."""
+    halves = lambda y: (y, HEIGHT - y)  # noqa: E731
+    return {
+        "vss": (2, [*halves(sum(Y_PTAP) / 2), *halves(Y_VSS_IN), *[y + 0.605 for y in Y_ND]]),
+        "gn": (2, [sum(Y_GATE_BUS) / 2]),
+        "gp": (2, [HEIGHT - sum(Y_GATE_BUS) / 2]),
+        "vcas": (2, [y + 0.905 for y in Y_PD]),
+        "vdd": (2, [sum(Y_NTAP) / 2]),
+    }
+
+
 def build(counts, path):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -454,74 +486,78 @@ def build(counts, path):
     pen = Pen(layout, top)
 
     cells = plan(counts)
-    widths = [2 * slice_width(copies[0]) + CHANNEL for copies in cells]
+    widths = [slice_width(layout, copies[0]) for copies in cells]
     rows = arrange(widths, ROWS_PER_HALF)
-    dummy = 0.51 * 2 + 0.3 + 1.2
-    length = max(sum(widths[k] for k in row) for row in rows) + 2 * dummy
+    length = max(sum(widths[k] for k in row) for row in rows) + 2 * DUMMY
     left, right = -length / 2, length / 2
+    bases = [BAND_HALF + r * ROW_PITCH for r in range(ROWS_PER_HALF)]
 
-    en_x = {}
-    taken = []
+    # copies, copy b the image of copy a through the centre
+    risers = {}
     for r, row in enumerate(rows):
-        base = BAND_HALF + r * ROW_PITCH
-        row_width = sum(widths[k] for k in row)
-        x = -row_width / 2
-        for index, cell in enumerate(row):
-            centre = x + widths[cell] / 2
+        x = -sum(widths[k] for k in row) / 2
+        for cell in row:
+            edge = x + widths[cell] - SLICE_GAP / 2 - CHANNEL
             for copy_index, rotation in ((0, db.DTrans()), (1, db.DTrans(db.DTrans.R180))):
-                placed = pen.moved(rotation * db.DTrans(db.DVector(centre, base)))
-                draw_slice(placed, layout, cells[cell][copy_index], widths[cell] / 2 - SLICE_GAP / 2)
-            # enable riser: a free place inside the copy, clear of its mirror image
-            candidate = centre - widths[cell] / 2 + 1.0
-            while any(abs(candidate - t) < 0.8 or abs(candidate + t) < 0.8 for t in taken) or abs(candidate) < 0.8:
-                candidate += 0.4
-            taken.append(candidate)
-            en_x[cell] = (candidate, base + Y_LINES["en"])
+                placed = pen.moved(rotation * db.DTrans(db.DVector(edge, bases[r])))
+                draw_slice(placed, layout, cells[cell][copy_index], x - edge + SLICE_GAP / 2)
+            risers[cell] = (x + 0.8, bases[r] + Y_LINES["en"])
             x += widths[cell]
+
+    for base in bases:
         for rotation in (db.DTrans(), db.DTrans(db.DTrans.R180)):
-            placed = pen.moved(rotation * db.DTrans(db.DVector(0, base)))
-            draw_row_buses(placed, left, right)
-            draw_dummy(placed, layout, left + 0.6)
-            draw_dummy(placed.moved(db.DTrans(db.DTrans.M90)), layout, -right + 0.6)
+            row_pen = pen.moved(rotation * db.DTrans(db.DVector(0, base)))
+            for half_pen in (row_pen, row_pen.moved(mirrored())):
+                draw_half_buses(half_pen, left, right)
+                draw_dummy(half_pen, layout, left + 0.6)
+                draw_dummy(half_pen.moved(db.DTrans(db.DTrans.M90)), layout, -right + 0.6)
+            draw_driver_buses(row_pen, left, right)
 
-    # enable band at the centre
-    pitch = 0.48
-    band = {k: (k - (len(counts) - 1) / 2) * pitch for k in range(len(counts))}
-    for cell, y in band.items():
-        pen.box("m4", left - 4.0, y - 0.13, right, y + 0.13)
+    # enable band at the centre, risers on Metal5 from each copy's line
+    taken = []
+    for cell in range(len(counts)):
+        y = (cell - (len(counts) - 1) / 2) * BAND_PITCH
+        pen.box("m4", left - 4.2, y - 0.1, right, y + 0.1)
+        x, y_line = risers[cell]
+        for _ in range(200):
+            if all(abs(abs(x) - t) >= 0.8 for t in taken) and abs(x) >= 0.8:
+                break
+            x += 0.4
+        else:
+            raise RuntimeError(f"no room for the riser of en{cell}")
+        taken.append(abs(x))
         for sign in (1, -1):
-            x, y_line = en_x[cell]
-            x, y_line = sign * x, sign * y_line
-            pen.box("m5", x - 0.15, min(y, y_line) - 0.2, x + 0.15, max(y, y_line) + 0.2)
-            pen.centred("via4", x, y, VIA, VIA)
-            pen.centred("via4", x, y_line, VIA, VIA)
-        pen.label("m4pin", f"en{cell}", left - 3.8, y)
-        pen.box("m4pin", left - 4.0, y - 0.13, left - 3.6, y + 0.13)
+            pen.box("m5", sign * x - 0.15, min(y, sign * y_line) - 0.2, sign * x + 0.15, max(y, sign * y_line) + 0.2)
+            pen.centred("via4", sign * x, y, VIA, VIA)
+            pen.centred("via4", sign * x, sign * y_line, VIA, VIA)
+        pen.box("m4pin", left - 4.2, y - 0.1, left - 3.8, y + 0.1)
+        pen.label("m4pin", f"en{cell}", left - 4.0, y)
 
-    # rails at both ends, Metal3 for the Metal2 buses and Metal5 for the outputs
+    # rails at both ends: Metal3 for the Metal2 buses, Metal5 for the outputs
     height = BAND_HALF + ROWS_PER_HALF * ROW_PITCH
-    rails = {"vss": [sum(Y_PTAP) / 2, Y_VSS_IN, Y_VSS_ND], "gp": [Y_GP], "gn": [Y_GN],
-             "vcas": [Y_VCAS], "vdd": [sum(Y_NTAP) / 2]}
-    outputs = {"outp": OUT_BUS["lower"], "outn": OUT_BUS["upper"]}
+    rails = rail_nets()
+    outputs = {"outn": (OUT_BUS["own"], HEIGHT - OUT_BUS["other"]), "outp": (OUT_BUS["other"], HEIGHT - OUT_BUS["own"])}
     rail_x = {net: length / 2 + 0.8 + index * 0.8 for index, net in enumerate(rails)}
-    rail_x.update({net: length / 2 + 5.2 + index * 1.4 for index, net in enumerate(outputs)})
-    bases = [sign * (BAND_HALF + r * ROW_PITCH) for r in range(ROWS_PER_HALF) for sign in (1, -1)]
+    rail_x.update({net: length / 2 + 5.4 + index * 1.4 for index, net in enumerate(outputs)})
     for side in (-1, 1):
-        for net, ys in rails.items():
+        for net, (_, ys) in rails.items():
             x = side * rail_x[net]
             pen.box("m3", x - 0.25, -height, x + 0.25, height)
             for base in bases:
                 for y in ys:
-                    y = base + y if base > 0 else base - y
-                    pen.box("m2", x + side * 0.3, y - BUS_WIDTH / 2, side * length / 2, y + BUS_WIDTH / 2)
-                    pen.centred("via2", x, y, VIA, VIA)
-        for net, y_bus in outputs.items():
+                    for sign in (1, -1):
+                        at = sign * (base + y)
+                        pen.box("m2", x + side * 0.3, at - 0.1, side * length / 2, at + 0.1)
+                        pen.centred("via2", x, at, VIA, VIA)
+        for net, ys in outputs.items():
             x = side * rail_x[net]
             pen.box("m5", x - 0.5, -height, x + 0.5, height)
             for base in bases:
-                y = base + y_bus if base > 0 else base - y_bus
-                pen.box("m4", x + side * 0.6, y - OUT_WIDTH / 2, side * length / 2, y + OUT_WIDTH / 2)
-                pen.centred("via4", x, y, VIA, VIA)
+                for y in ys:
+                    for sign in (1, -1):
+                        at = sign * (base + y)
+                        pen.box("m4", x + side * 0.6, at - OUT_WIDTH / 2, side * length / 2, at + OUT_WIDTH / 2)
+                        pen.centred("via4", x, at, VIA, VIA)
 
     # ports at the lower end of the left rails
     for net in rails:
@@ -532,6 +568,7 @@ def build(counts, path):
         x = -rail_x[net]
         pen.box("m5pin", x - 0.5, -height, x + 0.5, -height + 1.0)
         pen.label("m5pin", net, x, -height + 0.5)
+
     layout.write(str(path))
     return top.dbbox()
 
