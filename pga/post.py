@@ -14,11 +14,13 @@ from pga.enables import HIGHEST_CODE, check_enables, decoder_supply
 from pga.loop import tian_loop_gain, unity_gain
 from pga.ngspice_data import log_edges, log_tone, log_windows, read_log, read_wrdata
 from pga.rf import (adjacent_steps, band_values, complex_at, dbm_from_amplitude,
-                    p1db_output_dbm, rollet, s_matrix, wrap_degrees)
+                    interpolate_log, output_impedance, p1db_output_dbm, rollet,
+                    s_matrix, wrap_degrees)
 from pga.waveform import amplitude_in_window, sample_at, time_average
 
 Z0           = 100.0
 LOAD_OHM     = 100.0
+LOAD_FARAD   = 200e-15
 CODES        = range(HIGHEST_CODE + 1)
 LOOP_CODES   = (0, HIGHEST_CODE)
 CENTRE_HZ    = 2.0e9
@@ -84,6 +86,9 @@ def sparam_figures(directory):
         delta_highs.append(band_values(freq, np.abs(delta), *STABILITY_HZ, what).max())
         if code == HIGHEST_CODE:
             gain_min = band_values(freq, s21_db, *BAND_HZ, what).min()
+            zout = output_impedance(s[:, 1, 1], Z0, freq, LOAD_FARAD)
+            zout_real = interpolate_log(freq, zout.real, CENTRE_HZ, what)
+            zout_imag = interpolate_log(freq, zout.imag, CENTRE_HZ, what)
 
     steps = [step for _, step in adjacent_steps(gains, CODES)]
     phase_steps = [abs(wrap_degrees(step)) for _, step in adjacent_steps(phases, CODES)]
@@ -96,6 +101,8 @@ def sparam_figures(directory):
         ("k_min",              min(k_lows)),
         ("delta_max",          max(delta_highs)),
         ("phase_step_max_deg", max(phase_steps)),
+        ("zout_real_ohm",      zout_real),
+        ("zout_imag_ohm",      zout_imag),
     ]
     figures += [(f"gain_code{code:02d}_db", gains[code]) for code in CODES]
     figures += [(f"phase_code{code:02d}_deg", float(wrap_degrees(phases[code]))) for code in CODES]

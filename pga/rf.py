@@ -99,6 +99,15 @@ def rollet(s):
     return k, delta
 
 
+def output_impedance(s22, z0, freq, shunt_farad=0.0):
+    """Port 2 impedance from S22, with a shunt capacitance inside the port taken off."""
+    s22 = np.asarray(s22, dtype=complex)
+    if np.any(np.abs(1 - s22) < 1e-12):
+        raise MeasurementError("S22 is 1, so the output is open and has no impedance")
+    admittance = (1 - s22) / (z0 * (1 + s22)) - 2j * np.pi * np.asarray(freq) * shunt_farad
+    return 1 / admittance
+
+
 # ------------------------------------------------------------------------------
 # Code steps
 # ------------------------------------------------------------------------------

@@ -126,6 +126,13 @@ def test_sparam_figures(tmp_path):
         figures["phase_code05_deg"] == pytest.approx(180.0, abs=1e-4)
     assert figures["phase_code10_deg"] == pytest.approx(179.0, abs=1e-4)
 
+    # Output impedance at 2 GHz from S22 = 0.3 - 0.1j, less the PA's 200 fF.
+    # 2 GHz lies between sweep points, so the interpolation costs 0.1 %.
+    port = Z0 * (1.3 - 0.1j) / (0.7 + 0.1j)
+    stage = 1 / (1 / port - 2j * math.pi * 2e9 * 200e-15)
+    assert figures["zout_real_ohm"] == pytest.approx(stage.real, rel=2e-3)
+    assert figures["zout_imag_ohm"] == pytest.approx(stage.imag, rel=2e-3)
+
     # Stability figures, with K and Delta written out from the synthetic S.
     k_lows, delta_highs = [], []
     for code in range(18):

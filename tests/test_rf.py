@@ -9,7 +9,7 @@ import pytest
 
 from pga import MeasurementError
 from pga.rf import (adjacent_steps, band_values, complex_at, dbm_from_amplitude,
-                    p1db_output_dbm, rollet, s_matrix, wrap_degrees)
+                    output_impedance, p1db_output_dbm, rollet, s_matrix, wrap_degrees)
 
 Z0 = 100.0
 
@@ -74,6 +74,21 @@ def test_unilateral_k_undefined():
 # ------------------------------------------------------------------------------
 # Sweep interpolation
 # ------------------------------------------------------------------------------
+
+def test_output_impedance_with_the_load_capacitance_taken_off():
+    freq = np.array([1e9, 2e9, 4e9])
+    omega = 2 * np.pi * freq
+    stage = 300.0 - 40.0j
+    port = 1 / (1 / stage + 1j * omega * 200e-15)
+    s22 = (port - Z0) / (port + Z0)
+    assert output_impedance(s22, Z0, freq, 200e-15) == pytest.approx(np.full(3, stage))
+    assert output_impedance(s22, Z0, freq) == pytest.approx(port)
+
+
+def test_open_output_fails():
+    with pytest.raises(MeasurementError, match="open"):
+        output_impedance(np.array([0.2, 1.0]), Z0, np.array([1e9, 2e9]))
+
 
 def test_complex_at_interpolates_db_and_phase_in_log_frequency():
     freq = np.array([1e9, 4e9])
