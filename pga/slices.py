@@ -6,8 +6,7 @@
 Each cell is drawn as two copies placed point-symmetric about the array
 centre, so each copy holds half of every device's fingers, with its own
 source nodes, cascode gate nets and enable inverter.  A device of a single
-finger (the inverter) is halved in width instead.  Within a copy, the gate
-drivers are split again between the p and n columns of the drawing.
+finger (the inverter) is halved in width instead.
 
 Run as a script to write the flat netlist of gm_array that the layout
 matches.
@@ -78,7 +77,7 @@ def read_devices(path: pathlib.Path = CELL_NETLIST) -> list[Device]:
 
 
 # ------------------------------------------------------------------------------
-# Split into copies and columns
+# Split into copies
 # ------------------------------------------------------------------------------
 
 
@@ -100,14 +99,6 @@ def copy_parts(device: Device, fingers: int) -> tuple[Part, Part]:
         return Part(width / 2, 1), Part(width / 2, 1)
     first, second = halves(count)
     return Part(width, first), Part(width, second)
-
-
-def column_parts(part: Part) -> tuple[Part | None, Part | None]:
-    """Split of a copy's driver between the p and n columns."""
-    if part.count == 1:
-        return part, None
-    first, second = halves(part.count)
-    return Part(part.width, first), Part(part.width, second)
 
 
 def plan(counts: list[int] | None = None, devices: list[Device] | None = None):

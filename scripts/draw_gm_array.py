@@ -57,7 +57,7 @@ Y_VSS_IN = 1.95
 Y_SOURCE = 2.45
 Y_CASCODE = {"gon": 3.6, "gsw": 4.9, "gcr": 6.2}
 OUT_BUS = {"own": 3.81, "other": 6.41}
-OUT_WIDTH = 0.8
+OUT_WIDTH = 0.4
 
 # drivers, um from the n half's substrate tie; row k of each kind is a pair
 Y_ND = (7.5, 9.0, 10.5)
@@ -537,12 +537,14 @@ def build(counts, path):
     height = BAND_HALF + ROWS_PER_HALF * ROW_PITCH
     rails = rail_nets()
     outputs = {"outn": (OUT_BUS["own"], HEIGHT - OUT_BUS["other"]), "outp": (OUT_BUS["other"], HEIGHT - OUT_BUS["own"])}
-    rail_x = {net: length / 2 + 0.8 + index * 0.8 for index, net in enumerate(rails)}
-    rail_x.update({net: length / 2 + 5.4 + index * 1.4 for index, net in enumerate(outputs)})
+    offsets = {"vdd": 0.8, "vcas": 1.6, "gp": 2.8, "vss": 4.0, "gn": 5.2, "outp": 7.0, "outn": 9.5}
+    rail_x = {net: length / 2 + offset for net, offset in offsets.items()}
+    rail_width = {"gp": 0.3, "gn": 0.3}
     for side in (-1, 1):
         for net, (_, ys) in rails.items():
             x = side * rail_x[net]
-            pen.box("m3", x - 0.25, -height, x + 0.25, height)
+            half = rail_width.get(net, 0.5) / 2
+            pen.box("m3", x - half, -height, x + half, height)
             for base in bases:
                 for y in ys:
                     for sign in (1, -1):
@@ -562,7 +564,8 @@ def build(counts, path):
     # ports at the lower end of the left rails
     for net in rails:
         x = -rail_x[net]
-        pen.box("m3pin", x - 0.25, -height, x + 0.25, -height + 1.0)
+        half = rail_width.get(net, 0.5) / 2
+        pen.box("m3pin", x - half, -height, x + half, -height + 1.0)
         pen.label("m3pin", net, x, -height + 0.5)
     for net in outputs:
         x = -rail_x[net]
