@@ -244,12 +244,14 @@ def draw_half(pen, layout, parts, half):
     evens = [-core["gon"].width + s for s in core["gon"].even()]
     for index, sx in enumerate(evens):
         if index % 4 == 0:
-            pen.box("m3", sx - 0.1, mid["gon"] - 0.15, sx + 0.1, mid["gsw"] + 0.15)
+            ys = (mid["gon"], mid["gsw"], OUT_BUS["own"])
+            pen.box("m3", sx - 0.1, min(ys) - 0.15, sx + 0.1, max(ys) + 0.15)
             pen.centred("via2", sx, mid["gon"], VIA, VIA)
             pen.centred("via2", sx, mid["gsw"], VIA, VIA)
             pen.centred("via3", sx, OUT_BUS["own"], VIA, VIA)
         elif index % 4 == 2:
-            pen.box("m3", sx - 0.1, mid["gcr"] - 0.57, sx + 0.1, mid["gcr"] + 0.15)
+            low, high = sorted((mid["gcr"], OUT_BUS["other"]))
+            pen.box("m3", sx - 0.1, min(low - 0.15, high - 0.57), sx + 0.1, high + 0.15)
             pen.centred("via2", sx, mid["gcr"], VIA, VIA)
             pen.centred("via3", sx, OUT_BUS["other"], VIA, VIA)
 
