@@ -28,7 +28,7 @@ sys.path += [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 from pga.fingers import finger_counts  # noqa: E402
-from pga.slices import plan, read_devices  # noqa: E402
+from pga.slices import Part, plan, read_devices  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Layers and stack
@@ -57,6 +57,8 @@ Y_VSS_IN = 1.95
 Y_SOURCE = 2.45
 Y_CASCODE = {"gon": 3.6, "gsw": 4.9, "gcr": 6.2}
 OUT_BUS = {"own": 3.81, "other": 6.41}
+INPUT_MAX = 1.0
+CASCODE_MAX = 0.42
 OUT_WIDTH = 0.4
 
 # drivers, um from the n half's substrate tie; row k of each kind is a pair
@@ -89,8 +91,7 @@ class Pen:
         self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 
     def moved(self, trans):
-        pen = Pen(self.layout, self.cell, self.trans * trans)
-        return pen
+        return Pen(self.layout, self.cell, self.trans * trans)
 
     def box(self, layer, x1, y1, x2, y2):
         box = db.DBox(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
@@ -124,15 +125,18 @@ class Pen:
 
 
 class Device:
-    """A kit MOS PCell with the places of its strips and gates."""
+    """Kit MOS PCell of a gm_cell device, with the places of its strips and gates."""
 
     cache = {}
 
-    def __init__(self, layout, model, width, count):
-        kind = "pmos" if "pmos" in model else "nmos"
-        key = (kind, width, count)
+    def __init__(self, layout, name, part):
+        record = {device.name: device for device in read_devices_cached()}[name]
+        kind = "pmos" if "pmos" in record.model else "nmos"
+        width, count, length = part.width, part.count, record.length_um
+        key = (kind, width, count, length)
         if key not in Device.cache:
-            cell = layout.create_cell(kind, "SG13_dev", {"l": 0.13e-6, "w": width * count * 1e-6, "ng": count})
+            parameters = {"l": length * 1e-6, "w": width * count * 1e-6, "ng": count}
+            cell = layout.create_cell(kind, "SG13_dev", parameters)
             if cell is None:
                 raise RuntimeError(f"kit PCell {kind} not found")
             Device.cache[key] = cell
@@ -175,25 +179,22 @@ def strip_vias(pen, xs, y):
         pen.centred("m1", sx, y, 0.32, 0.3)
 
 
-def m2_track(pen, xs, y, width=0.2, extend=(0, 0)):
-    left = min(xs) - 0.15 + extend[0]
-    right = max(xs) + 0.15 + extend[1]
+def m2_track(pen, xs, y):
+    left = min(xs) - 0.15
+    right = max(xs) + 0.15
     if right - left < 0.72:
         middle = (left + right) / 2
         left, right = middle - 0.36, middle + 0.36
-    pen.box("m2", left, y - width / 2, right, y + width / 2)
+    pen.box("m2", left, y - 0.1, right, y + 0.1)
 
 
-def comb(pen, device, x, y, net_via=True):
+def comb(pen, device, x, y):
     """Sources (even strips) joined by Metal1 above the device."""
     bottom = y + device.top + 0.2
     for sx in device.even():
         pen.box("m1", x + sx - 0.08, y + device.top - 0.05, x + sx + 0.08, bottom + 0.21)
     pen.box("m1", x + device.strips[0][0] - 0.08, bottom, x + device.strips[-1][0] + 0.08, bottom + 0.21)
     return bottom + 0.105
-
-
-# ------------------------------------------------------------------------------
 
 
 # ------------------------------------------------------------------------------
@@ -206,12 +207,13 @@ CORE_NAMES = {"in": "xin", "gon": "xon", "gsw": "xsw", "gcr": "xcr"}
 
 def draw_half(pen, layout, parts, half):
     """Input and cascodes of one half; own outputs on the lower Metal4 bus."""
-    models = {device.name: device.model for device in read_devices_cached()}
     core = {}
     for role, y in CORE:
         name = CORE_NAMES[role] + half
         part = parts[name]
-        device = Device(layout, models[name], part.width, part.count)
+        device = Device(layout, name, part)
+        if device.top > (INPUT_MAX if role == "in" else CASCODE_MAX) + 1e-9:
+            raise RuntimeError(f"{name}: {device.top} um fingers do not fit the row stack")
         core[role] = device
         x = -device.width
         pen.place(device, x, y)
@@ -223,7 +225,7 @@ def draw_half(pen, layout, parts, half):
             strip_vias(pen, [x + s for s in device.even()], Y_VSS_IN)
             odds = [x + s for s in device.odd()]
             for sx in odds:
-                pen.box("m1", sx - 0.08, y, sx + 0.08, Y_CASCODE["gcr"] + 0.42)
+                pen.box("m1", sx - 0.08, y, sx + 0.08, Y_CASCODE["gcr"] + CASCODE_MAX)
             strip_vias(pen, odds, Y_SOURCE)
             m2_track(pen, odds, Y_SOURCE)
             continue
@@ -273,8 +275,8 @@ DRIVERS = (
 
 def driver_pairs(parts):
     """(nmos part, pmos part, gate net, drain net, row) from the channel outwards."""
-    pairs = [(parts[n], parts[p], gate, drain, row) for row, (n, p, gate, drain) in enumerate(DRIVERS)]
-    pairs.append((parts["xenbn"], parts["xenbp"], "en", "enb", 0))
+    pairs = [(n, p, gate, drain, row) for row, (n, p, gate, drain) in enumerate(DRIVERS)]
+    pairs.append(("xenbn", "xenbp", "en", "enb", 0))
     return pairs
 
 
@@ -282,9 +284,9 @@ def place_drivers(layout, parts):
     """Right edges and strap places; straps of different pairs keep apart."""
     taken = [x for x in TRACKS.values()]
     placed = []
-    for row, (nmos_part, pmos_part, gate, drain, _) in enumerate(driver_pairs(parts)):
-        nmos = Device(layout, "sg13_lv_nmos", nmos_part.width, nmos_part.count)
-        pmos = Device(layout, "sg13_lv_pmos", pmos_part.width, pmos_part.count)
+    for row, (nmos_name, pmos_name, gate, drain, _) in enumerate(driver_pairs(parts)):
+        nmos = Device(layout, nmos_name, parts[nmos_name])
+        pmos = Device(layout, pmos_name, parts[pmos_name])
         right = 0.1 - row * 1.0 if row < 3 else placed[0][0] - max(placed[0][1].width, placed[0][2].width) - 1.0
         for _ in range(100):
             gate_x = right + 0.29
@@ -383,21 +385,24 @@ def draw_slice(pen, layout, parts, left):
 
 def draw_dummy(pen, layout, x):
     """Core rows of two fingers at a row end, every terminal on vss."""
-    for y, width in ((Y_IN, 1.0), (Y_CASCODE["gon"], 0.42), (Y_CASCODE["gsw"], 0.42), (Y_CASCODE["gcr"], 0.42)):
-        device = Device(layout, "sg13_lv_nmos", width, 2)
+    devices = {device.name: device for device in read_devices_cached()}
+    for role, y in CORE:
+        name = CORE_NAMES[role] + "n"
+        device = Device(layout, name, Part(devices[name].size(2)[0], 2))
         pen.place(device, x, y)
         pad = x + device.width + 0.29
         gate_bar(pen, device, x, y, [pad])
-        middle = y + device.top / 2 if y != Y_IN else Y_VSS_IN
+        middle = Y_VSS_IN if role == "in" else y + device.top / 2
         pen.box("m1", pad - 0.13, y + PAD_Y, pad + 0.13, middle + 0.1)
         xs = [x + strip[0] for strip in device.strips] + [pad]
         strip_vias(pen, xs, middle)
         pen.box("m1", xs[0] - 0.16, middle - 0.15, xs[-1] + 0.16, middle + 0.15)
         pen.box("m2", xs[0] - 0.15, middle - 0.1, xs[-1] + 0.15, middle + 0.1)
-    strap = x + Device(layout, "sg13_lv_nmos", 0.42, 2).strips[1][0]
-    pen.box("m3", strap - 0.1, Y_VSS_IN - 0.15, strap + 0.1, Y_CASCODE["gcr"] + 0.21 + 0.15)
-    for y in (Y_VSS_IN, *[value + 0.21 for value in Y_CASCODE.values()]):
-        pen.centred("via2", strap, y, VIA, VIA)
+        if role != "in":
+            strap = x + device.strips[1][0]
+            pen.centred("via2", strap, middle, VIA, VIA)
+    pen.box("m3", strap - 0.1, Y_VSS_IN - 0.15, strap + 0.1, middle + 0.15)
+    pen.centred("via2", strap, Y_VSS_IN, VIA, VIA)
 
 
 DUMMY = 2 * 0.51 + 0.3 + 0.6 + 0.6
