@@ -28,7 +28,7 @@ vgn gn 0 dc {vgate} ac {(drive == 1) ? -0.5 : 0}
 vop outp 0 dc {vout} ac {(drive == 2) ? 0.5 : 0}
 von outn 0 dc {vout} ac {(drive == 2) ? -0.5 : 0}
 
-xcell gp gn outp outn vcas en vdd 0 gm_cell fingers={fingers}
+xcell gp gn outp outn vcas en vdd 0 gm_cell fingers={fingers} drivers={fingers/2}
 
 .control
 let w = 2 * pi * 2e9

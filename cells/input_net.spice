@@ -14,7 +14,7 @@ xccp inp gp cap_cmim w=100u l=100u      ; 15 pF, 0.4 dB lost to the gate capacit
 xccn inn gn cap_cmim w=100u l=100u
 
 * gate resonator
-xres gp gn peaking_inductor inductance=9n   ; tunes out the gate capacitance of the array near 2 GHz
+xres gp gn peaking_inductor inductance=10n  ; tunes out the gate capacitance of the array near 2 GHz
 
 * gate bias
 xrbp vgn gp vss rppd w=0.5u l=20u b=0   ; 10 kohm, far above the 50 ohm source

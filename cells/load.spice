@@ -10,7 +10,7 @@ xsrcn outn vpg vdd vdd sg13_lv_pmos w=1000u l=0.3u ng=100
 
 * shunt-peaked load, no DC current
 xrlp outp lp vss rppd w=160u l=0.5u b=0  ; about 1 ohm a side, little loss beside the coil
-xpeak lp ln peaking_inductor inductance=7.5n ; resonates the output capacitance near 2 GHz
+xpeak lp ln peaking_inductor inductance=7n ; resonates the output capacitance near 2 GHz
 xrln outn ln vss rppd w=160u l=0.5u b=0
 
 * stabiliser

@@ -9,19 +9,28 @@ LAYOUT_INPUTS := scripts/draw_gm_array.py pga/slices.py pga/fingers.py cells/gm_
 
 .PHONY: layout layout-picture
 
-layout: $(LAYOUT_BUILD)/gm_array.gds $(LAYOUT_BUILD)/gm_array.spice
+layout: $(LAYOUT_BUILD)/gm_array.gds build/pex/gm_array.spice
 
 # ------------------------------------------------------------------------------
-# GDS and the netlist it matches
+# GDS
 # ------------------------------------------------------------------------------
 
 $(LAYOUT_BUILD)/gm_array.gds: $(LAYOUT_INPUTS)
 	mkdir -p $(@D)
 	KLAYOUT_PATH=$(LAYOUT_KLAYOUT) $(LAYOUT_PYTHON) scripts/draw_gm_array.py $@
 
-$(LAYOUT_BUILD)/gm_array.spice: pga/slices.py pga/fingers.py cells/gm_cell.spice
-	mkdir -p $(@D)
-	$(PYTHON) -m pga.slices $@
+# ------------------------------------------------------------------------------
+# Extraction with the fingers of each drawn device joined
+# ------------------------------------------------------------------------------
+# Magic gives every finger its own device. Joined back into the kit's
+# multi-finger device, the array simulates eight times faster, with the
+# kit model's gate capacitance of a multi-finger device.
+
+build/extracted/gm_array.spice: $(LAYOUT_BUILD)/gm_array.gds cells/gm_array.spice cells/gm_cell.spice signoff/gm_array.toml
+	$(SIGNOFF) extract -D pex= signoff/gm_array.toml gm_array
+
+build/pex/gm_array.spice: build/extracted/gm_array.spice pga/merge.py
+	$(PYTHON) -m pga.merge $< $@
 
 # ------------------------------------------------------------------------------
 # Picture of the drawn core

@@ -12,8 +12,8 @@ finger that the gm_cell bench measures.  The gain of code k is therefore
 
 with T(k) the enabled fingers and D(k) the disabled ones.  The counts solve
 A(k) = r**(k - 17) * A(17), rounded to whole fingers, with whole cells of an even
-number of fingers, so that every cell splits into two mirrored halves about
-the centre of the drawn array.
+number of fingers, so that every cell splits into two gm_cell copies placed
+point-symmetric about the centre of the drawn array.
 
 Run as a script to write cells/gm_array.spice.
 """
@@ -35,14 +35,6 @@ DISABLED_CONDUCTANCE = 11.5e-6
 # 2 GHz (sparam bench at tt, from the excess of the step from code 16 to 17)
 LOAD_CONDUCTANCE = 32e-3
 
-# estimated wire loads of the array, farad
-WIRE_LOAD = {
-    "outp": 60e-15,
-    "outn": 60e-15,
-    "gp": 50e-15,
-    "gn": 50e-15,
-    "vcas": 80e-15,
-}
 
 
 def step_ratio(step_db: float = STEP_DB) -> float:
@@ -106,6 +98,18 @@ def steps_db(counts: list[int], loading: float = 0.0) -> list[float]:
     return [20 * math.log10(gains[k] / gains[k - 1]) for k in range(1, len(gains))]
 
 
+def copies(fingers: int) -> list[tuple[int, int]]:
+    """Unit and driver fingers of the two drawn copies of a cell.
+
+    Each copy holds half the unit fingers. The cell has a driver finger for
+    every two unit fingers, split as evenly as the count allows.
+    """
+    if fingers % QUANTUM or fingers < 2 * QUANTUM:
+        raise ValueError(f"a cell of {fingers} fingers cannot be drawn as two copies")
+    drivers = fingers // 2
+    return [(fingers // 2, math.ceil(drivers / 2)), (fingers // 2, drivers // 2)]
+
+
 def array_netlist(counts: list[int]) -> str:
     enables = " ".join(f"en{k}" for k in range(len(counts)))
     rule = "* " + "=" * 78
@@ -117,13 +121,13 @@ def array_netlist(counts: list[int]) -> str:
         "",
         f".subckt gm_array gp gn outp outn vcas {enables} vdd vss",
         "",
-        "* cells, fingers by weight",
+        "* cells by weight, two point-symmetric copies each",
     ]
     for cell, fingers in enumerate(counts):
-        lines.append(f"xcell{cell:<2d} gp gn outp outn vcas en{cell} vdd vss gm_cell fingers={fingers}")
-    lines += ["", "* array wiring estimate"]
-    for net, farad in WIRE_LOAD.items():
-        lines.append(f"xwire_{net:<5s} {net:<5s} vss cparasitic c={farad * 1e15:g}f")
+        for name, (units, drivers) in zip("ab", copies(fingers)):
+            instance = f"xcell{cell}{name}"
+            lines.append(f"{instance:<8s} gp gn outp outn vcas en{cell} vdd vss gm_cell "
+                         f"fingers={units} drivers={drivers}")
     lines += ["", ".ends gm_array", ""]
     return "\n".join(lines)
 

@@ -1,18 +1,16 @@
 # ==============================================================================
-# test_layout_slices.py -- split of the cells into drawn copies
+# test_layout_slices.py -- devices of the drawn cell copies
 # ==============================================================================
-
-import re
 
 import pytest
 
-from pga.fingers import finger_counts
-from pga.slices import Part, array_netlist, copy_parts, evaluate, plan, read_devices
+from pga.fingers import copies, finger_counts
+from pga.slices import Part, evaluate, plan, read_devices
 
 
 def test_expressions():
     assert evaluate("{1u*fingers}", 8) == pytest.approx(8.0)
-    assert evaluate("{fingers/2}", 10) == pytest.approx(5.0)
+    assert evaluate("{0.6u*drivers}", 8, 3) == pytest.approx(1.8)
     assert evaluate("0.13u", 1) == pytest.approx(0.13)
     with pytest.raises(ValueError):
         evaluate("{__import__('os')}", 1)
@@ -24,35 +22,42 @@ def test_cell_devices():
 
 
 def test_copies_share_fingers():
+    assert copies(10) == [(5, 3), (5, 2)]
+    assert copies(96) == [(48, 24), (48, 24)]
+    with pytest.raises(ValueError):
+        copies(7)
+
+
+def test_driver_without_finger_is_refused():
     devices = {device.name: device for device in read_devices()}
-    first, second = copy_parts(devices["xinp"], 10)
-    assert (first.count, second.count) == (5, 5)
-    first, second = copy_parts(devices["xdonp"], 10)
-    assert first.count + second.count == devices["xdonp"].size(10)[1]
-    assert first.count - second.count in (0, 1)
+    with pytest.raises(ValueError):
+        devices["xdonp"].size(5, 0)
 
 
-def test_single_finger_is_halved_in_width():
-    devices = {device.name: device for device in read_devices()}
-    width, count = devices["xenbp"].size(10)
-    first, second = copy_parts(devices["xenbp"], 10)
-    assert count == 1
-    assert first == second == Part(width / 2, 1)
-
-
-def test_netlist_keeps_every_width():
+def test_plan_keeps_every_width():
     counts = finger_counts()
-    devices = read_devices()
-    netlist = array_netlist(counts, devices)
-    for device in devices:
-        total = sum(
-            float(match) for match in re.findall(rf"^{device.name}_c\d+[ab] .* w=([\d.e+-]+)u", netlist, re.M)
-        )
-        expected = sum(device.size(fingers)[0] * device.size(fingers)[1] for fingers in counts)
-        assert total == pytest.approx(expected, rel=1e-6)
+    devices = {device.name: device for device in read_devices()}
+    cells = plan(counts)
+    for name in ("xinp", "xcrn", "xdswp"):
+        drawn = sum(part.width * part.count for copies_of_cell in cells for part in
+                    (copy[name] for copy in copies_of_cell))
+        whole = 0.0
+        for fingers in counts:
+            for units, drivers in copies(fingers):
+                width, count = devices[name].size(units, drivers)
+                whole += width * count
+        assert drawn == pytest.approx(whole, rel=1e-9)
+    # unit fingers are 1 um, so the input devices hold the array's fingers
+    inputs = sum(copy["xinp"].count for copies_of_cell in cells for copy in copies_of_cell)
+    assert inputs == sum(counts)
+
+
+def test_single_finger_devices():
+    cells = plan()
+    assert all(copy["xenbp"] == Part(0.5, 1) for copies_of_cell in cells for copy in copies_of_cell)
 
 
 def test_plan_has_two_copies_a_cell():
     cells = plan()
     assert len(cells) == len(finger_counts())
-    assert all(len(copies) == 2 for copies in cells)
+    assert all(len(copies_of_cell) == 2 for copies_of_cell in cells)
