@@ -7,11 +7,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views tt test pytest signoff generated clean
+.PHONY: all views tt test pytest signoff generated crossings clean
 
 all: views
 
 include mk/decoder.mk
+include mk/crossings.mk
 
 # ------------------------------------------------------------------------------
 # Views
