@@ -94,8 +94,9 @@ end
 * ------------------------------------------------------------------------------
 * Cascode
 * ------------------------------------------------------------------------------
-* Run at the input's densities per um of its own width.
-foreach density 10 15 18 26 31 40
+* Run at the input's densities per um of its own width, and at 21 uA/um,
+* which is half an 18 uA input finger in each of the two conducting cascodes.
+foreach density 10 15 18 21 26 31 40
   let target = $density * 1e-6 * 4.2
   set target_value = "$&target"
   set low = 0.35
