@@ -136,12 +136,16 @@ def run_bench(signoff, config, bench, corner, logs):
     """One `signoff sim` run, its figures and its netlist note."""
     command = [signoff, "sim", config, bench, "--corner", corner, "--samples", "0"]
     print("==", " ".join(command), flush=True)
+
+    # A run that stops before signoff empties its folder must not leave the
+    # previous crossing's logs to be read, so the folder goes first.
+    runs = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}"
+    shutil.rmtree(runs, ignore_errors=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout, end="", flush=True)
 
     # signoff empties the bench's folder on every run, so the logs are kept
-    name = Path(config).stem
-    folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner
+    folder = runs / "spec" / bench / corner
     keep = logs / bench / corner
     keep.mkdir(parents=True, exist_ok=True)
     (keep / "signoff.out").write_text(result.stdout + result.stderr)
