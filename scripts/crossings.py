@@ -277,15 +277,16 @@ def main(argv=None):
 
     corners = corner_conditions(args.config)
     limits = load_limits([ROOT / path for path in LIMIT_FILES])
+    names = [bench for bench, _, _ in BENCHES]
     benches = [entry for entry in BENCHES if not args.bench or entry[0] in args.bench]
     chosen = [name for name in corners if not args.corner or name in args.corner]
-    unknown = set(args.corner or []) - set(corners) | set(args.bench or []) - {b for b, _, _ in BENCHES}
+    unknown = (set(args.corner or []) - set(corners)) | (set(args.bench or []) - set(names))
     if unknown:
         print(f"crossings: unknown bench or crossing {', '.join(sorted(unknown))}", file=sys.stderr)
         return 2
     reduced = []
     if args.bench:
-        reduced.append("benches " + ", ".join(b for b, _, _ in benches))
+        reduced.append("benches " + ", ".join(bench for bench, _, _ in benches))
     if args.corner:
         reduced.append("crossings " + ", ".join(chosen))
 
@@ -300,7 +301,7 @@ def main(argv=None):
                 value, verdict = judge(printed.get(figure, []), limit, void)
                 results.append((bench, corner, figure, value, limit_text(limit), verdict))
 
-    results.sort(key=lambda row: [b for b, _, _ in BENCHES].index(row[0]))
+    results.sort(key=lambda row: names.index(row[0]))
     output = ROOT / args.output
     output.write_text(document({name: corners[name] for name in chosen}, results, netlists,
                                commit_name(), "; ".join(reduced)))
