@@ -132,35 +132,41 @@ def void_reason(stdout, bench, corner):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_bench(signoff, config, bench, corner, logs):
-    """One `signoff sim` run, its figures and its netlist note."""
+def run_bench(signoff, config, bench, corner, keep):
+    """One `signoff sim` run, with its logs kept in keep."""
     command = [signoff, "sim", config, bench, "--corner", corner, "--samples", "0"]
     print("==", " ".join(command), flush=True)
 
     # A run that stops before signoff empties its folder must not leave the
-    # previous crossing's logs to be read, so the folder goes first.
+    # previous crossing's logs to be read, so both folders go first.
     runs = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}"
     shutil.rmtree(runs, ignore_errors=True)
+    shutil.rmtree(keep, ignore_errors=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout, end="", flush=True)
 
     # signoff empties the bench's folder on every run, so the logs are kept
     folder = runs / "spec" / bench / corner
-    keep = logs / bench / corner
-    keep.mkdir(parents=True, exist_ok=True)
+    keep.mkdir(parents=True)
     (keep / "signoff.out").write_text(result.stdout + result.stderr)
-    text = ""
     for log in ("run.log", "post.log"):
         if (folder / log).is_file():
             shutil.copy(folder / log, keep / log)
-            text += (folder / log).read_text(errors="replace")
 
+
+def read_run(keep, bench, corner):
+    """Figures, void reason and netlist note of one kept run."""
+    text = ""
+    for log in ("run.log", "post.log"):
+        if (keep / log).is_file():
+            text += (keep / log).read_text(errors="replace")
+    out = (keep / "signoff.out").read_text(errors="replace") if (keep / "signoff.out").is_file() else ""
     netlist = ""
-    for line in result.stdout.splitlines():
+    for line in out.splitlines():
         match = re.match(r"Not a sign-off\. (.*?);", line)
         if match:
             netlist = match.group(1)
-    return parse_figures(text), void_reason(result.stdout, bench, corner), netlist
+    return parse_figures(text), void_reason(out, bench, corner), netlist
 
 
 def corner_conditions(config):
@@ -247,7 +253,7 @@ def document(corners, results, netlists, commit, reduced):
         text += ["The figures below missed their row or could not be read.", "",
                  grid(("Bench", "Crossing", "Figure", "Value", "Limit", "Verdict"), misses), ""]
     else:
-        text += ["Every figure met its row.", ""]
+        text += ["Every figure with a row met it, and every recorded figure was read.", ""]
     return "\n".join(text)
 
 
@@ -273,6 +279,8 @@ def main(argv=None):
     parser.add_argument("--output", default=DOCUMENT)
     parser.add_argument("--bench", action="append", help="run only these benches")
     parser.add_argument("--corner", action="append", help="run only these crossings")
+    parser.add_argument("--from-logs", action="store_true",
+                        help="write the document from the logs of the last run, simulating nothing")
     args = parser.parse_args(argv)
 
     corners = corner_conditions(args.config)
@@ -291,10 +299,21 @@ def main(argv=None):
         reduced.append("crossings " + ", ".join(chosen))
 
     logs = ROOT / LOGS
+    if args.from_logs:
+        stamp = logs / "commit"
+        commit = stamp.read_text().strip() if stamp.is_file() else "unknown"
+    else:
+        commit = commit_name()
+        logs.mkdir(parents=True, exist_ok=True)
+        (logs / "commit").write_text(commit + "\n")
+
     results, netlists = [], {}
     for corner in chosen:
         for bench, _, figures in benches:
-            printed, void, netlist = run_bench(args.signoff, args.config, bench, corner, logs)
+            keep = logs / bench / corner
+            if not args.from_logs:
+                run_bench(args.signoff, args.config, bench, corner, keep)
+            printed, void, netlist = read_run(keep, bench, corner)
             netlists.setdefault(bench, netlist or "not reported")
             for figure in figures:
                 limit = limits.get(f"{bench}.{figure}")
@@ -304,7 +323,7 @@ def main(argv=None):
     results.sort(key=lambda row: names.index(row[0]))
     output = ROOT / args.output
     output.write_text(document({name: corners[name] for name in chosen}, results, netlists,
-                               commit_name(), "; ".join(reduced)))
+                               commit, "; ".join(reduced)))
     failed = [row for row in results if row[5] not in ("met", "recorded")]
     print(f"crossings: {len(results)} figures, {len(failed)} missed or failed; wrote {args.output}")
     return 1 if failed else 0
