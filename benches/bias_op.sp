@@ -25,7 +25,7 @@ rcm  cml  0    20k
 * pulses of 1 pC each, and the 1 A probe of the impedance
 iq   vcas 0    dc 0 ac 1 pwl(0 0 1n 0 1.02n 10m 1.1n 10m 1.12n 0 1.14n -10m 1.22n -10m 1.24n 0)
 
-.nodeset v(xdut.pg)=0.6 v(nb)=0.5
+.nodeset v(xdut.pg)=0.6 v(nb)=0.5 v(vgn)=0.62 v(xdut.vref)=0.93 v(vcas)=0.93
 
 .control
 
@@ -34,10 +34,16 @@ iq   vcas 0    dc 0 ac 1 pwl(0 0 1n 0 1.02n 10m 1.1n 10m 1.12n 0 1.14n -10m 1.22
 * ------------------------------------------------------------------------------
 op
 let idd      = -1e6*i(vdd)
-let iref     = 1e6*@n.xdut.xn2.nsg13_lv_nmos[ids]
-let ifinger  = 1e6*@n.xdut.xri.nsg13_lv_nmos[ids]/4
+let iref     = 1e6*@n.xdut.xm2.nsg13_lv_nmos[ids]
+let ifinger  = 1e6*@n.xdut.xm1.nsg13_lv_nmos[ids]/9
+let gm_unit  = 1e3*@n.xdut.xm1.nsg13_lv_nmos[gm]/9
+let r_ref    = v(xdut.rs)/@n.xdut.xm2.nsg13_lv_nmos[ids]
+let gm_r     = gm_unit*r_ref/1e3
+let vds_m1   = @n.xdut.xm1.nsg13_lv_nmos[vds]
+let vds_m2   = @n.xdut.xm2.nsg13_lv_nmos[vds]
+let vds_skew = 1000*(vds_m2 - vds_m1)
 let inb      = -1e6*i(vnbd)
-let margin   = 1000*(@n.xdut.xri.nsg13_lv_nmos[vds] - @n.xdut.xri.nsg13_lv_nmos[vdss])
+let margin   = 1000*(@n.xdut.xm1.nsg13_lv_nmos[vds] - @n.xdut.xm1.nsg13_lv_nmos[vdss])
 let offset   = 1000*(v(vcas) - v(xdut.vref))
 let vgn_op   = v(vgn)
 let vcas_op  = v(vcas)
@@ -47,6 +53,11 @@ let icm_20k  = i(vcml)
 echo "idd_ua = $&idd"
 echo "iref_ua = $&iref"
 echo "replica_finger_ua = $&ifinger"
+echo "gm_unit_ms = $&gm_unit"
+echo "r_ref_ohm = $&r_ref"
+echo "gm_r = $&gm_r"
+echo "vds_m1_v = $&vds_m1"
+echo "loop_vds_skew_mv = $&vds_skew"
 echo "nb_sink_ua = $&inb"
 echo "vgn_v = $&vgn_op"
 echo "vcas_v = $&vcas_op"

@@ -22,14 +22,14 @@ cvc  vcas 0    2p
 xnb  vdd  nb   0  0  sg13_lv_nmos w=2u l=1u ng=1
 rcm  vcm  0    20k
 
-.nodeset v(xdut.pg)=0.6 v(nb)=0.5
+.nodeset v(xdut.pg)=0.6 v(nb)=0.5 v(vgn)=0.62 v(xdut.vref)=0.93 v(vcas)=0.93
 
 .control
-save v(nb) v(vcas) @n.xdut.xn2.nsg13_lv_nmos[ids] @n.xdut.xsi.nsg13_lv_nmos[ids] @n.xdut.xsp.nsg13_lv_pmos[ids]
+save v(nb) v(vcas) @n.xdut.xm2.nsg13_lv_nmos[ids] @n.xdut.xsi.nsg13_lv_nmos[ids] @n.xdut.xsp.nsg13_lv_pmos[ids]
 
 * on state
 op
-let ion = 1e6*@n.xdut.xn2.nsg13_lv_nmos[ids]
+let ion = 1e6*@n.xdut.xm2.nsg13_lv_nmos[ids]
 let nbon = v(nb)
 echo "ibias_on_ua = $&ion"
 echo "nb_on_v = $&nbon"
@@ -38,7 +38,7 @@ set ion_value = $&ion
 * supply ramp from zero
 tran 2n 6u uic
 let last = length(v(nb)) - 1
-let iref_end = @n.xdut.xn2.nsg13_lv_nmos[ids][last]
+let iref_end = @n.xdut.xm2.nsg13_lv_nmos[ids][last]
 let inject_end = @n.xdut.xsi.nsg13_lv_nmos[ids][last]
 let pullup_end = @n.xdut.xsp.nsg13_lv_pmos[ids][last]
 let nb_end = v(nb)[last]

@@ -5,46 +5,52 @@
 .subckt bias vgn vcas vcm nb vdd vss
 
 * ------------------------------------------------------------------------------
-* Constant-gm reference, 20 uA at tt
+* Constant-gm loop, 162 uA a branch at tt
 * ------------------------------------------------------------------------------
-xn1  nb   nb   vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  $ same as the error amplifier source, so nb copies the reference
-xn2  pg   nb   rsn  vss  sg13_lv_nmos w=8u   l=1u    ng=4  $ four times xn1, the beta-multiplier ratio
-xrs  rsn  vss  vss  rppd w=1u l=24.3u b=0                  $ about 6.3 kohm, sets 20 uA at tt
-xp1  pg   pg   vdd  vdd  sg13_lv_pmos w=15u  l=1u    ng=5  $ 4 uA a finger, long for ratio accuracy and wide for headroom at 1.08 V
-xp2  nb   pg   vdd  vdd  sg13_lv_pmos w=15u  l=1u    ng=5  $ unit copy into the nb diode
-xcnb nb   vss  cap_cmim w=20u l=20u                        $ 0.6 pF against coupling onto nb
+* xm1 and its cascodes are one cell half of nine unit fingers, diode-connected
+* from the cascode drains, so the loop itself is the replica that vgn comes
+* from. xm2 and its cascodes are four times wider, so the cascodes' Vgs falls
+* by about the drop across xrs and both loop devices see the same Vds.
+xm1  dm   vgn  vss  vss  sg13_lv_nmos w=9u    l=0.13u ng=9   $ nine unit fingers, 18 uA each
+xc1a vgn  vref dm   vss  sg13_lv_nmos w=3.78u l=0.13u ng=9   $ always-on cascode, 0.42u a finger
+xc1b vgn  vref dm   vss  sg13_lv_nmos w=3.78u l=0.13u ng=9   $ switched cascode
+xm2  dr   vgn  rs   vss  sg13_lv_nmos w=36u   l=0.13u ng=36  $ four times xm1, the beta-multiplier ratio
+xc2a pg   vref dr   vss  sg13_lv_nmos w=15.12u l=0.13u ng=36 $ four times xc1a, like xm2
+xc2b pg   vref dr   vss  sg13_lv_nmos w=15.12u l=0.13u ng=36
+xrs  rs   vss  vss  rppd w=2u l=4.3u b=0                     $ sets unit gm near 1/(8 R)
+xp1  pg   pg   vdd  vdd  sg13_lv_pmos w=128u  l=2u    ng=8   $ 20 uA a finger, long against the Vds gap to xp2
+xp2  vgn  pg   vdd  vdd  sg13_lv_pmos w=128u  l=2u    ng=8
+xcgn vgn  vss  cap_cmim w=45u l=45u                          $ 3 pF against the gate resistors' coupling
 
 * start-up
 * The pull-up is gated by vcas rather than tied low, so it is cut off once the
 * buffer runs and the inverter draws no static current.
-xsp  st   vcas vdd  vdd  sg13_lv_pmos w=0.15u l=10u  ng=1  $ weak pull-up, only charges the gate of xsi
-xsn  st   nb   vss  vss  sg13_lv_nmos w=1u   l=0.5u  ng=1  $ overrides xsp as soon as nb passes threshold
-xsi  pg   st   nb   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ pulls pg toward nb while the reference is off
+xsp  st   vcas vdd  vdd  sg13_lv_pmos w=0.15u l=10u   ng=1   $ weak pull-up, only charges the gate of xsi
+xsn  st   nb   vss  vss  sg13_lv_nmos w=1u    l=0.5u  ng=1   $ overrides xsp as soon as nb passes threshold
+xsi  pg   st   vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ pulls pg down while the loop is off
 
 * ------------------------------------------------------------------------------
-* Replica of four unit fingers of a cell half
+* Copies of the loop current
 * ------------------------------------------------------------------------------
-xpr  vgn  pg   vdd  vdd  sg13_lv_pmos w=93u  l=1u    ng=31 $ 31 fingers, 124 uA, 31 uA for each replica finger
-xri  rsrc vgn  vss  vss  sg13_lv_nmos w=4u   l=0.13u ng=4  $ four input fingers of 1u
-xrc1 vgn  vcas rsrc vss  sg13_lv_nmos w=3u   l=0.13u ng=4  $ four cascode fingers of 0.75u
-xrc2 vgn  vcas rsrc vss  sg13_lv_nmos w=3u   l=0.13u ng=4  $ second cascode of each finger
-xcgn vgn  vss  cap_cmim w=45u l=45u                        $ 3 pF, vgn only supplies leakage through the gate resistors
+xpn  nb   pg   vdd  vdd  sg13_lv_pmos w=16u   l=2u    ng=1   $ one finger, about 20 uA
+xnb  nb   nb   vss  vss  sg13_lv_nmos w=2u    l=1u    ng=1   $ same as the error amplifier source
+xcnb nb   vss  cap_cmim w=20u l=20u                          $ 0.6 pF against coupling onto nb
+xpr  vref pg   vdd  vdd  sg13_lv_pmos w=16u   l=2u    ng=1   $ about 20 uA into the cascode reference
 
 * ------------------------------------------------------------------------------
 * Cascode reference
 * ------------------------------------------------------------------------------
-* vref = Vgs(xgc stack) + I*R(xrv). The stack runs at about seven times the
-* cascode's current per square, so part of the input device's Vds margin
+* vref = Vgs(xgc stack) + I*R(xrv). Part of the input device's Vds margin
 * follows its overdrive and the rest follows the reference current through
-* rppd. Four devices in series give that ratio with over ten times the gate area
-* of a single narrow device, for lower Vt mismatch.
-xpg  vref pg   vdd  vdd  sg13_lv_pmos w=18u  l=1u    ng=6  $ 24 uA
-xgc1 vref vref gs1  vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ short like the cascode, so DIBL and Vt track it
-xgc2 gs1  vref gs2  vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ rest of the stack, same unit
-xgc3 gs2  vref gs3  vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ same unit
-xgc4 gs3  vref gx   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ same unit
-xrv  gx   vss  vss  rppd w=1u l=15u b=0                    $ about 4 kohm, centers the Vds margin over the corners
-xcvr vref vss  cap_cmim w=25u l=25u                        $ 0.9 pF filter on the buffer input
+* rppd. xrx lifts the gate of xm2's cascodes by the drop across xrs.
+xgc1 vref vref gs1  vss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ short like the cascode, so DIBL and Vt track it
+xgc2 gs1  vref gs2  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xgc3 gs2  vref gs3  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xgc4 gs3  vref gs4  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xgc5 gs4  vref gs5  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xgc6 gs5  vref gx   vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xrv  gx   vss  vss  rppd w=1u l=15u b=0                      $ about 4 kohm, centres the Vds margin over the corners
+xcvr vref vss  cap_cmim w=25u l=25u                          $ 0.9 pF filter on the buffer input
 
 * ------------------------------------------------------------------------------
 * vcas buffer
