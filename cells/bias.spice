@@ -23,9 +23,10 @@ xp2  vgn  pg   vdd  vdd  sg13_lv_pmos w=128u  l=2u    ng=8
 xcgn vgn  vss  cap_cmim w=45u l=45u                          $ 3 pF against the gate resistors' coupling
 
 * start-up
-* The pull-up is gated by vcas rather than tied low, so it is cut off once the
-* buffer runs and the inverter draws no static current.
-xsp  st   vcas vdd  vdd  sg13_lv_pmos w=0.15u l=10u   ng=1   $ weak pull-up, only charges the gate of xsi
+* The pull-up is gated by vref rather than tied low, so it is cut off once the
+* loop runs and the inverter draws no static current. vcas would not do, since
+* the buffer's diode and sense device lift it toward vdd while the loop is off.
+xsp  st   vref vdd  vdd  sg13_lv_pmos w=0.15u l=10u   ng=1   $ weak pull-up, only charges the gate of xsi
 xsn  st   nb   vss  vss  sg13_lv_nmos w=1u    l=0.5u  ng=1   $ overrides xsp as soon as nb passes threshold
 xsi  pg   st   vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ pulls pg down while the loop is off
 
@@ -35,7 +36,7 @@ xsi  pg   st   vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ pulls pg down whi
 xpn  nb   pg   vdd  vdd  sg13_lv_pmos w=16u   l=2u    ng=1   $ one finger, about 20 uA
 xnb  nb   nb   vss  vss  sg13_lv_nmos w=2u    l=1u    ng=1   $ same as the error amplifier source
 xcnb nb   vss  cap_cmim w=20u l=20u                          $ 0.6 pF against coupling onto nb
-xpr  vref pg   vdd  vdd  sg13_lv_pmos w=16u   l=2u    ng=1   $ about 20 uA into the cascode reference
+xpr  vref pg   vdd  vdd  sg13_lv_pmos w=32u   l=2u    ng=2   $ about 40 uA, 20 uA for the stack and 20 uA for xfr
 
 * ------------------------------------------------------------------------------
 * Cascode reference
@@ -55,14 +56,20 @@ xcvr vref vss  cap_cmim w=25u l=25u                          $ 0.9 pF filter on 
 * ------------------------------------------------------------------------------
 * vcas buffer
 * ------------------------------------------------------------------------------
-xbt  tail nb   vss  vss  sg13_lv_nmos w=4u   l=1u    ng=2  $ two nb units, 40 uA tail
-xba  bo   vref tail vss  sg13_lv_nmos w=4u   l=0.13u ng=2  $ input pair, 20 uA a side
-xbb  bd   vcas tail vss  sg13_lv_nmos w=4u   l=0.13u ng=2  $ matches xba
-xbpd bd   bd   vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ density of xbps, keeps the systematic offset small
-xbpo bo   bd   vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ matches xbpd
-xbps vcas bo   vdd  vdd  sg13_lv_pmos w=40u  l=0.13u ng=20 $ pass device, wide for 0.14 V of headroom at ss_hot
-xbsk vcas nb   vss  vss  sg13_lv_nmos w=16u  l=1u    ng=8  $ eight nb units, 160 uA class-A pull-down
-xccs vcas vss  cap_cmim w=180u l=180u                      $ 48 pF, takes the cascode gate charge of a code change
+* Flipped follower with a mirror output. xfm1 senses vcas at its source and
+* steers the sink current between itself and the diode xfd, and xfm2 returns
+* sixteen times the diode current to vcas. A code change draws its cascode
+* gate charge in 100 ps and pulls vcas down by about 170 mV, so xfm1 turns off
+* and xfm2 sources about 5 mA until vcas is back. Small decoupling on vcas keeps
+* the loop fast enough to settle within 1.5 ns.
+xfr  vref vg1  vg1  vdd  sg13_lv_pmos w=3u    l=0.13u ng=1   $ one finger of xfm1 at its density, sets vg1 a Vsg below vref
+xfrs vg1  nb   vss  vss  sg13_lv_nmos w=2u    l=1u    ng=1   $ one nb unit
+xcg1 vg1  vss  cap_cmim w=50u l=50u                          $ 3.8 pF, holds vg1 against xfm1's gate coupling from the dip
+xfm1 x    vg1  vcas vdd  sg13_lv_pmos w=48u   l=0.13u ng=16  $ 320 uA, 16 replica fingers
+xfsk x    nb   vss  vss  sg13_lv_nmos w=34u   l=1u    ng=17  $ seventeen nb units, 340 uA
+xfd  x    x    vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1   $ takes the 20 uA that xfm1 leaves
+xfm2 vcas x    vdd  vdd  sg13_lv_pmos w=48u   l=0.13u ng=24  $ 24 times xfd
+xccs vcas vss  cap_cmim w=65u l=65u                          $ 6.3 pF, with about 3 pF of the array's gates
 
 * ------------------------------------------------------------------------------
 * Common-mode reference
