@@ -62,7 +62,7 @@ xcvr vref vss  cap_cmim w=25u l=25u                          $ 0.9 pF filter on 
 * gate charge in 100 ps and pulls vcas down by about 170 mV, so xfm1 turns off
 * and xfm2 sources about 5 mA until vcas is back. Small decoupling on vcas keeps
 * the loop fast enough to settle within 1.5 ns.
-xfr  vref vg1  vg1  vdd  sg13_lv_pmos w=3u    l=0.13u ng=1   $ one finger of xfm1 at its density, sets vg1 a Vsg below vref
+xfr  vref vg1  vg1  vdd  sg13_lv_pmos w=2.5u  l=0.13u ng=1   $ a little denser than a finger of xfm1, whose Vsd is lower
 xfrs vg1  nb   vss  vss  sg13_lv_nmos w=2u    l=1u    ng=1   $ one nb unit
 xcg1 vg1  vss  cap_cmim w=50u l=50u                          $ 3.8 pF, holds vg1 against xfm1's gate coupling from the dip
 xfm1 x    vg1  vcas vdd  sg13_lv_pmos w=48u   l=0.13u ng=16  $ 320 uA, 16 replica fingers
