@@ -15,7 +15,7 @@ rgp  vgn  gp   5k
 rgn  vgn  gn   5k
 cgp  gp   0    1p
 cgn  gn   0    1p
-cvc  vcas 0    3p
+cvc  vcas 0    3p                                  $ the array's cascode gates and driver drains
 vnbd nbd  0    0.6
 xnb  nbd  nb   0  0  sg13_lv_nmos w=2u l=1u ng=1
 vcml vcm  cml  0
@@ -96,7 +96,9 @@ meas ac zvcas_peak_ohm max vm(vcas)
 * Charge draw
 * ------------------------------------------------------------------------------
 * The error is taken 1.5 ns after the edge, against the value before it.
+save all @n.xdut.xfm2.nsg13_lv_pmos[ids]
 tran 2p 8n
+meas tran ipass_peak max @n.xdut.xfm2.nsg13_lv_pmos[ids] from=1n to=2.5n
 meas tran vcas_before_v find v(vcas) at=0.95n
 meas tran vcas_late_v find v(vcas) at=2.5n
 meas tran vcas_end_v find v(vcas) at=8n
@@ -107,10 +109,12 @@ let dip = 1000*(vcas_before_v - vcas_low_v)
 let late = 1000*abs(vcas_late_v - vcas_before_v)
 let drift = 1000*abs(vcas_end_v - vcas_before_v)
 let tail = 1000*max(abs(vcas_tail_max_v - vcas_before_v), abs(vcas_tail_min_v - vcas_before_v))
+let ipass = 1000*ipass_peak
 echo "vcas_dip_mv = $&dip"
 echo "vcas_error_mv = $&late"
 echo "vcas_error_8n_mv = $&drift"
 echo "vcas_error_after_mv = $&tail"
+echo "pass_peak_ma = $&ipass"
 .endc
 
 .end

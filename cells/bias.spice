@@ -25,11 +25,11 @@ xp2  vgn  pg   vdd  vdd  sg13_lv_pmos w=128u  l=2u    ng=8
 xcgn vgn  vss  cap_cmim w=45u l=45u                          $ 3 pF against the gate resistors' coupling
 
 * start-up
-* The pull-up is gated by vref rather than tied low, so it is cut off once the
-* loop runs and the inverter draws no static current. vcas would not do, since
-* the buffer's diode and sense device lift it toward vdd while the loop is off.
-xsp  st   vref vdd  vdd  sg13_lv_pmos w=0.15u l=10u   ng=1   $ weak pull-up, only charges the gate of xsi
-xsn  st   nb   vss  vss  sg13_lv_nmos w=1u    l=0.5u  ng=1   $ overrides xsp as soon as nb passes threshold
+* The pull-up is always on and about 0.2 uA strong, so st is high in any state
+* where nb has not reached threshold. Gating it by vref or vcas left a stuck
+* state at ss_cold, with both sitting near a threshold while the loop was off.
+xsp  st   vss  vdd  vdd  sg13_lv_pmos w=0.15u l=20u   ng=1   $ weak pull-up, only charges the gate of xsi
+xsn  st   nb   vss  vss  sg13_lv_nmos w=2u    l=0.5u  ng=1   $ overrides xsp as soon as nb passes threshold
 xsi  pg   st   vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ pulls pg down while the loop is off
 
 * ------------------------------------------------------------------------------
@@ -45,7 +45,7 @@ xpr  vref pg   vdd  vdd  sg13_lv_pmos w=32u   l=2u    ng=2   $ about 40 uA, 20 u
 * ------------------------------------------------------------------------------
 * vref = Vgs(xgc stack) + I*R(xrv). Part of the input device's Vds margin
 * follows its overdrive and the rest follows the reference current through
-* rppd. xrx lifts the gate of xm2's cascodes by the drop across xrs.
+* rppd.
 xgc1 vref vref gs1  vss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ short like the cascode, so DIBL and Vt track it
 xgc2 gs1  vref gs2  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 xgc3 gs2  vref gs3  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
@@ -60,16 +60,17 @@ xcvr vref vss  cap_cmim w=25u l=25u                          $ 0.9 pF filter on 
 * ------------------------------------------------------------------------------
 * Flipped follower with a mirror output. xfm1 senses vcas at its source and
 * steers the sink current between itself and the diode xfd, and xfm2 returns
-* sixteen times the diode current to vcas. A code change draws its cascode
-* gate charge in 100 ps and pulls vcas down by about 170 mV, so xfm1 turns off
-* and xfm2 sources about 5 mA until vcas is back. Small decoupling on vcas keeps
-* the loop fast enough to settle within 1.5 ns.
+* 24 times the diode current to vcas. A full-range code change draws about
+* 1.5 pC of cascode gate charge in 100 ps and pulls vcas down by about 150 mV,
+* so xfm1 turns off and xfm2 sources milliamperes until vcas is back. The
+* decoupling is kept small, because a larger one slows the final approach more
+* than it shrinks the dip.
 xfr  vref vg1  vg1  vdd  sg13_lv_pmos w=2.5u  l=0.13u ng=1   $ a little denser than a finger of xfm1, whose Vsd is lower
 xfrs vg1  nb   vss  vss  sg13_lv_nmos w=2u    l=1u    ng=1   $ one nb unit
 xcg1 vg1  vss  cap_cmim w=50u l=50u                          $ 3.8 pF, holds vg1 against xfm1's gate coupling from the dip
-xfm1 x    vg1  vcas vdd  sg13_lv_pmos w=48u   l=0.13u ng=16  $ 320 uA, 16 replica fingers
+xfm1 x    vg1  vcas vdd  sg13_lv_pmos w=48u   l=0.13u ng=16  $ about 325 uA
 xfsk x    nb   vss  vss  sg13_lv_nmos w=34u   l=1u    ng=17  $ seventeen nb units, 340 uA
-xfd  x    x    vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1   $ takes the 20 uA that xfm1 leaves
+xfd  x    x    vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1   $ takes the 14 uA that xfm1 leaves
 xfm2 vcas x    vdd  vdd  sg13_lv_pmos w=48u   l=0.13u ng=24  $ 24 times xfd
 xccs vcas vss  cap_cmim w=65u l=65u                          $ 6.3 pF, with about 3 pF of the array's gates
 
