@@ -30,6 +30,7 @@ BENCHES = (
 )
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
+VERDICT     = re.compile(r"^row (\w+), (met|missed) on ")
 NUMBER      = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -45,6 +46,16 @@ def parse_figures(text):
         if match:
             figures.setdefault(match.group(1), []).append(match.group(2))
     return figures
+
+
+def parse_verdicts(text):
+    """signoff's own verdict on each row it printed, as row -> set of verdicts."""
+    verdicts = {}
+    for line in text.splitlines():
+        match = VERDICT.match(line)
+        if match:
+            verdicts.setdefault(match.group(1), set()).add(match.group(2))
+    return verdicts
 
 
 def read_value(printed):
@@ -102,8 +113,8 @@ def limit_text(limit):
     return f"at most {high:g}{unit}"
 
 
-def judge(printed, limit, void=""):
-    """(value text, verdict) of one figure against its row, or recorded without one."""
+def judge(printed, limit, verdicts, void=""):
+    """(value text, verdict) of one figure, the verdict being signoff's own."""
     if void:
         return "", f"failed, {void}"
     value, reason = read_value(printed)
@@ -112,12 +123,10 @@ def judge(printed, limit, void=""):
     shown = f"{value:.4g}"
     if limit is None:
         return shown, "recorded"
-    _, low, high, _ = limit
-    if low is not None and value < low:
-        return shown, "missed"
-    if high is not None and value > high:
-        return shown, "missed"
-    return shown, "met"
+    verdict = verdicts.get(limit[0], set())
+    if len(verdict) != 1:
+        return shown, "failed, signoff gave no single verdict"
+    return shown, next(iter(verdict))
 
 
 def void_reason(stdout, bench, corner):
@@ -155,7 +164,7 @@ def run_bench(signoff, config, bench, corner, keep):
 
 
 def read_run(keep, bench, corner):
-    """Figures, void reason and netlist note of one kept run."""
+    """Figures, signoff's verdicts, void reason and netlist note of one kept run."""
     text = ""
     for log in ("run.log", "post.log"):
         if (keep / log).is_file():
@@ -166,7 +175,7 @@ def read_run(keep, bench, corner):
         match = re.match(r"Not a sign-off\. (.*?);", line)
         if match:
             netlist = match.group(1)
-    return parse_figures(text), void_reason(out, bench, corner), netlist
+    return parse_figures(text), parse_verdicts(out), void_reason(out, bench, corner), netlist
 
 
 def corner_conditions(config):
@@ -239,9 +248,9 @@ def document(corners, results, netlists, commit, reduced):
         "2 Results",
         "---------",
         "",
-        "Each figure is judged against the corner row of the specification that",
-        "names it. A figure without a row is recorded only, and a figure that could",
-        "not be read is a failure.",
+        "Each verdict is the one that `signoff sim` printed for the corner row that",
+        "names the figure. A figure without a row is recorded only, and a figure that",
+        "could not be read or has no verdict is a failure.",
         "",
         grid(("Bench", "Crossing", "Figure", "Value", "Limit", "Verdict"), result_rows),
         "",
@@ -313,11 +322,11 @@ def main(argv=None):
             keep = logs / bench / corner
             if not args.from_logs:
                 run_bench(args.signoff, args.config, bench, corner, keep)
-            printed, void, netlist = read_run(keep, bench, corner)
+            printed, verdicts, void, netlist = read_run(keep, bench, corner)
             netlists.setdefault(bench, netlist or "not reported")
             for figure in figures:
                 limit = limits.get(f"{bench}.{figure}")
-                value, verdict = judge(printed.get(figure, []), limit, void)
+                value, verdict = judge(printed.get(figure, []), limit, verdicts, void)
                 results.append((bench, corner, figure, value, limit_text(limit), verdict))
 
     results.sort(key=lambda row: names.index(row[0]))

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_crossings.py -- figure parsing and judging of the crossing runs
+# test_crossings.py -- figures and verdicts of the crossing runs
 # ==============================================================================
 
 import importlib.util
@@ -63,29 +63,40 @@ def test_limit_text(limits):
 
 
 # ------------------------------------------------------------------------------
-# Judging
+# Verdicts
 # ------------------------------------------------------------------------------
 
-def test_met_and_missed(limits):
+def verdicts():
+    return crossings.parse_verdicts((CASES / "sparam_signoff.out").read_text())
+
+
+def test_signoff_verdicts_are_taken_as_printed(limits):
     printed = figures("sparam_post.log")
-    assert crossings.judge(printed["s11_max_db"], limits["sparam.s11_max_db"]) == ("-10.91", "met")
-    assert crossings.judge(printed["gain_min_db"], limits["sparam.gain_min_db"]) == ("9.816", "missed")
-    assert crossings.judge(printed["step_max_db"], limits["sparam.step_max_db"]) == ("2.35", "missed")
+    assert crossings.judge(printed["s11_max_db"], limits["sparam.s11_max_db"], verdicts()) == ("-10.91", "met")
+    assert crossings.judge(printed["gain_min_db"], limits["sparam.gain_min_db"], verdicts()) == \
+        ("9.816", "missed")
+    assert crossings.judge(printed["step_max_db"], limits["sparam.step_max_db"], verdicts()) == \
+        ("2.35", "missed")
 
 
-def test_both_bounds_of_a_window(limits):
-    window = limits["startup.ibias_ratio"]
-    assert crossings.judge(["0.94"], window)[1] == "missed"
-    assert crossings.judge(["1.06"], window)[1] == "missed"
-    assert crossings.judge(["1.0"], window)[1] == "met"
+def test_row_without_a_verdict_fails(limits):
+    printed = figures("startup_run.log")
+    assert crossings.judge(printed["ibias_ratio"], limits["startup.ibias_ratio"], verdicts()) == \
+        ("1", "failed, signoff gave no single verdict")
+    both = {"startup": {"met", "missed"}}
+    assert crossings.judge(["1.0"], limits["startup.ibias_ratio"], both)[1].startswith("failed")
+
+
+def test_figure_without_a_row_is_recorded():
+    assert crossings.judge(["0.62"], None, {}) == ("0.62", "recorded")
 
 
 def test_garbled_or_missing_log_fails(limits):
     printed = figures("garbled_run.log")
     for name in ("leak_ratio", "gm_state1_ms", "idc_state1_ua", "gain_min_db"):
-        value, verdict = crossings.judge(printed.get(name, []), limits["sparam.gain_min_db"])
+        value, verdict = crossings.judge(printed.get(name, []), limits["sparam.gain_min_db"], verdicts())
         assert value == "" and verdict.startswith("failed")
-    value, verdict = crossings.judge(crossings.parse_figures("").get("leak_ratio", []), None)
+    value, verdict = crossings.judge(crossings.parse_figures("").get("leak_ratio", []), None, {})
     assert verdict.startswith("failed")
 
 
@@ -94,7 +105,8 @@ def test_void_run_fails_even_with_figures(limits):
     stdout = "sparam ff_hot_low: ngspice: Error: no such function as foo,; see run.log\n"
     void = crossings.void_reason(stdout, "sparam", "ff_hot_low")
     assert void
-    assert crossings.judge(printed["s11_max_db"], limits["sparam.s11_max_db"], void)[1].startswith("failed")
+    assert crossings.judge(printed["s11_max_db"], limits["sparam.s11_max_db"], verdicts(),
+                           void)[1].startswith("failed")
     assert crossings.void_reason("sparam ff_hot_low: gain_min_db=9.8\n", "sparam", "ff_hot_low") == ""
 
 
@@ -114,15 +126,15 @@ def test_document_lists_failures_as_misses():
 # ------------------------------------------------------------------------------
 
 def test_kept_void_run_fails(limits):
-    printed, void, netlist = crossings.read_run(CASES / "kept_void", "sparam", "ss_bcs_cold")
+    printed, found, void, netlist = crossings.read_run(CASES / "kept_void", "sparam", "ss_bcs_cold")
     assert printed["gain_min_db"] == ["9.81585"]
     assert netlist == "Schematic of input_net, gm_array"
-    assert crossings.judge(printed["gain_min_db"], limits["sparam.gain_min_db"], void)[1] == \
+    assert crossings.judge(printed["gain_min_db"], limits["sparam.gain_min_db"], found, void)[1] == \
         "failed, ngspice error"
 
 
 def test_missing_run_folder_fails(limits):
-    printed, void, netlist = crossings.read_run(CASES / "no_such_run", "sparam", "tt_cold")
-    assert printed == {} and netlist == ""
-    assert crossings.judge(printed.get("gain_min_db", []), limits["sparam.gain_min_db"], void) == \
+    printed, found, void, netlist = crossings.read_run(CASES / "no_such_run", "sparam", "tt_cold")
+    assert printed == {} and found == {} and netlist == ""
+    assert crossings.judge(printed.get("gain_min_db", []), limits["sparam.gain_min_db"], found, void) == \
         ("", "failed, not printed")
