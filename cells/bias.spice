@@ -5,7 +5,7 @@
 .subckt bias vgn vcas vcm nb vdd vss
 
 * ------------------------------------------------------------------------------
-* Constant-gm loop, 162 uA a branch at tt
+* Constant-gm loop, 159 uA a branch at tt
 * ------------------------------------------------------------------------------
 * xm1 and its cascodes are one cell half of nine unit fingers, diode-connected
 * from the cascode drains, so the loop itself is the replica that vgn comes
@@ -13,13 +13,13 @@
 * falls by about the drop across xrs and both loop devices see the same Vds.
 * The wide ratio puts about 140 mV across xrs, which halves the loop's
 * sensitivity to Vt mismatch against a ratio of four.
-xm1  dm   vgn  vss  vss  sg13_lv_nmos w=9u    l=0.13u ng=9   $ nine unit fingers, 18 uA each
+xm1  dm   vgn  vss  vss  sg13_lv_nmos w=9u    l=0.13u ng=9   $ nine unit fingers, 17.6 uA each
 xc1a vgn  vref dm   vss  sg13_lv_nmos w=3.78u l=0.13u ng=9   $ always-on cascode, 0.42u a finger
 xc1b vgn  vref dm   vss  sg13_lv_nmos w=3.78u l=0.13u ng=9   $ switched cascode
 xm2  dr   vgn  rs   vss  sg13_lv_nmos w=144u  l=0.13u ng=144 $ sixteen times xm1, for a large drop across xrs
 xc2a pg   vref dr   vss  sg13_lv_nmos w=60.48u l=0.13u ng=144 $ sixteen times xc1a, like xm2
 xc2b pg   vref dr   vss  sg13_lv_nmos w=60.48u l=0.13u ng=144
-xrs  rs   vss  vss  rppd w=2u l=7.49u b=0                    $ about 1 kohm, 162 uA at tt
+xrs  rs   vss  vss  rppd w=2u l=7.6u  b=0                    $ about 1 kohm, 159 uA at tt
 xp1  pg   pg   vdd  vdd  sg13_lv_pmos w=128u  l=2u    ng=8   $ 20 uA a finger, long against the Vds gap to xp2
 xp2  vgn  pg   vdd  vdd  sg13_lv_pmos w=128u  l=2u    ng=8
 xcgn vgn  vss  cap_cmim w=45u l=45u                          $ 3 pF against the gate resistors' coupling
