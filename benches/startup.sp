@@ -18,54 +18,37 @@ rgp  vgn  gp   5k
 rgn  vgn  gn   5k
 cgp  gp   0    1p
 cgn  gn   0    1p
-cvc  vcas 0    3p
+cvc  vcas 0    2p
 xnb  vdd  nb   0  0  sg13_lv_nmos w=2u l=1u ng=1
 rcm  vcm  0    20k
 
-* loop kick
-* 30 uA pushed into and then pulled out of vgn, the loop's diode node, for
-* 20 ns each once the ramp is over. A stable loop returns to its on state.
-ikick 0 vgn pwl(0 0 7u 0 7.002u 30u 7.02u 30u 7.022u 0 8u 0 8.002u -30u 8.02u -30u 8.022u 0)
-
-.nodeset v(xdut.pg)=0.6 v(nb)=0.5 v(vgn)=0.62 v(xdut.vref)=0.93 v(vcas)=0.95 v(xdut.x)=0.6 v(xdut.vg1)=0.37 v(xdut.st)=0
+.nodeset v(xdut.pg)=0.6 v(nb)=0.5
 
 .control
-save v(nb) v(vcas) @n.xdut.xm2.nsg13_lv_nmos[ids] @n.xdut.xsi.nsg13_lv_nmos[ids] @n.xdut.xsp.nsg13_lv_pmos[ids]
+save v(nb) v(vcas) @n.xdut.xn2.nsg13_lv_nmos[ids] @n.xdut.xsi.nsg13_lv_nmos[ids] @n.xdut.xsp.nsg13_lv_pmos[ids]
 
 * on state
 op
-let ion = 1e6*@n.xdut.xm2.nsg13_lv_nmos[ids]
+let ion = 1e6*@n.xdut.xn2.nsg13_lv_nmos[ids]
 let nbon = v(nb)
 echo "ibias_on_ua = $&ion"
 echo "nb_on_v = $&nbon"
 set ion_value = $&ion
 
 * supply ramp from zero
-tran 2n 9u uic
-meas tran iref_ramp find @n.xdut.xm2.nsg13_lv_nmos[ids] at=6.9u
-meas tran nb_end find v(nb) at=6.9u
-meas tran inject_end find @n.xdut.xsi.nsg13_lv_nmos[ids] at=6.9u
-meas tran pullup_end find @n.xdut.xsp.nsg13_lv_pmos[ids] at=6.9u
-let iramp = 1e6*iref_ramp
+tran 2n 6u uic
+let last = length(v(nb)) - 1
+let iref_end = @n.xdut.xn2.nsg13_lv_nmos[ids][last]
+let inject_end = @n.xdut.xsi.nsg13_lv_nmos[ids][last]
+let pullup_end = @n.xdut.xsp.nsg13_lv_pmos[ids][last]
+let nb_end = v(nb)[last]
+let iramp = 1e6*iref_end
 let ratio = iramp/$ion_value
 let leak = 1e6*(abs(inject_end)+abs(pullup_end))
 echo "ibias_ramp_ua = $&iramp"
 echo "nb_ramp_v = $&nb_end"
 echo "ibias_ratio = $&ratio"
 echo "startup_leak_ua = $&leak"
-
-* kick recovery, 180 ns after each release
-meas tran kick_peak max @n.xdut.xm2.nsg13_lv_nmos[ids] from=7u to=7.1u
-meas tran kick_high_a max @n.xdut.xm2.nsg13_lv_nmos[ids] from=7.2u to=7.9u
-meas tran kick_low_a min @n.xdut.xm2.nsg13_lv_nmos[ids] from=7.2u to=7.9u
-meas tran kick_high_b max @n.xdut.xm2.nsg13_lv_nmos[ids] from=8.2u to=9u
-meas tran kick_low_b min @n.xdut.xm2.nsg13_lv_nmos[ids] from=8.2u to=9u
-let kick_swing = 1e6*kick_peak/$ion_value - 1
-let kick_high = max(kick_high_a, kick_high_b)
-let kick_low = min(kick_low_a, kick_low_b)
-let kick_error = max(abs(1e6*kick_high/$ion_value - 1), abs(1e6*kick_low/$ion_value - 1))
-echo "kick_swing = $&kick_swing"
-echo "kick_error = $&kick_error"
 .endc
 
 .end

@@ -5,74 +5,58 @@
 .subckt bias vgn vcas vcm nb vdd vss
 
 * ------------------------------------------------------------------------------
-* Constant-gm loop, 159 uA a branch at tt
+* Constant-gm reference, 20 uA at tt
 * ------------------------------------------------------------------------------
-* xm1 and its cascodes are one cell half of nine unit fingers, diode-connected
-* from the cascode drains, so the loop itself is the replica that vgn comes
-* from. xm2 and its cascodes are sixteen times wider, so the cascodes' Vgs
-* falls by about the drop across xrs and both loop devices see the same Vds.
-* The wide ratio puts about 140 mV across xrs, which halves the loop's
-* sensitivity to Vt mismatch against a ratio of four.
-xm1  dm   vgn  vss  vss  sg13_lv_nmos w=9u    l=0.13u ng=9   $ nine unit fingers, 17.6 uA each
-xc1a vgn  vref dm   vss  sg13_lv_nmos w=3.78u l=0.13u ng=9   $ always-on cascode, 0.42u a finger
-xc1b vgn  vref dm   vss  sg13_lv_nmos w=3.78u l=0.13u ng=9   $ switched cascode
-xm2  dr   vgn  rs   vss  sg13_lv_nmos w=144u  l=0.13u ng=144 $ sixteen times xm1, for a large drop across xrs
-xc2a pg   vref dr   vss  sg13_lv_nmos w=60.48u l=0.13u ng=144 $ sixteen times xc1a, like xm2
-xc2b pg   vref dr   vss  sg13_lv_nmos w=60.48u l=0.13u ng=144
-xrs  rs   vss  vss  rppd w=2u l=7.6u  b=0                    $ about 1 kohm, 159 uA at tt
-xp1  pg   pg   vdd  vdd  sg13_lv_pmos w=128u  l=2u    ng=8   $ 20 uA a finger, long against the Vds gap to xp2
-xp2  vgn  pg   vdd  vdd  sg13_lv_pmos w=128u  l=2u    ng=8
-xcgn vgn  vss  cap_cmim w=45u l=45u                          $ 3 pF against the gate resistors' coupling
+xn1  nb   nb   vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  $ same as the error amplifier source, so nb copies the reference
+xn2  pg   nb   rsn  vss  sg13_lv_nmos w=8u   l=1u    ng=4  $ four times xn1, the beta-multiplier ratio
+xrs  rsn  vss  vss  rppd w=1u l=24.3u b=0                  $ about 6.3 kohm, sets 20 uA at tt
+xp1  pg   pg   vdd  vdd  sg13_lv_pmos w=15u  l=1u    ng=5  $ 4 uA a finger, long for ratio accuracy and wide for headroom at 1.08 V
+xp2  nb   pg   vdd  vdd  sg13_lv_pmos w=15u  l=1u    ng=5  $ unit copy into the nb diode
+xcnb nb   vss  cap_cmim w=20u l=20u                        $ 0.6 pF against coupling onto nb
 
 * start-up
-* The pull-up is always on and about 0.2 uA strong, so st is high in any state
-* where nb has not reached threshold. Gating it by vref or vcas left a stuck
-* state at ss_cold, with both sitting near a threshold while the loop was off.
-xsp  st   vss  vdd  vdd  sg13_lv_pmos w=0.15u l=20u   ng=1   $ weak pull-up, only charges the gate of xsi
-xsn  st   nb   vss  vss  sg13_lv_nmos w=2u    l=0.5u  ng=1   $ overrides xsp as soon as nb passes threshold
-xsi  pg   st   vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ pulls pg down while the loop is off
+* The pull-up is gated by vcas rather than tied low, so it is cut off once the
+* buffer runs and the inverter draws no static current.
+xsp  st   vcas vdd  vdd  sg13_lv_pmos w=0.15u l=10u  ng=1  $ weak pull-up, only charges the gate of xsi
+xsn  st   nb   vss  vss  sg13_lv_nmos w=1u   l=0.5u  ng=1  $ overrides xsp as soon as nb passes threshold
+xsi  pg   st   nb   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ pulls pg toward nb while the reference is off
 
 * ------------------------------------------------------------------------------
-* Copies of the loop current
+* Replica of four unit fingers of a cell half
 * ------------------------------------------------------------------------------
-xpn  nb   pg   vdd  vdd  sg13_lv_pmos w=16u   l=2u    ng=1   $ one finger, about 20 uA
-xnb  nb   nb   vss  vss  sg13_lv_nmos w=2u    l=1u    ng=1   $ same as the error amplifier source
-xcnb nb   vss  cap_cmim w=20u l=20u                          $ 0.6 pF against coupling onto nb
-xpr  vref pg   vdd  vdd  sg13_lv_pmos w=32u   l=2u    ng=2   $ about 40 uA, 20 uA for the stack and 20 uA for xfr
+xpr  vgn  pg   vdd  vdd  sg13_lv_pmos w=54u  l=1u    ng=18 $ 18 fingers, 72 uA, 18 uA for each replica finger
+xri  rsrc vgn  vss  vss  sg13_lv_nmos w=4u   l=0.13u ng=4  $ four input fingers of 1u
+xrc1 vgn  vcas rsrc vss  sg13_lv_nmos w=1.68u  l=0.13u ng=4  $ four cascode fingers of 0.42u
+xrc2 vgn  vcas rsrc vss  sg13_lv_nmos w=1.68u  l=0.13u ng=4  $ second cascode of each finger
+xcgn vgn  vss  cap_cmim w=45u l=45u                        $ 3 pF, vgn only supplies leakage through the gate resistors
 
 * ------------------------------------------------------------------------------
 * Cascode reference
 * ------------------------------------------------------------------------------
-* vref = Vgs(xgc stack) + I*R(xrv). Part of the input device's Vds margin
+* vref = Vgs(xgc stack) + I*R(xrv). The stack runs at about seven times the
+* cascode's current per square, so part of the input device's Vds margin
 * follows its overdrive and the rest follows the reference current through
-* rppd.
-xgc1 vref vref gs1  vss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ short like the cascode, so DIBL and Vt track it
-xgc2 gs1  vref gs2  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
-xgc3 gs2  vref gs3  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
-xgc4 gs3  vref gs4  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
-xgc5 gs4  vref gs5  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
-xgc6 gs5  vref gx   vss  sg13_lv_nmos w=1u    l=0.13u ng=1
-xrv  gx   vss  vss  rppd w=1u l=15u b=0                      $ about 4 kohm, centres the Vds margin over the corners
-xcvr vref vss  cap_cmim w=25u l=25u                          $ 0.9 pF filter on the buffer input
+* rppd. Four devices in series give that ratio with over ten times the gate area
+* of a single narrow device, for lower Vt mismatch.
+xpg  vref pg   vdd  vdd  sg13_lv_pmos w=18u  l=1u    ng=6  $ 24 uA
+xgc1 vref vref gs1  vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ short like the cascode, so DIBL and Vt track it
+xgc2 gs1  vref gs2  vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ rest of the stack, same unit
+xgc3 gs2  vref gs3  vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ same unit
+xgc4 gs3  vref gx   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ same unit
+xrv  gx   vss  vss  rppd w=1u l=15u b=0                    $ about 4 kohm, centers the Vds margin over the corners
+xcvr vref vss  cap_cmim w=25u l=25u                        $ 0.9 pF filter on the buffer input
 
 * ------------------------------------------------------------------------------
 * vcas buffer
 * ------------------------------------------------------------------------------
-* Flipped follower with a mirror output. xfm1 senses vcas at its source and
-* steers the sink current between itself and the diode xfd, and xfm2 returns
-* 24 times the diode current to vcas. A full-range code change draws about
-* 1.5 pC of cascode gate charge in 100 ps and pulls vcas down by about 150 mV,
-* so xfm1 turns off and xfm2 sources milliamperes until vcas is back. The
-* decoupling is kept small, because a larger one slows the final approach more
-* than it shrinks the dip.
-xfr  vref vg1  vg1  vdd  sg13_lv_pmos w=2.5u  l=0.13u ng=1   $ a little denser than a finger of xfm1, whose Vsd is lower
-xfrs vg1  nb   vss  vss  sg13_lv_nmos w=2u    l=1u    ng=1   $ one nb unit
-xcg1 vg1  vss  cap_cmim w=50u l=50u                          $ 3.8 pF, holds vg1 against xfm1's gate coupling from the dip
-xfm1 x    vg1  vcas vdd  sg13_lv_pmos w=48u   l=0.13u ng=16  $ about 325 uA
-xfsk x    nb   vss  vss  sg13_lv_nmos w=34u   l=1u    ng=17  $ seventeen nb units, 340 uA
-xfd  x    x    vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1   $ takes the 14 uA that xfm1 leaves
-xfm2 vcas x    vdd  vdd  sg13_lv_pmos w=48u   l=0.13u ng=24  $ 24 times xfd
-xccs vcas vss  cap_cmim w=65u l=65u                          $ 6.3 pF, with about 3 pF of the array's gates
+xbt  tail nb   vss  vss  sg13_lv_nmos w=4u   l=1u    ng=2  $ two nb units, 40 uA tail
+xba  bo   vref tail vss  sg13_lv_nmos w=4u   l=0.13u ng=2  $ input pair, 20 uA a side
+xbb  bd   vcas tail vss  sg13_lv_nmos w=4u   l=0.13u ng=2  $ matches xba
+xbpd bd   bd   vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ density of xbps, keeps the systematic offset small
+xbpo bo   bd   vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ matches xbpd
+xbps vcas bo   vdd  vdd  sg13_lv_pmos w=40u  l=0.13u ng=20 $ pass device, wide for 0.14 V of headroom at ss_hot
+xbsk vcas nb   vss  vss  sg13_lv_nmos w=16u  l=1u    ng=8  $ eight nb units, 160 uA class-A pull-down
+xccs vcas vss  cap_cmim w=180u l=180u                      $ 48 pF, takes the cascode gate charge of a code change
 
 * ------------------------------------------------------------------------------
 * Common-mode reference

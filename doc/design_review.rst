@@ -39,7 +39,7 @@ the row of signoff/pending that holds it.
      - The inductor resonates the output node near 2 GHz with about 2 ohm of
        rppd a side in series, and the split straight cascode keeps the drain
        capacitance down.
-     - sparam peak_gain at every corner. The row is unmet (signoff/pending).
+     - sparam peak_gain at every corner.
    * - R3
      - A disabled half loads the outputs through two cascodes on a shared
        source; the step from code 16 to 17 reaches 1.75 to 2.13 dB.
@@ -78,7 +78,7 @@ the row of signoff/pending that holds it.
      - medium
      - Buffered vcas with 48 pF of cap_cmim, one net for cascodes and
        drivers.
-     - whole bench vcas_settle figures. The 2 mV target is missed at tt
+     - whole bench vcas_settle figures. The 2 mV target is missed
        (signoff/pending, vcas_settling).
    * - R8
      - At ss_cold an NMOS error-amplifier pair has no room for its tail and
@@ -92,8 +92,8 @@ the row of signoff/pending that holds it.
        P1dB swing.
      - medium
      - Stack budgeted at 85 C with the reference current there.
-     - compression p1db at ss_hot. The crossing runs are not made yet
-       (signoff/pending, crossings).
+     - compression p1db at ss_hot, and the ff_hot_low crossing in
+       doc/crossings.rst.
 
 2 Second review
 ---------------
@@ -133,3 +133,60 @@ specification.
        when each half gets its own crossed gate net.
      - gm_cell disabled_leak row at every corner and the planted fault
        crossed_gate_per_half.
+
+3 Review of the second cut
+--------------------------
+
+The plan for gain margin over corners was reviewed by one reviewer with no
+part in it, from the specification, the plan and the first cut's netlists,
+by hand arithmetic. Five faults were found. The table gives each with the
+fix that the design carries and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - PMOS sources twice as long leave saturation before the 0.18 V upward
+       peak at ss_hot, so P1dB falls below -3 dBm.
+     - high
+     - The sources stay at 0.3 um, now 1000 um wide, and the stack was
+       checked at ss_hot at the final current.
+     - compression p1db at every corner; the ff_hot_low crossing in
+       doc/crossings.rst.
+   * - S2
+     - The coil's own loss caps the output impedance near 350 ohm, so a
+       400 ohm target cannot be met.
+     - medium
+     - Series rppd cut to 1 ohm a side and the sources narrowed, aiming near
+       300 ohm; the gain comes mainly from the input resonator.
+     - sparam zout_real_ohm and zout_imag_ohm at every corner (code 17,
+       2 GHz, the PA's 200 fF taken off), and peak_gain.
+   * - S3
+     - A gm reference follows rppd, so gm falls about 0.9 dB at the slow
+       corners, and a "within 10 % of tt current" acceptance rejects a correct
+       design.
+     - high
+     - Not in the design yet. A loop on unit fingers judged by unit gm times
+       R was built and not kept (doc/failures.rst, entry 7), so the first
+       reference stays, and the input resonator carries ss_cold.
+     - sparam peak_gain at ss_hot and ss_cold; signoff/pending,
+       bias_reference.
+   * - S4
+     - A reference loop of single fingers spreads its current 15 % at one
+       sigma, worth 0.8 dB and 4 mA.
+     - high
+     - Not in the design yet, for the reason of S3.
+     - sparam step rows in the 20-sample run; signoff/pending,
+       bias_reference.
+   * - S5
+     - Without an input resonator ss_hot ends near 9.5 dB.
+     - high
+     - A 10 nH Q-8 coil across the gates, 740 fingers a side.
+     - sparam input_match, peak_gain, stability_k and stability_delta at
+       every corner, and noise_figure.

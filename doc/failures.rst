@@ -53,8 +53,8 @@ Code 17 reaches 7.82 dB at ss_cold and at most 9.86 dB over the four corners
 from 1.6 to 2.4 GHz (signoff run, schematic). The transconductance per gate
 capacitance is bounded by the input match, and the load by the 100 ohm PA,
 so the gain stays near 10.5 dB at 26 mA. At ss_cold the constant-gm reference
-also falls to 61 % of its tt current. The second cut (entries 6 and 7)
-fixes it.
+also falls to 61 % of its tt current. The second cut (entry 6) lifts every
+corner above the row, and the reference is still open (entry 7).
 
 5 vcas settles too slowly after the 17 to 0 jump
 ------------------------------------------------
@@ -94,3 +94,50 @@ ff_cold   12.43               -13.99
 
 The ss_cold corner stays below the 10.5 dB target because the reference
 current still falls there.
+
+7 Constant-gm loop on unit fingers, built and not kept
+------------------------------------------------------
+
+The reference runs on 1 um devices, so its current follows 1/(mu R^2) and
+falls at ss_cold. A cascoded constant-gm loop on the array's own unit finger
+(1 um by 0.13 um at about 18 uA), nine fingers against 144, with its diode
+side as the replica for vgn, was built to replace it. It held unit gm times R
+within -4.3 % to +0.3 % of tt over the four corners and spread its current
+4.2 % at one sigma in 20 mismatch samples (bias_op, schematic), and a
+flipped-follower vcas buffer with 6.3 pF returned a 1.5 pC step within
+1.6 mV at 1.5 ns in bias_op. The way there met these failures:
+
+* The start-up injector fed only the nb diode, because the loop's cascodes
+  wait on vref, so the loop stayed near 0.1 uA at both slow corners.
+* A start-up pull-up gated by vcas, and then by vref, stayed off while the
+  loop was off, which left a stuck state at ss_cold.
+* A PMOS mirror at 0.5 um moved gm times R by -6.5 % at ss_cold, and a loop
+  ratio of four spread the current 8 % at one sigma.
+
+It was not kept, for two reasons found once it ran in the whole core. The
+operating point of pga_core at ss_cold, and in the mismatch samples at tt,
+failed gmin and source stepping and was found only by ngspice's transient
+fallback, so each operating point took about 45 s and the sparam bench at
+ss_cold ran past its time limit in the sign-off run. Raising itl1, reltol,
+gmin or vntol, nodesets on the loop nodes, the first buffer in its place and
+a loop without its start-up all failed alike (design deck of pga_core at
+ss_cold, not kept). And in the whole bench vcas was still 19.0 mV away 1.5 ns
+after the 4 to 17 jump at tt, because the bench's single charge pulse does
+not represent the array's drivers. The first reference, with its replica
+scaled to the 0.42 um cascodes, is back in place, and the item stays in
+signoff/pending.
+
+8 Extracted fingers simulated eight times slower with more gate capacitance
+---------------------------------------------------------------------------
+Magic extracts each finger of the drawn array as its own device, 8,340 in
+all, which made the sparam bench take about 36 minutes a corner. The kit's
+model also gives a lone finger more gate capacitance than the same finger in
+a multi-finger device: ten separate 1 um fingers read 12.5 fF at tt against
+8.9 fF for one device of ten (a design deck, not kept). Every RF bench
+therefore simulates the extraction with the fingers of each drawn device
+joined into one device of the kit's multi-finger form (pga/merge.py), 578
+devices with every extracted capacitor kept, which is how the layout draws
+them. With separate fingers the band minimum of code 17 at tt was 10.92 dB
+against 11.93 dB joined, both with the coils of entry 6 (a design deck of
+pga_core at four codes, not kept). The coils were then retuned to 10 nH at
+the gates and 7 nH at the output for the joined extraction.
