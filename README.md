@@ -37,7 +37,29 @@ The blocks are listed in the table below, one hand-written SPICE subcircuit a fi
 
 The figures are those of `signoff run signoff/pga.toml` and `signoff run signoff/gm_array.toml` in CI, with the transconductor array drawn and extracted and every other block on its schematic with estimated wire loads. The model is not built, so no figure comes from it.
 
-Every unmet row and every part not built yet stands in signoff/pending with its reason. CI prints that list.
+The table gives each row at tt and at its worst corner or sample. "Extracted core" means the drawn array's joined extraction (pga/merge.py) with every other block on its schematic.
+
+| Row | Limit | tt | Worst | Netlist |
+|---|---|---|---|---|
+| Peak gain, code 17, 1.6 to 2.4 GHz | at least 10 dB | 12.00 dB | 10.06 dB at ss_cold | extracted core |
+| Steps at 2 GHz | 1.0 to 2.0 dB | 1.36 to 1.60 dB | 1.35 dB at ss_cold, 1.60 dB at tt | extracted core |
+| Steps in the 20-sample mismatch run | 1.0 to 2.0 dB | | 1.22 to 1.66 dB | extracted core |
+| S11, every code, in band | at most -10 dB | -13.96 dB | -13.66 dB at ss_hot | extracted core |
+| Rollet K, 0.1 to 10 GHz | above 1 | 4.56 | 4.56 at tt | extracted core |
+| abs(Delta), 0.1 to 10 GHz | below 1 | 0.782 | 0.785 at ss_cold | extracted core |
+| Phase step at 2 GHz (stretch) | at most 5 deg | 0.87 deg | 1.13 deg at ss_cold | extracted core |
+| Output P1dB, code 17 | at least -3 dBm | +3.42 dBm | +1.14 dBm at ss_cold | extracted core |
+| Noise figure, code 17, estimate from .noise (stretch) | at most 8 dB | 5.14 dB | 5.61 dB at ss_cold | extracted core |
+| Amplitude error, whole circuit in transient | at most 1 dB | 0.11 dB | 0.36 dB at ss_hot | extracted core |
+| Supply current | at most 30 mA | 27.50 mA | | extracted core |
+| Common-mode loop phase margin | at least 45 deg | 81.0 deg | 79.3 deg at ff_cold | extracted core |
+| Start-up current ratio | 0.95 to 1.05 | | 1.000 | schematic |
+| Disabled-cell leak, 28-finger gm_cell (own row) | at most 0.005 | | 9.9e-6 at ss_cold | schematic |
+| Disabled-cell leak in the mismatch run (own row) | at most 0.05 | | 0.031 | schematic |
+
+The output impedance of the stage without the PA at 2 GHz and code 17 is 258 + j7 ohm at tt and 233 - j15 ohm at ss_hot (sparam). The drawn core is 156.7 um by 111.6 um (17,488 um2) with 4,460 fF of extracted wiring capacitance over all its nets, passes DRC and LVS, and gives 122.8 mS of transconductance at code 17 at tt, 92.4 mS at ss_hot and 158.2 mS at ff_cold (gm_array configuration, extracted). doc/gm_array.png shows it.
+
+The model, the decoder's bench, reset test and flow are not built, so their rows are not measured. Every unmet row and every part not built yet stands in signoff/pending with its reason. CI prints that list.
 
 ## 3 Use
 
