@@ -36,7 +36,6 @@ DISABLED_CONDUCTANCE = 11.5e-6
 LOAD_CONDUCTANCE = 32e-3
 
 
-
 def step_ratio(step_db: float = STEP_DB) -> float:
     return 10 ** (step_db / 20)
 

@@ -5,10 +5,11 @@
 
 Magic extracts every gate finger of the drawn array as its own device, about
 8,000 in all, which makes each RF bench many times slower than the schematic.
-Fingers of one model and length on the same four nets (drain and source in
-either order) are joined into one device of their summed width, junction
-areas and perimeters, with ng the number of fingers, so the PDK model sees
-the same finger width.  Capacitors are kept as extracted.
+Fingers of one model on the same four nets (drain and source in either
+order), with the same width, length and every other parameter that is not
+summed, are joined into one device of their summed width, junction areas and
+perimeters, with ng the number of fingers, so the PDK model sees the same
+finger width.  Capacitors are kept as extracted.
 
     python3 -m pga.merge EXTRACTED MERGED
 """
@@ -71,7 +72,10 @@ def merge(lines, source="netlist"):
             (drain, gate, source_net, bulk, model), keys = parse_device(line.split(), where)
             if source_net < drain:
                 drain, source_net = source_net, drain
-            group = (model, drain, gate, source_net, bulk, keys["l"], keys["w"])
+            # Every parameter that is not summed belongs to the group, so
+            # fingers that differ in any of them are never joined.
+            fixed = tuple(sorted((key, text) for key, text in keys.items() if key not in SUMMED))
+            group = (model, drain, gate, source_net, bulk, keys["w"], fixed)
             devices.setdefault(group, []).append((keys, where))
         elif state == "inside":
             others.append(raw)
@@ -84,7 +88,8 @@ def merge(lines, source="netlist"):
 
     merged = []
     for index, (group, fingers) in enumerate(devices.items()):
-        model, drain, gate, source_net, bulk, length, _ = group
+        model, drain, gate, source_net, bulk, _, _ = group
+        length = fingers[0][0]["l"]
         sums = {key: sum(value(keys.get(key, "0"), where) for keys, where in fingers) for key in SUMMED}
         parameters = " ".join(f"{key}={sums[key]:.6g}" for key in SUMMED)
         extra = " ".join(f"{key}={text}" for key, text in fingers[0][0].items()

@@ -408,20 +408,27 @@ def draw_dummy(pen, layout, x):
 DUMMY = 2 * 0.51 + 0.3 + 0.6 + 0.6
 
 
-def draw_half_buses(pen, left, right):
-    """Row buses of one half; the gate bus stops short of the dummies."""
-    pen.box("activ", left, Y_PTAP[0], right, Y_PTAP[1])
-    pen.box("psd", left - 0.1, Y_PTAP[0] - 0.1, right + 0.1, Y_PTAP[1] + 0.1)
-    pen.box("m1", left, Y_PTAP[0], right, Y_PTAP[1])
+def tie_strip(pen, left, right, band):
+    """A substrate or well tie: Activ and Metal1 contacted every 0.5 um, under
+    a Metal2 rail joined every 2 um."""
+    y = sum(band) / 2
+    pen.box("activ", left, band[0], right, band[1])
+    pen.box("m1", left, band[0], right, band[1])
     x = left + 0.2
     while x + 0.2 < right:
-        pen.centred("cont", x, sum(Y_PTAP) / 2, CONT, CONT)
+        pen.centred("cont", x, y, CONT, CONT)
         x += 0.5
     x = left + 0.5
     while x + 0.5 < right:
-        pen.centred("via1", x, sum(Y_PTAP) / 2, VIA, VIA)
+        pen.centred("via1", x, y, VIA, VIA)
         x += 2.0
-    pen.box("m2", left, sum(Y_PTAP) / 2 - BUS_WIDTH / 2, right, sum(Y_PTAP) / 2 + BUS_WIDTH / 2)
+    pen.box("m2", left, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2)
+
+
+def draw_half_buses(pen, left, right):
+    """Row buses of one half; the gate bus stops short of the dummies."""
+    pen.box("psd", left - 0.1, Y_PTAP[0] - 0.1, right + 0.1, Y_PTAP[1] + 0.1)
+    tie_strip(pen, left, right, Y_PTAP)
     pen.box("m2", left, Y_VSS_IN - BUS_WIDTH / 2, right, Y_VSS_IN + BUS_WIDTH / 2)
 
     # gate bus: Metal1 under the bars, Metal2 past the dummies
@@ -443,17 +450,7 @@ def draw_driver_buses(pen, left, right):
     for y in Y_PD:
         pen.box("m2", left, y + 0.905 - 0.1, right, y + 0.905 + 0.1)
     pen.box("nwell", left - 0.4, Y_NWELL[0], right + 0.4, Y_NWELL[1])
-    pen.box("activ", left, Y_NTAP[0], right, Y_NTAP[1])
-    pen.box("m1", left, Y_NTAP[0], right, Y_NTAP[1])
-    x = left + 0.2
-    while x + 0.2 < right:
-        pen.centred("cont", x, sum(Y_NTAP) / 2, CONT, CONT)
-        x += 0.5
-    x = left + 0.5
-    while x + 0.5 < right:
-        pen.centred("via1", x, sum(Y_NTAP) / 2, VIA, VIA)
-        x += 2.0
-    pen.box("m2", left, sum(Y_NTAP) / 2 - BUS_WIDTH / 2, right, sum(Y_NTAP) / 2 + BUS_WIDTH / 2)
+    tie_strip(pen, left, right, Y_NTAP)
 
 
 # ------------------------------------------------------------------------------

@@ -30,6 +30,18 @@ def test_parallel_fingers_join_whatever_their_orientation():
     assert float(second["w"]) == pytest.approx(0.5e-6) and second["ng"] == "1"
 
 
+def test_fingers_that_differ_in_another_parameter_stay_apart():
+    lines = [".subckt x a g b",
+             "X0 a g b b sg13_lv_nmos w=1u l=0.13u pre_layout=0",
+             "X1 b g a b sg13_lv_nmos w=1u l=0.13u pre_layout=1",
+             "X2 a g b b sg13_lv_nmos l=0.13u w=1u pre_layout=0",
+             ".ends"]
+    joined = devices(merge(lines))
+    assert len(joined) == 2
+    assert sorted(device[-1] for device in joined) == ["pre_layout=0", "pre_layout=1"]
+    assert sorted(device[-2] for device in joined) == ["ng=1", "ng=2"]
+
+
 def test_capacitors_and_ports_stay():
     lines = merge((CASES / "fingers.spice").read_text().splitlines())
     assert lines[1].startswith(".subckt pair")
