@@ -1,6 +1,6 @@
 * bias operating point and vcas buffer
 * ==============================================================================
-* bias_op.sp -- bias outputs, currents and vcas impedance
+* bias_op.sp -- bias outputs, currents, the loop's gm times R and vcas impedance
 * ==============================================================================
 
 .options method=gear reltol=1e-4
@@ -35,7 +35,12 @@ iq   vcas 0    dc 0 ac 1 pwl(0 0 1n 0 1.02n 10m 1.1n 10m 1.12n 0 1.14n -10m 1.22
 op
 let idd      = -1e6*i(vdd)
 let iref     = 1e6*@n.xdut.xn2.nsg13_lv_nmos[ids]
+let iloop    = 1e6*@n.xdut.xm2.nsg13_lv_nmos[ids]
 let ifinger  = 1e6*@n.xdut.xri.nsg13_lv_nmos[ids]/4
+let gm_unit  = 1e3*@n.xdut.xm1.nsg13_lv_nmos[gm]/9
+let r_loop   = v(xdut.rs)/@n.xdut.xm2.nsg13_lv_nmos[ids]
+let gm_r     = gm_unit*r_loop/1e3
+let vds_skew = 1000*(@n.xdut.xm2.nsg13_lv_nmos[vds] - @n.xdut.xm1.nsg13_lv_nmos[vds])
 let inb      = -1e6*i(vnbd)
 let margin   = 1000*(@n.xdut.xri.nsg13_lv_nmos[vds] - @n.xdut.xri.nsg13_lv_nmos[vdss])
 let offset   = 1000*(v(vcas) - v(xdut.vref))
@@ -46,7 +51,12 @@ let vcm_20k  = v(vcm)
 let icm_20k  = i(vcml)
 echo "idd_ua = $&idd"
 echo "iref_ua = $&iref"
+echo "loop_ua = $&iloop"
 echo "replica_finger_ua = $&ifinger"
+echo "gm_unit_ms = $&gm_unit"
+echo "r_loop_ohm = $&r_loop"
+echo "gm_r = $&gm_r"
+echo "loop_vds_skew_mv = $&vds_skew"
 echo "nb_sink_ua = $&inb"
 echo "vgn_v = $&vgn_op"
 echo "vcas_v = $&vcas_op"

@@ -141,3 +141,32 @@ them. With separate fingers the band minimum of code 17 at tt was 10.92 dB
 against 11.93 dB joined, both with the coils of entry 6 (a design deck of
 pga_core at four codes, not kept). The coils were then retuned to 10 nH at
 the gates and 7 nH at the output for the joined extraction.
+
+9 Constant-gm loop beside the first reference: no operating point at ss_cold
+----------------------------------------------------------------------------
+
+The loop of entry 7 was built a second time beside the 1 um reference, taking
+only vref from it, with its current copied into the four-finger replica that
+makes vgn. Its first form had a start-up sink gated by nb, and then one
+switched by the loop's diode node. In a design deck of pga_core with the core
+extracted at ss_cold (codes 17, 16, 1 and 0, not kept), the operating point
+again failed gmin and source stepping at some codes and came only from
+ngspice's transient fallback. Changing abstol, vntol, itl1, gminsteps, rshunt
+or the solver (KLU) moved which codes failed and cured none. In one form the
+fallback ended with the whole core off, 0.28 mA from the supply, so that
+fallback does not even ensure the on state.
+
+The same deck narrowed the cause. The bias subcircuit alone converged by gmin
+stepping; pga_core with the loop built but its current kept out of vgn
+converged; and pga_core with the loop driving vgn but the common-mode loop
+replaced by a fixed vpg converged. The failure needs both loops: the reference
+loop has an off state that only its start-up leaves, and, as read from these
+runs (not proven), the jump from that state while gmin steps down is one that
+the core and its common-mode loop cannot follow.
+
+Fix: a sink of about 0.4 uA that is always on (a 0.15 um by 40 um NMOS with
+its gate on vdd) on the loop's PMOS diode, so the loop has no off state and
+needs no switch, and the 1 um reference's start-up pull-up always on too. The
+operating point of pga_core then converged by gmin stepping at all four
+corners and all four codes of the deck. This third attempt is the design's
+reference; its figures are in the README.
