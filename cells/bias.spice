@@ -26,15 +26,16 @@ xsi  pg   st   nb   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ pulls pg toward nb 
 * Constant-gm loop on unit fingers, 162 uA a branch at tt
 * ------------------------------------------------------------------------------
 * xm1 is nine of the array's input fingers and xm2 144, both under cascodes of
-* the cell's 0.42 um fingers on vref, so the loop holds a unit finger's gm
-* near a constant over the rppd of xlr. xm2's cascodes are sixteen times
-* wider too, so their Vgs falls by about the drop across xlr and both loop
-* devices see the same Vds. The loop runs beside the 1 um reference and takes
-* only vref from it, so its current does not follow mobility.
+* the cell's 0.42 um fingers on vref, so the loop holds a unit finger's gm,
+* rather than its current, near a constant over the rppd of xlr. xm2's
+* cascodes are sixteen times wider too, so their Vgs falls by about the drop
+* across xlr and both loop devices see the same Vds, within 16 mV over the
+* corners (bias_op). The loop runs beside the 1 um reference and takes only
+* vref from it.
 xm1  dm   lg   vss  vss  sg13_lv_nmos w=9u     l=0.13u ng=9   $ nine unit fingers, 18 uA each
 xc1a lg   vref dm   vss  sg13_lv_nmos w=3.78u  l=0.13u ng=9   $ the cell's always-on cascode, 0.42u a finger
 xc1b lg   vref dm   vss  sg13_lv_nmos w=3.78u  l=0.13u ng=9   $ the cell's switched cascode
-xm2  dr   lg   rs   vss  sg13_lv_nmos w=144u   l=0.13u ng=144 $ sixteen times xm1, about 140 mV across xlr
+xm2  dr   lg   rs   vss  sg13_lv_nmos w=144u   l=0.13u ng=144 $ sixteen times xm1, about 160 mV across xlr at tt
 xc2a lp   vref dr   vss  sg13_lv_nmos w=60.48u l=0.13u ng=144 $ sixteen times xc1a, like xm2
 xc2b lp   vref dr   vss  sg13_lv_nmos w=60.48u l=0.13u ng=144
 xlr  rs   vss  vss  rppd w=2u l=7.49u b=0                     $ about 1 kohm, 162 uA at tt

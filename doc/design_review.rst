@@ -172,18 +172,22 @@ fix that the design carries and the test or run that covers it.
        corners, and a "within 10 % of tt current" acceptance rejects a correct
        design.
      - high
-     - Not in the design yet. A loop on unit fingers judged by unit gm times
-       R was built and not kept (doc/failures.rst, entry 7), so the first
-       reference stays, and the input resonator carries ss_cold.
-     - sparam peak_gain at ss_hot and ss_cold; signoff/pending,
-       bias_reference.
+     - A cascoded constant-gm loop of nine against 144 of the array's unit
+       fingers, beside the 1 um reference and started by an always-on sink,
+       sets the array's current through a four-finger replica
+       (doc/failures.rst, entries 7 and 9). It is judged by unit gm times the
+       loop's rppd, not by its current.
+     - bias_op gm_r, row bias_gm_r at every corner; startup ibias_ratio (row
+       startup) and kick_error (row bias_loop_kick) at every corner; sparam
+       peak_gain at ss_hot and ss_cold.
    * - S4
      - A reference loop of single fingers spreads its current 15 % at one
        sigma, worth 0.8 dB and 4 mA.
      - high
-     - Not in the design yet, for the reason of S3.
-     - sparam step rows in the 20-sample run; signoff/pending,
-       bias_reference.
+     - The loop's devices are nine and 144 unit fingers at a ratio of
+       sixteen, which puts about 160 mV across its rppd at tt.
+     - bias_op loop_ua in the 20-sample run, row bias_loop_mismatch; sparam
+       step rows in the 20-sample run.
    * - S5
      - Without an input resonator ss_hot ends near 9.5 dB.
      - high

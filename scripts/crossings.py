@@ -21,8 +21,9 @@ LOGS        = "build/crossings"
 # bench, block, figures
 BENCHES = (
     ("gm_cell",     "gm_cell",     ("leak_ratio",)),
-    ("bias_op",     "bias",        ("iref_ua", "vgn_v", "vcas_v", "vds_margin_mv")),
-    ("startup",     "bias",        ("ibias_ratio",)),
+    ("bias_op",     "bias",        ("iref_ua", "loop_ua", "gm_r", "vgn_v", "vcas_v",
+                                    "vds_margin_mv")),
+    ("startup",     "bias",        ("ibias_ratio", "kick_error")),
     ("cmfb_loop",   "cmfb, load",  ("phase_margin_deg",)),
     ("sparam",      "pga_core",    ("gain_min_db", "s11_max_db", "k_min", "delta_max",
                                     "step_min_db", "step_max_db")),
