@@ -71,7 +71,7 @@ xgc1 vref vref gs1  vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ short like the casc
 xgc2 gs1  vref gs2  vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ rest of the stack, same unit
 xgc3 gs2  vref gs3  vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ same unit
 xgc4 gs3  vref gx   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ same unit
-xrv  gx   vss  vss  rppd w=1u l=15u b=0                    $ about 4 kohm, centers the Vds margin over the corners
+xrv  gx   vss  vss  rppd w=1u l=21u b=0                    $ about 5.5 kohm, keeps the Vds margin above zero at ss_cold
 xcvr vref vss  cap_cmim w=25u l=25u                        $ 0.9 pF filter on the buffer input
 
 * ------------------------------------------------------------------------------
