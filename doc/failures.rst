@@ -169,4 +169,26 @@ its gate on vdd) on the loop's PMOS diode, so the loop has no off state and
 needs no switch, and the 1 um reference's start-up pull-up always on too. The
 operating point of pga_core then converged by gmin stepping at all four
 corners and all four codes of the deck. This third attempt is the design's
-reference; its figures are in the README.
+reference. With the cascode reference of entry 10, the sign-off run of the
+final commit (core extracted) gives a band minimum of 12.14 dB at tt,
+11.03 dB at ss_hot, 11.08 dB at ss_cold and 12.88 dB at ff_cold, S11 of
+-13.58 dB at worst, 27.99 mA at tt and a P1dB of +1.83 dBm at ss_hot. Unit gm
+times rppd is 0.1876 at tt and 0.1773 at ss_cold, and the loop current
+spreads from 157.1 to 172.1 uA in the 20-sample run.
+
+10 Loop gm times R under its row at the slow, cold crossing
+-----------------------------------------------------------
+
+With the cascode reference at 4 kohm, the crossing run (doc/crossings.rst,
+then made on commit 0f99f0f) gave unit gm times rppd of 0.1714 at ss_bcs_cold
+against the row's 0.172, and the replica's input device sat 6.7 mV below its
+saturation voltage there and 6.9 mV below at ss_cold (bias_op). The loop
+devices and the array's input fingers share that low Vds, where gm per
+current falls. A cascode reference 12 mV to 37 mV higher over the corners
+(xrv 21 um against 15 um) brought the margin to 14 mV at ss_bcs_cold and
+15 mV at ss_cold, gm times rppd to 0.1734 there, and P1dB at ss_cold from
++0.71 dBm to +1.54 dBm (compression, core extracted).
+
+Fix: xrv is 21 um, about 5.5 kohm. The crossings were run again on commit
+21a8f35, and every figure with a row met it.
+

@@ -4,6 +4,8 @@ jewelstep_pga is a dB-linear programmable-gain driver for the transmit chain of 
 
 The gain is set by how many of eighteen always-biased pseudo-differential cascode transconductor cells steer their signal into the load. A disabled cell opens crossed cascodes that split each half's current equally between both outputs, so its signal cancels while the DC current and the input capacitance stay the same on every code. Code k enables cells 0 to k, and the finger counts of the cells (pga/fingers.py) include the loading of the disabled cells. The array has 740 unit fingers a side at about 18 uA each, and a 10 nH coil across the gates resonates their capacitance near 2 GHz.
 
+The array's current comes from a cascoded constant-gm loop of nine against 144 of its own unit fingers, which holds a unit finger's transconductance near a constant over rppd rather than its current, so the gain holds at the slow, cold corner. An always-on sink of 0.4 uA starts the loop, which then has no off state.
+
 The transconductor array is the drawn core. scripts/draw_gm_array.py places two copies of every cell point-symmetric about the array centre, with each copy's halves stacked about its gate drivers, and every RF bench simulates its extraction.
 
 ## 1 Block diagram
@@ -30,7 +32,7 @@ The blocks are listed in the table below, one hand-written SPICE subcircuit a fi
 | load | PMOS sources, 7 nH peaking branch, R-C stabiliser |
 | peaking_inductor | lumped inductor with a Q of 8 at 2 GHz, outside the drawn core |
 | cmfb | rppd sense and dividers, PMOS-input error amplifier |
-| bias | constant-gm reference with start-up, replica for vgn, buffered vcas, vcm, nb |
+| bias | 1 um reference for nb and the cascode reference; constant-gm loop on unit fingers that sets the array current through a replica for vgn; buffered vcas, vcm |
 | gain_decoder | rtl/gain_decoder.sv, synthesised by Yosys to sg13g2 cells |
 
 ## 2 Results
@@ -41,23 +43,28 @@ The table gives each row at tt and at its worst corner or sample. "Extracted cor
 
 | Row | Limit | tt | Worst | Netlist |
 |---|---|---|---|---|
-| Peak gain, code 17, 1.6 to 2.4 GHz | at least 10 dB | 12.00 dB | 10.06 dB at ss_cold | extracted core |
-| Steps at 2 GHz | 1.0 to 2.0 dB | 1.36 to 1.60 dB | 1.35 dB at ss_cold, 1.60 dB at tt | extracted core |
+| Peak gain, code 17, 1.6 to 2.4 GHz | at least 10 dB | 12.14 dB | 11.03 dB at ss_hot | extracted core |
+| Steps at 2 GHz | 1.0 to 2.0 dB | 1.36 to 1.60 dB | 1.35 dB at ss_cold, 1.60 dB at ff_cold | extracted core |
 | Steps in the 20-sample mismatch run | 1.0 to 2.0 dB | | 1.22 to 1.66 dB | extracted core |
-| S11, every code, in band | at most -10 dB | -13.96 dB | -13.66 dB at ss_hot | extracted core |
-| Rollet K, 0.1 to 10 GHz | above 1 | 4.56 | 4.56 at tt | extracted core |
-| abs(Delta), 0.1 to 10 GHz | below 1 | 0.782 | 0.785 at ss_cold | extracted core |
-| Phase step at 2 GHz (stretch) | at most 5 deg | 0.87 deg | 1.13 deg at ss_cold | extracted core |
-| Output P1dB, code 17 | at least -3 dBm | +3.42 dBm | +1.14 dBm at ss_cold | extracted core |
-| Noise figure, code 17, estimate from .noise (stretch) | at most 8 dB | 5.14 dB | 5.61 dB at ss_cold | extracted core |
-| Amplitude error, whole circuit in transient | at most 1 dB | 0.11 dB | 0.36 dB at ss_hot | extracted core |
-| Supply current | at most 30 mA | 27.50 mA | | extracted core |
-| Common-mode loop phase margin | at least 45 deg | 81.0 deg | 79.3 deg at ff_cold | extracted core |
-| Start-up current ratio | 0.95 to 1.05 | | 1.000 | schematic |
+| S11, every code, in band | at most -10 dB | -13.91 dB | -13.58 dB at ss_hot | extracted core |
+| Rollet K, 0.1 to 10 GHz | above 1 | 4.42 | 4.32 at ff_cold | extracted core |
+| abs(Delta), 0.1 to 10 GHz | below 1 | 0.781 | 0.792 at ss_cold | extracted core |
+| Phase step at 2 GHz (stretch) | at most 5 deg | 0.87 deg | 0.99 deg at ss_hot | extracted core |
+| Output P1dB, code 17 | at least -3 dBm | +3.66 dBm | +1.54 dBm at ss_cold | extracted core |
+| Noise figure, code 17, estimate from .noise (stretch) | at most 8 dB | 5.09 dB | 5.32 dB at ss_cold | extracted core |
+| Amplitude error, whole circuit in transient | at most 1 dB | 0.09 dB | 0.34 dB at ss_cold | extracted core |
+| Supply current | at most 30 mA | 27.99 mA | | extracted core |
+| Common-mode loop phase margin | at least 45 deg | 81.0 deg | 79.5 deg at ff_cold | extracted core |
+| Start-up current ratio, both references | 0.95 to 1.05 | | 1.000 | schematic |
 | Disabled-cell leak, 28-finger gm_cell (own row) | at most 0.005 | | 9.9e-6 at ss_cold | schematic |
 | Disabled-cell leak in the mismatch run (own row) | at most 0.05 | | 0.031 | schematic |
+| Unit gm times the loop's rppd (own row) | 0.172 to 0.200 | 0.1876 | 0.1773 at ss_cold | schematic |
+| Loop current in the mismatch run (own row) | 138 to 187 uA | 162.5 uA | 157.1 to 172.1 uA | schematic |
+| Loop current 180 ns after a 30 uA kick (own row) | within 1 % | | 2.4e-6 at ss_cold | schematic |
 
-The output impedance of the stage without the PA at 2 GHz and code 17 is 258 + j7 ohm at tt and 233 - j15 ohm at ss_hot (sparam). The drawn core is 156.7 um by 111.6 um (17,488 um2) with 4,460 fF of extracted wiring capacitance over all its nets, passes DRC and LVS, and gives 122.8 mS of transconductance at code 17 at tt, 92.4 mS at ss_hot and 158.2 mS at ff_cold (gm_array configuration, extracted). doc/gm_array.png shows it.
+The output impedance of the stage without the PA at 2 GHz and code 17 is 258 + j3 ohm at tt and 246 - j16 ohm at ss_hot (sparam). The drawn core is 156.7 um by 111.6 um (17,488 um2) with 4,460 fF of extracted wiring capacitance over all its nets, passes DRC and LVS, and gives 122.8 mS of transconductance at code 17 at tt, 92.4 mS at ss_hot and 158.2 mS at ff_cold (gm_array configuration, extracted). doc/gm_array.png shows it.
+
+Each block's shortest bench was also run at seven corner crossings outside CI (`make crossings`, doc/crossings.rst, runs on commit 21a8f35, core extracted in the RF benches); every figure with a row met it, with the lowest band minimum 11.16 dB at ss_bcs_hot.
 
 The model, the decoder's bench, reset test and flow are not built, so their rows are not measured. Every unmet row and every part not built yet stands in signoff/pending with its reason. CI prints that list.
 
