@@ -25,7 +25,8 @@ rcm  vcm  0    20k
 * loop kick
 * 30 uA pushed into and then pulled out of lg, the constant-gm loop's diode
 * node, for 20 ns each once the ramp is over. A stable loop returns to its on
-* state.
+* state. lg is inside the bias instance, so the source names ngspice's
+* flattened node xdut.lg.
 ikick 0 xdut.lg pwl(0 0 7u 0 7.002u 30u 7.02u 30u 7.022u 0 8u 0 8.002u -30u 8.02u -30u 8.022u 0)
 
 .nodeset v(xdut.pg)=0.6 v(nb)=0.5

@@ -185,7 +185,8 @@ fix that the design carries and the test or run that covers it.
        sigma, worth 0.8 dB and 4 mA.
      - high
      - The loop's devices are nine and 144 unit fingers at a ratio of
-       sixteen, which puts about 160 mV across its rppd at tt.
+       sixteen, which puts about 160 mV across its rppd at tt (bias_op,
+       schematic, commit 21a8f35).
      - bias_op loop_ua in the 20-sample run, row bias_loop_mismatch; sparam
        step rows in the 20-sample run.
    * - S5
