@@ -15,13 +15,14 @@ from pga import MeasurementError
 # wrdata files
 # ------------------------------------------------------------------------------
 
-def read_wrdata(path, scale=None, columns=()):
+def read_wrdata(path, scale=None, columns=(), monotonic=True):
     """Read a file written by wrdata with wr_singlescale and wr_vecnames set.
 
     Returns a dict of name -> array, the scale first. A name that heads two
     adjacent columns is a complex vector (real, imaginary). When scale is given
     the first column must carry that name, and every name in columns must be
-    present.
+    present. A nested DC sweep repeats its scale, so it is read with
+    monotonic False.
     """
     path = Path(path)
     if not path.is_file():
@@ -51,7 +52,7 @@ def read_wrdata(path, scale=None, columns=()):
             table[number - 2, column] = value
 
     data = {names[0]: table[:, 0]}
-    if len(rows) > 1 and np.any(np.diff(table[:, 0]) <= 0):
+    if monotonic and len(rows) > 1 and np.any(np.diff(table[:, 0]) <= 0):
         bad = int(np.argmax(np.diff(table[:, 0]) <= 0)) + 3
         raise MeasurementError(f"{path}: scale {names[0]} does not increase at line {bad}")
 

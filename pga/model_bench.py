@@ -1,0 +1,159 @@
+# ==============================================================================
+# model_bench.py -- block simulations and figures of the model bench
+# ==============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pga import MeasurementError
+from pga.enables import CELLS, check_enables, decoder_supply
+from pga.fingers import finger_counts
+from pga.model import (CODES, figures, read_characterisation, wiring_capacitance)
+from pga.ngspice_data import log_records, read_log, read_wrdata
+from pga.post import compression_figures
+
+ROOT        = Path(__file__).resolve().parents[1]
+DECKS       = ROOT / "benches" / "model"
+COMPRESSION = ROOT / "benches" / "compression.sp"
+OPERATING   = ("vgn", "gate", "out", "vcas", "vpg", "vcm", "nb")
+RAIL_MARGIN = 0.10
+
+# ngspice lines that void a run
+FATAL = re.compile(r"^(error|fatal)|timestep too small|singular matrix|no such vector|"
+                   r"can't find|cannot compute|unknown subckt|not found", re.IGNORECASE)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def assemble(source, header, netlist, parameters=None):
+    """A deck from a bench file: its title, the corner's header and cells, its body."""
+    lines = Path(source).read_text().splitlines()
+    head = [lines[0], f".include {header}", f".include {netlist}"]
+    if parameters:
+        head.append(".param " + " ".join(f"{name}_op={value:.9g}" for name, value in parameters.items()))
+    return "\n".join(head + lines[1:]).replace("$ROOT", str(ROOT)) + "\n"
+
+
+def simulate(source, folder, header, netlist, parameters=None):
+    """Run one deck in its folder; any ngspice error is fatal."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text(assemble(source, header, netlist, parameters))
+    log = folder / "run.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT)
+    lines = read_log(log)
+    fatal = [line for line in lines if FATAL.search(line)]
+    if result.returncode != 0 or fatal:
+        detail = fatal[0] if fatal else f"exit status {result.returncode}"
+        raise MeasurementError(f"{source.name} in {folder}: {detail}")
+    return lines
+
+
+def operating_point(lines, path):
+    records = {}
+    for line in lines:
+        words = line.split()
+        if len(words) == 3 and words[0] == "op" and words[1] in OPERATING:
+            records[words[1]] = float(words[2])
+    missing = [name for name in OPERATING if name not in records]
+    if missing:
+        raise MeasurementError(f"{path}: no operating point for {', '.join(missing)}")
+    return records
+
+
+def check_states(folder, supply):
+    """Every enable of a state file must sit within 10 % of its rail."""
+    for state, level in ((1, supply), (0, 0.0)):
+        path = folder / f"enables_state{state}.txt"
+        data = read_wrdata(path, columns=[f"en{cell}" for cell in range(CELLS)])
+        for cell in range(CELLS):
+            value = float(data[f"en{cell}"][0])
+            if abs(value - level) > RAIL_MARGIN * supply:
+                raise MeasurementError(f"{path}: en{cell} = {value:.4g} V, not within 10 % of {level:.4g} V")
+
+
+def reference_gains(folder):
+    gains = {}
+    for code in CODES:
+        data = read_wrdata(folder / f"reference_code{code:02d}.txt", scale="frequency", columns=("s21",))
+        index = int(np.argmin(abs(data["frequency"] - 2e9)))
+        if abs(data["frequency"][index] - 2e9) > 1.0:
+            raise MeasurementError(f"reference_code{code:02d}.txt: no point at 2 GHz")
+        gains[code] = 20 * math.log10(abs(data["s21"][index]))
+    return gains
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError(f"{', '.join(missing)} not set; the model runs under signoff")
+    return {name: os.environ[name] for name in names}
+
+
+def run():
+    settings = environment()
+    directory = Path(settings["SIGNOFF_DIR"])
+    header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
+    supply = decoder_supply()
+
+    # transistor reference and its operating point
+    reference = directory / "reference"
+    lines = simulate(DECKS / "reference.sp", reference, header, netlist)
+    check_enables(reference, supply, required_codes=CODES)
+    bias = operating_point(lines, reference / "run.log")
+
+    # blocks at that operating point
+    blocks = directory / "blocks"
+    for name in ("array", "input", "load"):
+        simulate(DECKS / f"{name}.sp", blocks / name, header, netlist, bias)
+    for name in ("array", "input", "load"):
+        for path in (blocks / name).glob("*.txt"):
+            path.replace(blocks / path.name)
+    check_states(blocks, supply)
+
+    model = read_characterisation(
+        blocks, finger_counts(), wiring_capacitance(Path(netlist).read_text()),
+        kelvin=float(settings["SIGNOFF_TEMP"]) + 273.15)
+    results = figures(model, reference_gains(reference))
+
+    # transistor compression beside the model's
+    compression = directory / "compression"
+    simulate(COMPRESSION, compression, header, netlist)
+    transistor = dict(compression_figures(compression))["p1db_dbm"]
+    model_p1db = dict(results)["p1db_dbm"]
+    results += [("p1db_transistor_dbm", transistor), ("p1db_gap_db", model_p1db - transistor)]
+    results += [(f"op_{name}_v", value) for name, value in bias.items()]
+    return results
+
+
+def main():
+    try:
+        results = run()
+    except MeasurementError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in results:
+        if not math.isfinite(value):
+            print(f"model: figure {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

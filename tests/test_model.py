@@ -1,0 +1,201 @@
+# ==============================================================================
+# test_model.py -- gain, distortion and noise model
+# ==============================================================================
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pga.model import (BOLTZMANN, CODES, ModelError, OddSurface, Stage, acpr_dbc, array_terms,
+                       fit_surface,
+                       gain_error_db, gains_db, noise_figure_db, oip3_dbm, p1db,
+                       read_characterisation, s21, step_errors_db, wiring_capacitance)
+
+KNOWN   = Path(__file__).resolve().parent / "cases" / "model" / "known"
+FINGERS = [10] * 18
+PA      = 1 / 100 + 2j * math.pi * 2e9 * 200e-15
+
+
+def known(directory=KNOWN, wiring=0.0):
+    return read_characterisation(directory, FINGERS, wiring, kelvin=300.0)
+
+
+def cubic_stage(a3, gm=0.05, total=0.02):
+    empty = OddSurface(terms=[], coefficients=np.array([]), scale=(1.0, 1.0))
+    cubic = OddSurface(terms=[(3, 0)], coefficients=np.array([a3]), scale=(1.0, 1.0))
+    return Stage(gm=gm, total=total, gate=1.0, pin=1.0, array=cubic, load=empty)
+
+
+def dbm(amplitude):
+    return 10 * math.log10(amplitude ** 2 / 200 / 1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Small-signal gain
+# ------------------------------------------------------------------------------
+
+def test_code_zero_sees_every_disabled_cell():
+    # one cell of eighteen on: 1/18 of 50 mS, and 17/18 of the 3 mS of a disabled array
+    share = 1 / 18
+    total = share * 1e-3 + (1 - share) * 3e-3 + 5e-3 + PA
+    expected = -2 * 0.5 * share * 0.05 / total
+    assert s21(known(), 0)[1] == pytest.approx(expected, rel=1e-9)
+
+
+def test_code_seventeen_has_no_disabled_cell():
+    expected = -2 * 0.5 * 0.05 / (1e-3 + 5e-3 + PA)
+    assert s21(known(), 17)[1] == pytest.approx(expected, rel=1e-9)
+
+
+def test_wiring_capacitance_is_counted_once():
+    # the measured admittances already hold the wiring, so code 17 must give
+    # back the all-on array's own admittance however much wiring is split off
+    for wiring in (0.0, 100e-15):
+        model = known(wiring=wiring)
+        gm, admittance = array_terms(model, 17)
+        assert admittance[1] == pytest.approx(1e-3, rel=1e-12)
+        gm, admittance = array_terms(model, -1)
+        assert admittance[1] == pytest.approx(3e-3, rel=1e-12)
+
+
+def test_gain_error_takes_the_worst_code_in_either_order():
+    model = {code: float(code) for code in CODES}
+    reference = {code: float(code) + (0.25 if code == 3 else 0.1) for code in CODES}
+    backwards = dict(reversed(list(reference.items())))
+    assert gain_error_db(model, reference) == pytest.approx((0.25, 3))
+    assert gain_error_db(model, backwards) == pytest.approx((0.25, 3))
+    reference[12] = 12 - 0.4
+    assert gain_error_db(model, reference) == pytest.approx((0.4, 12))
+
+
+def test_gain_error_needs_every_code():
+    model = {code: 0.0 for code in CODES}
+    with pytest.raises(ModelError, match="code"):
+        gain_error_db(model, {code: 0.0 for code in CODES if code != 9})
+
+
+def test_steps_of_equal_cells_follow_the_enabled_share():
+    errors = dict(step_errors_db(known()))
+    gains = gains_db(known())
+    assert sorted(errors) == list(CODES[1:])
+    assert errors[1] == pytest.approx(gains[1] - gains[0] - 1.5)
+    # more enabled cells and fewer disabled ones: every step is a gain
+    assert all(gains[code] > gains[code - 1] for code in CODES[1:])
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def test_noise_figure_of_known_densities():
+    model = known()
+    four_kt = 4 * BOLTZMANN * 300.0
+    source = four_kt * 100 * 0.25
+    # 2 nV over the two 1 ohm meters, corrected for the array's 1 mS and the load's 5 mS
+    array = (2e-9 * abs(1 + 2e-3) / 2) ** 2
+    load = (2e-9 * abs(1 + 1e-2) / 2) ** 2
+    current = 0.05 ** 2 * (1e-18 + source) + array + load + four_kt / 100
+    expected = 10 * math.log10(current / (0.05 ** 2 * source))
+    assert noise_figure_db(model, 17) == pytest.approx(expected, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Large-signal curves
+# ------------------------------------------------------------------------------
+
+def test_fit_recovers_a_known_surface():
+    model = known()
+    surface = fit_surface(model.array_surface[:, 0], model.array_surface[:, 1],
+                          model.array_surface[:, 2], order=5)
+    assert surface.linear() == pytest.approx((0.05, 0.0), abs=1e-9)
+    assert surface.value(0.2, 0.5) == pytest.approx(-0.02 * 0.008 + 0.001 * 0.5 * 0.04, abs=1e-9)
+    assert surface.value(0.2, 0.5, nonlinear_only=False) == pytest.approx(
+        0.01 - 0.02 * 0.008 + 0.001 * 0.5 * 0.04, abs=1e-9)
+
+
+def test_third_order_intercept_of_a_cubic():
+    gm, total, a3 = 0.05, 0.02, -0.02
+    intercept = math.sqrt(4 / 3 * gm / abs(a3))
+    expected = dbm(gm * intercept / total)
+    assert oip3_dbm(cubic_stage(a3, gm, total), tone_output_dbm=-40) == pytest.approx(expected, abs=0.05)
+
+
+def test_compression_point_of_a_cubic():
+    gm, total, a3 = 0.05, 0.02, -0.02
+    # 1 dB compression of i = gm v + a3 v^3 at v^2 = 0.145 gm / |a3|
+    amplitude = math.sqrt(0.145 * gm / abs(a3))
+    expected = dbm(gm * amplitude / total * 10 ** (-1 / 20))
+    found, gain = p1db(cubic_stage(a3, gm, total), start_emf=0.01, step_db=0.05, steps=1000)
+    assert found == pytest.approx(expected, abs=0.05)
+    assert gain == pytest.approx(20 * math.log10(gm / total), abs=0.01)
+
+
+def test_expansion_has_no_compression_point():
+    with pytest.raises(Exception):
+        p1db(cubic_stage(+0.02), steps=60)
+
+
+def test_adjacent_channel_grows_two_decibels_a_decibel():
+    stage = cubic_stage(-0.02)
+    low, high = acpr_dbc(stage, output_dbm=-20), acpr_dbc(stage, output_dbm=-10)
+    assert high - low == pytest.approx(20, abs=0.5)
+    assert high < -20
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def test_wiring_capacitance_from_a_netlist():
+    netlist = """* extracted
+.subckt other outp outn
+C9 outp outn 1p
+.ends
+.subckt gm_array gp gn outp outn vcas vdd vss
+Cw0 outp outn 2e-15
+Cw1 outp vss 4e-15
+Cw2 gp outn 6f
+Cw3 gp gn 8e-15
+.ends gm_array
+"""
+    assert wiring_capacitance(netlist) == pytest.approx(2e-15 + 2e-15 + 3e-15)
+
+
+def test_netlist_without_the_array_fails():
+    with pytest.raises(ModelError, match="gm_array"):
+        wiring_capacitance(".subckt load outp outn\n.ends\n")
+
+
+@pytest.mark.parametrize("name", ["input_transfer.txt", "array_output_state0.txt",
+                                  "load_dc.txt", "array_noise_state1.txt"])
+def test_missing_characterisation_fails(tmp_path, name):
+    shutil.copytree(KNOWN, tmp_path, dirs_exist_ok=True)
+    (tmp_path / name).unlink()
+    with pytest.raises(ModelError, match=name):
+        known(tmp_path)
+
+
+def test_garbled_characterisation_fails(tmp_path):
+    shutil.copytree(KNOWN, tmp_path, dirs_exist_ok=True)
+    path = tmp_path / "array_drive_state1.txt"
+    lines = path.read_text().splitlines()
+    lines[2] = lines[2].replace("5.000000000000e-02", "5.0e-0x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError, match="array_drive_state1.txt"):
+        known(tmp_path)
+
+
+def test_frequency_grids_must_agree(tmp_path):
+    shutil.copytree(KNOWN, tmp_path, dirs_exist_ok=True)
+    path = tmp_path / "load_output.txt"
+    path.write_text(path.read_text().replace("2.100000000000e+09", "2.200000000000e+09"))
+    with pytest.raises(ModelError, match="load_output.txt"):
+        known(tmp_path)
+
+
+def test_finger_counts_must_cover_every_cell():
+    with pytest.raises(ModelError, match="finger"):
+        read_characterisation(KNOWN, [10] * 17, 0.0)
