@@ -60,6 +60,17 @@ def same_grid(first, second, path):
 # sparam
 # ------------------------------------------------------------------------------
 
+def two_port(directory, code):
+    """Frequency and S-matrices of one code from its two excitation files."""
+    runs = []
+    for port in (1, 2):
+        path = Path(directory) / f"sp_code{code:02d}_port{port}.txt"
+        runs.append((path, read_sweep(path, ("v1", "i1", "v2", "i2"))))
+    freq = runs[0][1]["frequency"]
+    same_grid(freq, runs[1][1]["frequency"], runs[1][0])
+    return freq, s_matrix(runs[0][1], runs[1][1], Z0)
+
+
 def sparam_figures(directory):
     check_enables(directory, decoder_supply(), required_codes=CODES)
 
@@ -67,15 +78,9 @@ def sparam_figures(directory):
     s11_peaks, k_lows, delta_highs = [], [], []
     gain_min = None
     for code in CODES:
-        runs = []
-        for port in (1, 2):
-            path = directory / f"sp_code{code:02d}_port{port}.txt"
-            runs.append((path, read_sweep(path, ("v1", "i1", "v2", "i2"))))
-        freq = runs[0][1]["frequency"]
-        same_grid(freq, runs[1][1]["frequency"], runs[1][0])
+        freq, s = two_port(directory, code)
         what = f"code {code:02d}"
 
-        s = s_matrix(runs[0][1], runs[1][1], Z0)
         k, delta = rollet(s)
         s21_db = 20 * np.log10(np.abs(s[:, 1, 0]))
         s11_db = 20 * np.log10(np.abs(s[:, 0, 0]))
