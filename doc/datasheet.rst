@@ -1,0 +1,168 @@
+.. ==============================================================================
+.. datasheet.rst -- datasheet of the programmable-gain driver
+.. ==============================================================================
+
+jewelstep_pga
+=============
+
+1 Description
+-------------
+
+jewelstep_pga is a dB-linear programmable-gain driver for the transmit chain
+of a GSM1800 and UMTS handset radio in IHP SG13G2. Eighteen gain codes step
+the gain in 1.5 dB steps over 25.5 dB from 1.6 to 2.4 GHz. The driver feeds the
+on-chip power amplifier, whose input is 100 ohm differential in parallel with
+200 fF. It runs from 1.08 to 1.32 V and from -40 to 85 C.
+
+The gain is set by how many of eighteen pseudo-differential cascode
+transconductor cells steer their signal into a shunt-peaked resistive load.
+Every cell stays biased on every code. A disabled cell opens crossed cascodes
+that split its current equally between both outputs, so its signal cancels
+while the DC current and the input capacitance are the same on every code. The
+input is terminated in 100 ohm differential and coupled to the gates through
+cap_cmim, and a 10 nH coil across the gates resonates the input capacitance
+near 2 GHz. A constant-gm loop holds the transconductance of a unit finger near
+a constant over rppd, and common-mode feedback sets the PMOS load sources. A
+registered decoder turns the 5-bit gain word into the eighteen cell enables.
+
+The transconductor array is the drawn core. Two copies of every cell are placed
+point-symmetric about the array centre, as shown below. The drawn array is
+156.7 um by 111.6 um (`make layout` on commit c2dbf86).
+
+.. image:: gm_array.png
+   :width: 90 %
+
+2 Pins
+------
+
+The pins of the top level (the subcircuit pga) are listed in the table below.
+
+=============  =========  ======  ==============================================
+Pin            Direction  Supply  Description
+=============  =========  ======  ==============================================
+inp, inn       input      vdd     RF input, differential, terminated on chip by
+                                  2 x 50 ohm rppd and AC-coupled
+outp, outn     output     vdd     RF output to the power amplifier, differential,
+                                  common mode held by the output loop
+clk            input      vddd    Decoder clock, gain word taken on the rising
+                                  edge
+rst_n          input      vddd    Asynchronous reset, active low, sets code 0
+gain0..gain4   input      vddd    Gain word, gain0 is the least significant bit
+vdd            supply             Analog supply, 1.08 to 1.32 V
+vddd           supply             Decoder supply, at the level of vdd
+vss            ground             Ground of both supplies
+=============  =========  ======  ==============================================
+
+3 Gain control
+--------------
+
+Code k enables cells 0 to k, and each enabled cell raises the gain by 1.5 dB.
+Words above 17 are clamped to code 17. The decoder captures the decoded word in
+eighteen flip-flops on the rising edge of clk, so every enable changes on the
+same edge. While rst_n is low the driver is held at code 0, its lowest gain, so
+the power amplifier sees the least drive at power-up.
+
+4 Operating conditions
+----------------------
+
+Every figure in this datasheet is given at the corners listed in the table
+below. Passives name the rppd, MIM and HBT model corners together. The mismatch
+run has 20 samples with fixed seeds at tt.
+
+=======  =======  ======  ===========  ========
+Corner   Process  Supply  Temperature  Passives
+=======  =======  ======  ===========  ========
+tt       tt       1.20 V  27 C         typical
+ss_hot   ss       1.08 V  85 C         wcs
+ss_cold  ss       1.08 V  -40 C        wcs
+ff_cold  ff       1.32 V  -40 C        bcs
+=======  =======  ======  ===========  ========
+
+5 Electrical characteristics
+----------------------------
+
+The electrical characteristics come from the sign-off run
+(`signoff run signoff/pga.toml`) of commit c2dbf86 in
+/work/main/build/signoff/pga and are given in the tables below.
+
+.. include:: datasheet_table.rst
+
+6 Typical curves
+----------------
+
+Every curve comes from the same sign-off run of commit c2dbf86
+(/work/main/build/signoff/pga) and was drawn by `make plots`. Each bench
+simulated the extracted core, which is the drawn transconductor array's
+extraction with every other block on its schematic. The shaded span marks the
+band from 1.6 to 2.4 GHz, and dashed red lines mark the limits of the
+specification.
+
+The gain of every code at tt is shown below against frequency (sparam bench,
+extracted core).
+
+.. image:: gain_sweep.png
+
+The step error, each code's gain at 2 GHz less the gain of the code below and
+less 1.5 dB, is shown below at every corner and for the 20 mismatch samples at
+tt (sparam bench, extracted core).
+
+.. image:: step_error.png
+
+The input reflection of every code at tt is shown below on the left, with the
+largest value over the codes drawn bold. On the right the least Rollet factor K
+and the largest determinant abs(Delta) over the codes are shown at tt (sparam
+bench, extracted core).
+
+.. image:: match_stability.png
+
+The output power at code 17 and 2 GHz against the input power at tt is shown
+below with the 1 dB compression point marked (compression bench, extracted
+core). Both powers are taken into 100 ohm differential.
+
+.. image:: compression.png
+
+The differential output of the whole circuit in transient at tt is shown below
+while the decoder steps through six codes, 5 ns apart, with a 2 GHz tone at the
+input (whole bench, pga with the decoder's gate-level netlist and the extracted
+core). Each shaded window is where the amplitude is measured, and its label
+gives the gap between that amplitude and the code's small-signal gain. Word 31
+is clamped to code 17.
+
+.. image:: whole_transient.png
+
+7 Model and decoder supply current
+----------------------------------
+
+This section is held for parts that are not built yet. The behavioural model
+will give its gain against the transistors' on every code, its OIP3 and its
+ACPR. The decoder's own supply current will come with its bench, reset test and
+routed flow. Until then the supply current in section 5 is the only current
+figure, and it is the sum of both supplies.
+
+8 Views
+-------
+
+The views for integration are built from source by the make targets in the
+table below and are not kept in the repository.
+
+===================  ===============================================================
+Target               Builds
+===================  ===============================================================
+``touchstone``       build/views/touchstone/jewelstep_pga_codeNN.s2p, one
+                     Touchstone file a code, from the sparam bench at tt
+                     (build/views/sparam_tt). ``SPARAM_RUN=RUN/spec/sparam/tt``
+                     reads an existing run instead.
+``decoder``          build/decoder/gain_decoder.v, the decoder's gate-level
+                     netlist on sg13g2 standard cells, and its SPICE netlist
+``layout``           build/layout/gm_array.gds, the drawn core, and its joined
+                     extraction in build/pex/gm_array.spice
+``datasheet-views``  All of the above
+``plots``            The curves of section 6 in doc/, from ``RUN``
+                     (default build/signoff/pga)
+``datasheet-table``  doc/datasheet_table.rst from ``RUN``, naming ``RUN_COMMIT``
+===================  ===============================================================
+
+The Touchstone files hold S11, S21, S12 and S22 of pga_core as magnitude and
+angle from 0.1 to 10 GHz (`# GHZ S MA R 100`). Both ports are differential and
+referenced to 100 ohm. The power amplifier's 200 fF across the outputs is
+inside port 2, so it must not be added again when the files are used.

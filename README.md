@@ -82,4 +82,6 @@ Build everything from source and run the tests and the sign-off of every configu
 
 Other targets build the drawn core (`make layout`, the GDS and its joined extraction in build/), its picture (`make layout-picture`) and the crossing runs outside CI (`make crossings`, which writes doc/crossings.rst).
 
-The project also needs ngspice 45, Yosys with read_slang, the IHP SG13G2 kit in PDK_ROOT, Python 3 with numpy and pytest, KLayout's Python module in PYTHON_EXE, and GNU make.
+The datasheet is doc/datasheet.rst. `make plots` and `make datasheet-table` draw its curves and write its table from a sign-off run (`RUN`, by default build/signoff/pga, made on commit `RUN_COMMIT`). `make datasheet-views` builds the views for integration in build/: a Touchstone file of every code at tt (`make touchstone`, which runs the sparam bench alone), the decoder's gate-level netlist and the drawn core's GDS.
+
+The project also needs ngspice 45, Yosys with read_slang, the IHP SG13G2 kit in PDK_ROOT, Python 3 with numpy, matplotlib and pytest, KLayout's Python module in PYTHON_EXE, and GNU make.
