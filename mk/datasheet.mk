@@ -12,7 +12,7 @@ SPARAM_INPUTS  := $(DECODER_BUILD)/gain_decoder.spice build/pex/gm_array.spice \
                   $(wildcard cells/*.spice) benches/sparam.sp benches/enables.inc \
                   signoff/pga.toml signoff/pga.limits.toml pga/post.py
 
-.PHONY: datasheet plots datasheet-table touchstone datasheet-views
+.PHONY: datasheet plots datasheet-table touchstone datasheet-views model-records
 
 datasheet: plots datasheet-table
 
@@ -49,3 +49,13 @@ touchstone: $(if $(SPARAM_RUN),,$(SPARAM_TT)/spec/values.csv)
 # and the drawn core (build/layout/gm_array.gds).
 
 datasheet-views: touchstone decoder layout
+
+# ------------------------------------------------------------------------------
+# Model records too long for sign-off
+# ------------------------------------------------------------------------------
+# A power sweep and intercept of every code, and a long ACPR record, from the
+# characterisation of the model bench's tt run in RUN.
+
+model-records:
+	$(PYTHON) scripts/model_records.py $(RUN)/spec/model/tt --commit $(RUN_COMMIT) \
+		--output doc/model_records.rst

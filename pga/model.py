@@ -71,7 +71,7 @@ class Characterisation:
     gate_noise: float = 0.0        # V^2/Hz at the gates at 2 GHz, source noiseless
     array_noise: dict = None       # state -> A^2/Hz short-circuit at 2 GHz
     load_noise: float = 0.0        # A^2/Hz short-circuit at 2 GHz
-    array_surface: np.ndarray = None   # rows of (vi, vo, i)
+    array_surface: dict = None     # state -> rows of (vi, vo, i)
     load_curve: np.ndarray = None      # rows of (vo, i)
     kelvin: float = 300.15
 
@@ -132,9 +132,11 @@ def read_characterisation(directory, fingers, wiring_farad, kelvin=300.15, large
 
         surface = curve = None
         if large_signal:
-            table = read_wrdata(Path(directory) / "array_dc.txt", columns=("vi", "vo", "io"),
-                                monotonic=False)
-            surface = np.column_stack([table["vi"], table["vo"], table["io"]])
+            surface = {}
+            for state in (1, 0):
+                table = read_wrdata(Path(directory) / f"array_dc_state{state}.txt",
+                                    columns=("vi", "vo", "io"), monotonic=False)
+                surface[state] = np.column_stack([table["vi"], table["vo"], table["io"]])
             table = read_wrdata(Path(directory) / "load_dc.txt", columns=("vo", "io"), monotonic=False)
             curve = np.column_stack([table["vo"], table["io"]])
     except ModelError:
@@ -303,7 +305,7 @@ class OddSurface:
         return found.get((1, 0), 0.0) / self.scale[0], found.get((0, 1), 0.0) / self.scale[1]
 
 
-def fit_surface(x, y, current, order=FIT_ORDER):
+def fit_surface(x, y, current, order=FIT_ORDER, scale=None):
     """Least-squares odd polynomial of i over (x, y), y may be all zero."""
     x, y, current = (np.asarray(item, dtype=float) for item in (x, y, current))
     if x.size < 8 or not (x.shape == y.shape == current.shape):
@@ -311,12 +313,23 @@ def fit_surface(x, y, current, order=FIT_ORDER):
     if not np.all(np.isfinite(np.concatenate([x, y, current]))):
         raise ModelError("a DC curve holds values that are not finite")
     one_dimensional = np.ptp(y) == 0
-    scale = (max(np.max(abs(x)), 1e-12), 1.0 if one_dimensional else max(np.max(abs(y)), 1e-12))
+    if scale is None:
+        scale = (max(np.max(abs(x)), 1e-12), 1.0 if one_dimensional else max(np.max(abs(y)), 1e-12))
     terms = [(a, b) for a, b in odd_terms(order) if not (one_dimensional and b)]
     u, v = x / scale[0], y / scale[1]
     matrix = np.column_stack([u ** a * v ** b for a, b in terms])
     coefficients, *_ = np.linalg.lstsq(matrix, current, rcond=None)
     return OddSurface(terms=terms, coefficients=coefficients, scale=scale)
+
+
+def blend(surfaces, weights):
+    """Weighted sum of surfaces fitted on the same terms and scale."""
+    first = surfaces[0]
+    for other in surfaces[1:]:
+        if other.terms != first.terms or other.scale != first.scale:
+            raise ModelError("surfaces fitted on different terms cannot be summed")
+    coefficients = sum(weight * surface.coefficients for weight, surface in zip(weights, surfaces))
+    return OddSurface(terms=first.terms, coefficients=coefficients, scale=first.scale)
 
 
 def describing_function(surface, first, second=None):
@@ -351,9 +364,16 @@ class Stage:
                 + describing_function(self.load, output))
 
     def solve(self, source, iterations=60):
-        """Output phasors for source EMF phasors; fails if a sample will not settle."""
+        """Output phasors for source EMF phasors.
+
+        Fails if a sample will not settle or leaves the span of the DC curves,
+        where the polynomials no longer hold.
+        """
         source = np.atleast_1d(np.asarray(source, dtype=complex))
         gate = self.gate * source
+        if np.max(abs(gate)) > self.array.scale[0]:
+            raise ModelError(f"gate swing {np.max(abs(gate)):.3f} V is beyond the characterised "
+                             f"{self.array.scale[0]:.3f} V")
         output = -self.gm * gate / self.total
         size = max(np.max(abs(self.gm * gate / self.total)), 1e-9)
         for _ in range(iterations):
@@ -371,18 +391,28 @@ class Stage:
             delta_imag = (-c * residual.real + a * residual.imag) / determinant
             output = output - (delta_real + 1j * delta_imag)
             if np.max(abs(delta_real + 1j * delta_imag)) < 1e-9 * size:
+                if np.max(abs(output)) > min(self.array.scale[1], self.load.scale[0]):
+                    raise ModelError(f"output swing {np.max(abs(output)):.3f} V is beyond the "
+                                     "characterised span")
                 return output
         raise ModelError("output balance did not settle in the Newton iterations")
 
 
 def stage_at_code(model, code=17):
+    """The output balance of a code; each cell's curve is its share of its state's."""
     if model.array_surface is None or model.load_curve is None:
         raise ModelError("the large-signal curves were not read")
     gm, total = total_admittance(model, code)
-    surface = model.array_surface
+    tables = [model.array_surface[state] for state in (1, 0)]
+    scale = (max(np.max(abs(table[:, 0])) for table in tables),
+             max(np.max(abs(table[:, 1])) for table in tables))
+    fitted = [fit_surface(table[:, 0], table[:, 1], table[:, 2], scale=scale) for table in tables]
+    weight = shares(model.fingers)
+    enabled = code_states(code)
+    array = blend(fitted, (weight[enabled].sum(), weight[~enabled].sum()))
     return Stage(gm=at_centre(model, gm), total=at_centre(model, total),
                  gate=at_centre(model, model.input_gate), pin=at_centre(model, model.input_pin),
-                 array=fit_surface(surface[:, 0], surface[:, 1], surface[:, 2]),
+                 array=array,
                  load=fit_surface(model.load_curve[:, 0], np.zeros(len(model.load_curve)),
                                   model.load_curve[:, 1]))
 
@@ -476,17 +506,21 @@ def channel_powers(envelope, frequency):
     return main, max(lower, upper)
 
 
-def acpr_dbc(stage, output_dbm=ACPR_OUTPUT_DBM):
-    """Worst adjacent-channel ratio at a mean output power."""
-    shape, frequency = qpsk_envelope()
+def modulated_output(stage, output_dbm=ACPR_OUTPUT_DBM, symbols=SYMBOLS):
+    """Output envelope of the QPSK signal at a mean output power, and its frequencies."""
+    shape, frequency = qpsk_envelope(symbols=symbols)
     linear_gain = abs(stage.gm * stage.gate / stage.total)
     target = math.sqrt(2 * LOAD_OHM * 1e-3 * 10 ** (output_dbm / 10))
     drive = target / linear_gain
     for _ in range(3):
         output = stage.solve(drive * shape)
-        mean = math.sqrt(np.mean(np.abs(output) ** 2))
-        drive *= target / mean
-    output = stage.solve(drive * shape)
+        drive *= target / math.sqrt(np.mean(np.abs(output) ** 2))
+    return stage.solve(drive * shape), frequency
+
+
+def acpr_dbc(stage, output_dbm=ACPR_OUTPUT_DBM, symbols=SYMBOLS):
+    """Worst adjacent-channel ratio at a mean output power."""
+    output, frequency = modulated_output(stage, output_dbm, symbols)
     main, adjacent = channel_powers(output, frequency)
     return 10 * math.log10(adjacent / main)
 

@@ -25,8 +25,8 @@ OPERATING   = ("vgn", "gate", "out", "vcas", "vpg", "vcm", "nb")
 RAIL_MARGIN = 0.10
 
 # ngspice lines that void a run
-FATAL = re.compile(r"^(error|fatal)|timestep too small|singular matrix|no such vector|"
-                   r"can't find|cannot compute|unknown subckt|not found", re.IGNORECASE)
+FATAL = re.compile(r"^(error|fatal)|\berror:|timestep too small|no such vector|aborted",
+                   re.IGNORECASE)
 
 
 # ------------------------------------------------------------------------------

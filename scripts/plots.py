@@ -242,6 +242,49 @@ def plot_whole(run, corners, rows):
 
 
 # ------------------------------------------------------------------------------
+# Model against the transistors
+# ------------------------------------------------------------------------------
+
+def printed_figures(path):
+    """The "name = value" lines that a command bench printed."""
+    if not path.is_file():
+        raise MeasurementError(f"{path}: command log is missing")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                raise MeasurementError(f"{path}: '{line}' does not end in a number") from None
+    return figures
+
+
+def plot_model(run, corners, rows):
+    figure, axes = plt.subplots(figsize=(6.0, 3.0))
+    for index, corner in enumerate(corners):
+        path = bench_folder(run, "model", corner) / "command.log"
+        figures = printed_figures(path)
+        try:
+            gaps = [figures[f"gain_code{code:02d}_db"] - figures[f"reference_code{code:02d}_db"]
+                    for code in CODES]
+        except KeyError as missing:
+            raise MeasurementError(f"{path}: figure {missing} is missing") from None
+        axes.plot(list(CODES), gaps, marker=MARKERS[index % len(MARKERS)], ms=4, mfc="none",
+                  label=corner)
+    limit = bound(rows, "model_gain", "max")
+    for sign in (-1, 1):
+        axes.axhline(sign * limit, color="tab:red", ls="--", lw=1.2,
+                     label="Limit" if sign > 0 else None)
+    axes.set_xticks(list(CODES))
+    axes.set_ylim(-1.5 * limit, 1.5 * limit)
+    axes.set_xlabel("Code")
+    axes.set_ylabel("Model less transistors at 2 GHz (dB)")
+    axes.legend(loc="lower center", ncol=5)
+    return figure
+
+
+# ------------------------------------------------------------------------------
 # Plot list
 # ------------------------------------------------------------------------------
 # Each plot is a function of the run folder, the corners and the limit rows
@@ -253,6 +296,7 @@ PLOTS = {
     "match_stability": plot_match,
     "compression":     plot_compression,
     "whole_transient": plot_whole,
+    "model_gain":      plot_model,
 }
 
 

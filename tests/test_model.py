@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from pga.model import (BOLTZMANN, CODES, ModelError, OddSurface, Stage, acpr_dbc, array_terms,
-                       fit_surface,
+                       fit_surface, stage_at_code,
                        gain_error_db, gains_db, noise_figure_db, oip3_dbm, p1db,
                        read_characterisation, s21, step_errors_db, wiring_capacitance)
 
@@ -23,9 +23,9 @@ def known(directory=KNOWN, wiring=0.0):
     return read_characterisation(directory, FINGERS, wiring, kelvin=300.0)
 
 
-def cubic_stage(a3, gm=0.05, total=0.02):
-    empty = OddSurface(terms=[], coefficients=np.array([]), scale=(1.0, 1.0))
-    cubic = OddSurface(terms=[(3, 0)], coefficients=np.array([a3]), scale=(1.0, 1.0))
+def cubic_stage(a3, gm=0.05, total=0.02, span=10.0):
+    empty = OddSurface(terms=[], coefficients=np.array([]), scale=(span, span))
+    cubic = OddSurface(terms=[(3, 0)], coefficients=np.array([a3 * span ** 3]), scale=(span, span))
     return Stage(gm=gm, total=total, gate=1.0, pin=1.0, array=cubic, load=empty)
 
 
@@ -108,12 +108,20 @@ def test_noise_figure_of_known_densities():
 
 def test_fit_recovers_a_known_surface():
     model = known()
-    surface = fit_surface(model.array_surface[:, 0], model.array_surface[:, 1],
-                          model.array_surface[:, 2], order=5)
+    table = model.array_surface[1]
+    surface = fit_surface(table[:, 0], table[:, 1], table[:, 2], order=5)
     assert surface.linear() == pytest.approx((0.05, 0.0), abs=1e-9)
     assert surface.value(0.2, 0.5) == pytest.approx(-0.02 * 0.008 + 0.001 * 0.5 * 0.04, abs=1e-9)
     assert surface.value(0.2, 0.5, nonlinear_only=False) == pytest.approx(
         0.01 - 0.02 * 0.008 + 0.001 * 0.5 * 0.04, abs=1e-9)
+
+
+def test_each_code_blends_the_cells_curves_by_share():
+    # code 2 has three of eighteen equal cells on
+    surface = stage_at_code(known(), 2).array
+    on, off = 3 / 18, 15 / 18
+    expected = on * (-0.02 * 0.2 ** 3 + 0.001 * 0.5 * 0.2 ** 2) + off * (-0.002 * 0.5 ** 3)
+    assert surface.value(0.2, 0.5) == pytest.approx(expected, abs=1e-9)
 
 
 def test_third_order_intercept_of_a_cubic():
@@ -136,6 +144,15 @@ def test_compression_point_of_a_cubic():
 def test_expansion_has_no_compression_point():
     with pytest.raises(Exception):
         p1db(cubic_stage(+0.02), steps=60)
+
+
+def test_swing_beyond_the_curves_fails():
+    stage = cubic_stage(-0.02, total=0.2, span=0.5)
+    stage.solve(0.4)
+    with pytest.raises(ModelError, match="gate swing"):
+        stage.solve(0.6)
+    with pytest.raises(ModelError, match="output swing"):
+        cubic_stage(-0.001, span=0.5).solve(0.45)
 
 
 def test_adjacent_channel_grows_two_decibels_a_decibel():
@@ -170,7 +187,7 @@ def test_netlist_without_the_array_fails():
 
 
 @pytest.mark.parametrize("name", ["input_transfer.txt", "array_output_state0.txt",
-                                  "load_dc.txt", "array_noise_state1.txt"])
+                                  "load_dc.txt", "array_dc_state0.txt", "array_noise_state1.txt"])
 def test_missing_characterisation_fails(tmp_path, name):
     shutil.copytree(KNOWN, tmp_path, dirs_exist_ok=True)
     (tmp_path / name).unlink()

@@ -5,9 +5,8 @@
 * The gates and outputs are held at the operating point of the whole core
 * (gate_op, out_op, vcas_op), so the array sees the bias that it has there.
 * Each output reaches its source through a noiseless 1 ohm, whose voltage
-* gives the short-circuit noise current. The DC surface is taken with every
-* cell on, over differential gate and output voltages wider than the P1dB
-* swing.
+* gives the short-circuit noise current. The DC surfaces span differential
+* gate and output voltages wider than the swing at P1dB.
 
 .include $ROOT/benches/model/states.inc
 .param state = 1
@@ -71,14 +70,16 @@ foreach ss 1 0
   wrdata array_noise_state{$ss}.txt onoise_spectrum
 end
 
-* DC surface, every cell on
-alterparam state = 1
-reset
-dc vsi -0.3125 0.3125 0.03125 vso -1 1 0.0625
-let vi = v(gp) - v(gn)
-let vo = v(outp) - v(outn)
-let io = (i(vmp) - i(vmn)) / 2
-wrdata array_dc.txt vi vo io
+* DC surfaces
+foreach ss 1 0
+  alterparam state = $ss
+  reset
+  dc vsi -0.3125 0.3125 0.03125 vso -1 1 0.0625
+  let vi = v(gp) - v(gn)
+  let vo = v(outp) - v(outn)
+  let io = (i(vmp) - i(vmn)) / 2
+  wrdata array_dc_state{$ss}.txt vi vo io
+end
 .endc
 
 .end

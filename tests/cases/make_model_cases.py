@@ -6,8 +6,9 @@
 Every block is frequency-flat and lossless where a test does not need loss:
 the gates see half the source EMF, an enabled array has 50 mS and 1 mS of
 output conductance, a disabled one none and 3 mS, and the load 5 mS. Each DC
-curve is an exact odd polynomial, i = 0.05 vi - 0.02 vi^3 + 0.001 vo vi^2 for
-the array and i = 0.01 vo - 0.004 vo^3 for the load. Run from the project root:
+curve is an exact odd polynomial: i = 0.05 vi - 0.02 vi^3 + 0.001 vo vi^2 for
+the enabled array, i = 0.003 vo - 0.002 vo^3 for the disabled one and
+i = 0.01 vo - 0.004 vo^3 for the load. Run from the project root:
     python3 tests/cases/make_model_cases.py
 """
 
@@ -55,8 +56,10 @@ def main():
 
     gate, output = np.meshgrid(np.linspace(-0.3, 0.3, 13), np.linspace(-1, 1, 17))
     gate, output = gate.ravel(), output.ravel()
-    current = 0.05 * gate - 0.02 * gate ** 3 + 0.001 * output * gate ** 2
-    write("array_dc.txt", [("v-sweep", gate), ("vi", gate), ("vo", output), ("io", current)])
+    currents = {1: 0.05 * gate - 0.02 * gate ** 3 + 0.001 * output * gate ** 2,
+                0: 0.003 * output - 0.002 * output ** 3}
+    for state, current in currents.items():
+        write(f"array_dc_state{state}.txt", [("v-sweep", gate), ("vi", gate), ("vo", output), ("io", current)])
     swing = np.linspace(-1, 1, 41)
     write("load_dc.txt", [("v-sweep", swing), ("vo", swing), ("io", 0.01 * swing - 0.004 * swing ** 3)])
 
