@@ -51,9 +51,11 @@ the row of signoff/pending that holds it.
      - A model of input transfer, gm and one load impedance misses the output
        loading of seventeen disabled cells at code 0 (0.8 to 2.4 dB).
      - high
-     - The model is to add each cell's output admittance in its enabled and
-       disabled state and the array's capacitance at every code.
-     - model_gain; the model is not built yet (signoff/pending).
+     - The model adds each cell's output admittance in its enabled or
+       disabled state and the array's extracted wiring capacitance at every
+       code, so code 0 carries seventeen disabled cells.
+     - model_gain at every corner (model bench, core extracted); the model
+       test of code 0 with a known output conductance.
    * - R5
      - Decoder flip-flops have no defined state in an operating point, so
        every code would read the same.
@@ -116,11 +118,15 @@ specification.
        cascodes distort first, and a model of the input transfer curve alone
        reads them as linear.
      - high
-     - The model, when built, characterises the cell and PMOS load currents
-       against output voltage as well as input voltage, uses both in the
-       two-tone and ACPR calculations, and compares its P1dB with the
-       compression bench at every corner.
-     - Not built yet (signoff/pending, model_output_distortion).
+     - The model characterises the array's differential current against both
+       its gate and its output voltage, on every cell enabled and on every
+       cell disabled, and the load's against its output voltage, and uses
+       both in its compression, two-tone and ACPR calculations. Its P1dB lies
+       within 0.3 dB of the compression transient at every corner, where the
+       input curve alone read 3.2 dB high at ss_cold (model bench, core
+       extracted).
+     - The project row model_p1db_gap (at most 1 dB either way) at every
+       corner, in the model bench.
    * - C2
      - Driver resistance unbalances the disabled cascode pair at 2 GHz: with
        the always-on gate on vcas and the crossed gate behind a PMOS, about
