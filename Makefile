@@ -14,6 +14,7 @@ all: views
 include mk/decoder.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/logic.mk
 
 # ------------------------------------------------------------------------------
 # Views

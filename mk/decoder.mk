@@ -18,15 +18,15 @@ decoder: $(DECODER_BUILD)/gain_decoder.spice $(DECODER_BUILD)/cells.txt
 # ------------------------------------------------------------------------------
 # abc can hang with TERM unset or a long TMPDIR, so both are set here.
 
-$(DECODER_BUILD)/gain_decoder.json: $(DECODER_RTL) $(DECODER_SYNTH) $(DECODER_LIBERTY)
-	mkdir -p $(@D)
-	rm -f $@
+$(DECODER_BUILD)/gain_decoder.json $(DECODER_BUILD)/gain_decoder.v &: $(DECODER_RTL) $(DECODER_SYNTH) $(DECODER_LIBERTY)
+	mkdir -p $(DECODER_BUILD)
+	rm -f $(DECODER_BUILD)/gain_decoder.json $(DECODER_BUILD)/gain_decoder.v
 	TMPDIR=/tmp TERM=dumb \
 	DECODER_LIBERTY=$(DECODER_LIBERTY) \
 	DECODER_RTL=$(DECODER_RTL) \
-	DECODER_JSON=$@ \
-	DECODER_VERILOG=$(@D)/gain_decoder.v \
-	yosys -q -l $(@D)/yosys.log -c $(DECODER_SYNTH)
+	DECODER_JSON=$(DECODER_BUILD)/gain_decoder.json \
+	DECODER_VERILOG=$(DECODER_BUILD)/gain_decoder.v \
+	yosys -q -l $(DECODER_BUILD)/yosys.log -c $(DECODER_SYNTH)
 
 # ------------------------------------------------------------------------------
 # SPICE netlist and cell list
