@@ -15,12 +15,13 @@ include mk/decoder.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/logic.mk
+include mk/flow.mk
 
 # ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
 
-views: decoder generated layout
+views: decoder generated layout routed
 
 # cells/gm_array.spice is committed; it must equal what its generator writes
 generated:
