@@ -61,12 +61,21 @@ The table gives each row at tt and at its worst corner or sample. "Extracted cor
 | Unit gm times the loop's rppd (own row) | 0.172 to 0.200 | 0.1876 | 0.1773 at ss_cold | schematic |
 | Loop current in the mismatch run (own row) | 138 to 187 uA | 162.5 uA | 157.1 to 172.1 uA | schematic |
 | Loop current 180 ns after a 30 uA kick (own row) | within 1 % | | 2.4e-6 at ss_cold | schematic |
+| Decoder testbench failures | 0 | 0 | | RTL |
+| Unknown enables through reset and release | 0 | 0 | | RTL and Yosys netlist |
+| Detailed-route violations of the decoder | 0 | 0 | | routed decoder |
+| Decoder setup slack, 5 % derate | at least 0 ns | | 2.52 ns at slow, 3.39 ns at fast | routed decoder |
+| Decoder hold slack, 5 % derate | at least 0 ns | | 1.03 ns at slow, 1.00 ns at fast | routed decoder |
 
 The output impedance of the stage without the PA at 2 GHz and code 17 is 258 + j3 ohm at tt and 246 - j16 ohm at ss_hot (sparam). The drawn core is 156.7 um by 111.6 um (17,488 um2) with 4,460 fF of extracted wiring capacitance over all its nets, passes DRC and LVS, and gives 122.8 mS of transconductance at code 17 at tt, 92.4 mS at ss_hot and 158.2 mS at ff_cold (gm_array configuration, extracted). doc/gm_array.png shows it.
 
 Each block's shortest bench was also run at seven corner crossings outside CI (`make crossings`, doc/crossings.rst, runs on commit 21a8f35, core extracted in the RF benches); every figure with a row met it, with the lowest band minimum 11.16 dB at ss_bcs_hot.
 
-The model, the decoder's bench, reset test and flow are not built, so their rows are not measured. Every unmet row and every part not built yet stands in signoff/pending with its reason. CI prints that list.
+The decoder's rows come from `signoff sim` runs of its three benches, not yet from a sign-off run in CI. The testbench checks every gain word in ascending, descending and fixed-seed random order, the clamp, and an asynchronous reset in the middle of a sequence. The reset test runs on the RTL and on the Yosys netlist with the kit's cell models. The flow places and routes the same Yosys netlist that the SPICE benches simulate, and each corner is timed alone on its own Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C) with the flow's extracted parasitics. With 150 fF on every enable, the enables settle 1.48 ns after the clock edge at the slow corner, against the 1.5 ns that section 6 of the architecture allows. A planted fault that clamps on the top bit of the gain word (tests/faults/clamp_on_top_bit.patch) gives 18 testbench failures.
+
+The decoder draws 101 uA from vddd at tt with the clock running and a new word on every fourth edge, and 58 uA with one clock pulse for each word and the clock stopped in between (decoder_idd design bench, Yosys netlist on the kit's transistors driving pga_core, core extracted).
+
+The model is not built, so its rows are not measured. Every unmet row and every part not built yet stands in signoff/pending with its reason. CI prints that list.
 
 ## 3 Use
 
@@ -82,4 +91,6 @@ Build everything from source and run the tests and the sign-off of every configu
 
 Other targets build the drawn core (`make layout`, the GDS and its joined extraction in build/), its picture (`make layout-picture`) and the crossing runs outside CI (`make crossings`, which writes doc/crossings.rst).
 
-The project also needs ngspice 45, Yosys with read_slang, the IHP SG13G2 kit in PDK_ROOT, Python 3 with numpy and pytest, KLayout's Python module in PYTHON_EXE, and GNU make.
+The decoder has targets of its own. `make logic-bench` runs the testbench and `make logic-reset` the reset test in Icarus. `make routed` takes the Yosys netlist through the kit's OpenROAD flow into build/flow, in about a minute on two cores, and `make logic-flow` prints its route violations and slack.
+
+The project also needs ngspice 45, Yosys with read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts in FLOW_HOME, the IHP SG13G2 kit in PDK_ROOT, Python 3 with numpy and pytest, KLayout's Python module in PYTHON_EXE, and GNU make.
