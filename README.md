@@ -71,7 +71,7 @@ The output impedance of the stage without the PA at 2 GHz and code 17 is 258 + j
 
 Each block's shortest bench was also run at seven corner crossings outside CI (`make crossings`, doc/crossings.rst, runs on commit 21a8f35, core extracted in the RF benches); every figure with a row met it, with the lowest band minimum 11.16 dB at ss_bcs_hot.
 
-The decoder's rows come from `signoff sim` runs of its three benches, not yet from a sign-off run in CI. The testbench checks every gain word in ascending, descending and fixed-seed random order, the clamp, and an asynchronous reset in the middle of a sequence. The reset test runs on the RTL and on the Yosys netlist with the kit's cell models. The flow places and routes the same Yosys netlist that the SPICE benches simulate, and each corner is timed alone on its own Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C) with the flow's extracted parasitics. With 150 fF on every enable, the enables settle 1.48 ns after the clock edge at the slow corner, against the 1.5 ns that section 6 of the architecture allows. A planted fault that clamps on the top bit of the gain word (tests/faults/clamp_on_top_bit.patch) gives 10 testbench failures.
+The decoder's rows come from `signoff sim` runs of its three benches, not yet from a sign-off run in CI. The testbench checks every gain word in ascending, descending and fixed-seed random order, the clamp, and an asynchronous reset in the middle of a sequence. The reset test runs on the RTL and on the Yosys netlist with the kit's cell models. The flow starts from the same Yosys netlist that the SPICE benches simulate and adds port and fanout buffers. Each corner is timed alone on its own Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C), with the one set of parasitics that the flow extracts after routing. With 150 fF on every enable, the enables settle 1.48 ns after the clock edge at the slow corner, against the 1.5 ns that section 6 of the architecture allows. A planted fault that clamps on the top bit of the gain word (tests/faults/clamp_on_top_bit.patch) gives 10 testbench failures.
 
 The decoder draws 101 uA from vddd at tt with the clock running and a new word on every fourth edge, and 58 uA with one clock pulse for each word and the clock stopped in between (decoder_idd design bench, Yosys netlist on the kit's transistors driving pga_core, core extracted).
 
