@@ -25,8 +25,8 @@ $(LOGIC_BUILD)/bench.vvp: rtl/gain_decoder.sv tb/gain_decoder_tb.sv
 # Reset test on the RTL and on the Yosys netlist
 # ------------------------------------------------------------------------------
 # The Yosys netlist on the kit's cell models is the stronger test, because an
-# RTL if or ternary turns an unknown into a known value. The RTL run still
-# keeps gain unknown through the release, which the kit's flip-flop model
+# RTL if statement takes its else branch on an unknown condition. The RTL run
+# still keeps gain unknown through the release, which the kit's flip-flop model
 # cannot take (tb/gain_decoder_reset_tb.sv).
 #
 # Icarus cannot read the kit models' edge-sensitive ifnone paths, so their
