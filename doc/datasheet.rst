@@ -130,16 +130,70 @@ is clamped to code 17.
 
 .. image:: whole_transient.png
 
-7 Model and decoder supply current
-----------------------------------
+7 Model
+-------
 
-This section is held for parts that are not built yet. The behavioural model
-will give its gain against the transistors' on every code, its OIP3 and its
-ACPR. The decoder's own supply current will come with its bench, reset test and
-routed flow. Until then the supply current in section 5 is the only current
-figure, and it is the sum of both supplies.
+The behavioural model (pga/model.py) gives the gain and phase of every code at
+the carrier, the step error, third-order compression, OIP3, ACPR and the output
+noise. At the output node the array, the load and the PA share one voltage, so
+the gain of code k is
 
-8 Views
+.. code-block:: text
+
+   S21(k) = -2 Hg Gm(k) / (Yarray(k) + Yload + Ypa)
+
+with Hg the input network's transfer into the gates and Gm(k) the enabled
+transconductance. Each cell carries its share of the unit fingers of the
+array's transconductance and output admittance in its own state, enabled or
+disabled, and the extracted wiring capacitance of the output nets is added once,
+so code 0 carries the loading of seventeen disabled cells.
+
+The model takes its parameters from block simulations that the model bench
+(benches/model/) runs at each corner with the drawn core extracted, all held at
+the operating point that its transistor reference (pga_core in .ac on every
+code) reads at code 17. They are listed in the table below.
+
+==============  ===============================================================
+Deck            Simulates
+==============  ===============================================================
+reference.sp    pga_core with the PA on every code, .ac from 1.6 to 2.4 GHz,
+                and the operating point of code 17
+input.sp        input_net into the array's gates, transfer and noise
+array.sp        gm_array with every cell enabled and with every cell disabled:
+                transconductance, output admittance, short-circuit noise, and
+                DC current against differential gate and output voltage
+load.sp         load and cmfb: output admittance, noise, and DC current against
+                differential output voltage
+compression.sp  the compression bench's own deck, for the transistors' P1dB
+==============  ===============================================================
+
+The large-signal part of each DC curve is an odd polynomial of order 11 with its
+linear terms taken off, since the .ac admittances hold them. It enters the
+output balance through its describing function at the carrier, and the balance
+is solved for every sample of the signal's envelope. The model therefore has no
+memory at the envelope's rates, so OIP3 does not depend on the tone spacing,
+and it holds the output common mode at its operating point. The two-tone test
+puts tones 1 MHz apart at -20 dBm each at the output of code 17. ACPR is taken
+for a QPSK signal of 2,048 symbols at 3.84 Msym/s (seed 1800), shaped by a
+root-raised cosine with a roll-off of 0.22, at a mean output power of -9 dBm,
+the P1dB row's -3 dBm less 6 dB of back-off. Main and adjacent channels (5 MHz
+away) are both taken through the same root-raised-cosine filter.
+
+The model's gain less the transistors' at 2 GHz is shown below for every code
+at every corner (model bench, core extracted).
+
+.. image:: model_gain.png
+
+`make model-records` writes the records that take too long for sign-off into
+doc/model_records.rst: a power sweep and OIP3 of every code, and a long ACPR
+spectrum.
+
+8 Decoder supply current
+------------------------
+
+DECODER_CURRENT
+
+9 Views
 -------
 
 The views for integration are built from source by the make targets in the

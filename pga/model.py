@@ -46,6 +46,7 @@ STEP_DB     = 1.5
 CODES       = range(18)
 FIT_ORDER   = 11
 PHASES      = 32
+TONE_DBM    = -20.0
 
 
 class ModelError(MeasurementError):
@@ -453,7 +454,7 @@ def two_tone(stage, tone_emf, samples=256):
     return float(tone), float(third)
 
 
-def oip3_dbm(stage, tone_output_dbm=-20.0):
+def oip3_dbm(stage, tone_output_dbm=TONE_DBM):
     """Output intercept from a two-tone at a per-tone output power."""
     linear_gain = abs(stage.gm * stage.gate / stage.total)
     amplitude = math.sqrt(2 * LOAD_OHM * 1e-3 * 10 ** (tone_output_dbm / 10))

@@ -189,6 +189,7 @@ def whole_figures(directory):
     figures = [
         ("amp_error_db", max(abs(error) for error in errors)),
         ("idd_ma",       1e3 * time_average(time, data["ivdd"] + data["ivddd"])),
+        ("iddd_ua",      1e6 * time_average(time, data["ivddd"])),
     ]
     for window, error, (vcas, vocm) in zip(windows, errors, settling):
         index = window["index"]

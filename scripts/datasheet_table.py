@@ -35,7 +35,7 @@ NETLISTS = {
     "bias_op":     "schematic",
     "startup":     "schematic",
     "logic_bench": "RTL",
-    "logic_reset": "RTL",
+    "logic_reset": "RTL and gates",
     "logic_flow":  "routed",
 }
 
@@ -257,7 +257,51 @@ def grid_table(rows):
     return "\n".join(lines)
 
 
-def document(run, commit, spec_rows, own_rows, values, verdicts, figures):
+# model figures per corner: printed name, column title, format
+MODEL_FIGURES = (
+    ("gain_error_db",       "Gain gap (dB)",        "{:.3f}"),
+    ("oip3_dbm",            "OIP3 (dBm)",           "{:+.2f}"),
+    ("p1db_dbm",            "P1dB model (dBm)",     "{:+.2f}"),
+    ("p1db_transistor_dbm", "P1dB circuit (dBm)",   "{:+.2f}"),
+    ("acpr_dbc",            "ACPR (dBc)",           "{:.1f}"),
+    ("nf_db",               "NF (dB)",              "{:.2f}"),
+)
+
+
+def printed_figures(path):
+    """The "name = value" lines of a command bench's log."""
+    if not path.is_file():
+        raise TableError(f"{path}: command log is missing")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                raise TableError(f"{path}: '{line}' does not end in a number") from None
+    return figures
+
+
+def model_table(run, corners):
+    """One line a corner of the model bench's figures."""
+    titles = ["Corner"] + [title for _, title, _ in MODEL_FIGURES]
+    rows = []
+    for corner in corners:
+        path = Path(run) / "spec" / "model" / corner / "command.log"
+        figures = printed_figures(path)
+        missing = [name for name, _, _ in MODEL_FIGURES if name not in figures]
+        if missing:
+            raise TableError(f"{path}: no figure {', '.join(missing)}")
+        rows.append([corner] + [form.format(figures[name]) for name, _, form in MODEL_FIGURES])
+    widths = [max(len(line[column]) for line in [titles] + rows) for column in range(len(titles))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(title.ljust(width) for title, width in zip(titles, widths)), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    return "\n".join(lines + [rule])
+
+
+def document(run, commit, spec_rows, own_rows, values, verdicts, figures, corners=()):
     known = {spec["name"] for spec in spec_rows + own_rows}
     strays = sorted(set(values) - known)
     if strays:
@@ -291,7 +335,17 @@ def document(run, commit, spec_rows, own_rows, values, verdicts, figures):
         "",
         own_table,
         "",
-    ])
+    ] + ([
+        textwrap.fill("The model bench's figures at every corner are given in the table "
+                      "below from the same run. The gain gap is the largest difference "
+                      "between the model's gain and the transistors' at 2 GHz over the "
+                      "eighteen codes. P1dB circuit is the compression transient that the "
+                      "model bench runs beside the model. OIP3, ACPR and NF are the model's "
+                      "own figures.", WIDTH),
+        "",
+        model_table(run, corners),
+        "",
+    ] if corners else []))
 
 
 # ------------------------------------------------------------------------------
@@ -312,7 +366,8 @@ def main(argv=None):
         own_rows = load_rows(args.config)
         values = read_values(args.run / "spec" / "values.csv")
         verdicts, figures = read_report(args.run / "report.json")
-        text = document(args.run, args.commit, spec_rows, own_rows, values, verdicts, figures)
+        corners = [corner["name"] for corner in tomllib.loads(args.limits.read_text()).get("corner", [])]
+        text = document(args.run, args.commit, spec_rows, own_rows, values, verdicts, figures, corners)
     except TableError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

@@ -173,3 +173,36 @@ def test_unit_that_differs_fails(tmp_path):
 def test_bench_without_netlist_fails():
     with pytest.raises(TableError, match="no netlist"):
         datasheet_table.netlist({"name": "unknown", "figure": "nobench.value"})
+
+
+# ------------------------------------------------------------------------------
+# Model figures per corner
+# ------------------------------------------------------------------------------
+
+MODEL_LOG = """gain_error_db = {gap}
+oip3_dbm = 17.5
+p1db_dbm = 3.6
+p1db_transistor_dbm = 3.7
+acpr_dbc = -66.4
+nf_db = 5.17
+"""
+
+
+def test_model_table_has_a_line_a_corner_in_order(tmp_path):
+    for corner, gap in (("ss_hot", 0.2), ("tt", 0.05)):
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(MODEL_LOG.format(gap=gap))
+    lines = datasheet_table.model_table(tmp_path, ["tt", "ss_hot"]).splitlines()
+    assert lines[3].split()[:3] == ["tt", "0.050", "+17.50"]
+    assert lines[4].split()[:2] == ["ss_hot", "0.200"]
+
+
+def test_model_table_needs_every_figure(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(MODEL_LOG.format(gap=0.1).replace("oip3_dbm", "oip3"))
+    with pytest.raises(TableError, match="oip3_dbm"):
+        datasheet_table.model_table(tmp_path, ["tt"])
+    with pytest.raises(TableError, match="missing"):
+        datasheet_table.model_table(tmp_path, ["ss_cold"])
