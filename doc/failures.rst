@@ -192,3 +192,23 @@ current falls. A cascode reference 12 mV to 37 mV higher over the corners
 Fix: xrv is 21 um, about 5.5 kohm. The crossings were run again on commit
 21a8f35, and every figure with a row met it.
 
+
+11 Model far from the transistors with the outputs near the PMOS limit
+----------------------------------------------------------------------
+
+While a planted circuit fault was chosen for the model, the lower resistor of
+the sensed divider in the common-mode loop was drawn 24 um long instead of
+42 um. The outputs then sat at 0.907 V at tt instead of 0.680 V, and the model
+gave a P1dB of -2.44 dBm where the compression transient beside it gave
++4.68 dBm, with the gain 0.314 dB off at 2 GHz (model bench at tt, core
+extracted, a trial that is not kept). The model holds the output common mode
+at its operating point. In the transistors the PMOS sources leave saturation
+on the upward peaks, their mean current falls, and the outputs' common mode
+moves down within the window until the sources regain their headroom. This
+cause was read from the operating points and not traced further.
+
+Not fixed. With the design's own operating point the model's P1dB lies within
+0.3 dB of the transistors' at every corner, and the row model_p1db_gap holds
+it there. The model is not meant for a circuit whose sources sit at the edge
+of saturation, and a fault of that kind was not kept as the model's planted
+fault.

@@ -46,7 +46,7 @@ STEP_DB     = 1.5
 CODES       = range(18)
 FIT_ORDER   = 11
 PHASES      = 32
-TONE_DBM    = -20.0
+TONE_GATE_V = 0.01
 
 
 class ModelError(MeasurementError):
@@ -454,11 +454,9 @@ def two_tone(stage, tone_emf, samples=256):
     return float(tone), float(third)
 
 
-def oip3_dbm(stage, tone_output_dbm=TONE_DBM):
-    """Output intercept from a two-tone at a per-tone output power."""
-    linear_gain = abs(stage.gm * stage.gate / stage.total)
-    amplitude = math.sqrt(2 * LOAD_OHM * 1e-3 * 10 ** (tone_output_dbm / 10))
-    tone, third = two_tone(stage, amplitude / linear_gain)
+def oip3_dbm(stage, tone_gate_v=TONE_GATE_V):
+    """Output intercept from a two-tone of a given amplitude at the gates."""
+    tone, third = two_tone(stage, tone_gate_v / abs(stage.gate))
     return tone + (tone - third) / 2
 
 
@@ -538,7 +536,6 @@ def figures(model, reference_gains):
     phases = {code: math.degrees(np.angle(at_centre(model, s21(model, code)))) for code in CODES}
     phase_steps = [abs((phases[code] - phases[code - 1] + 180) % 360 - 180) for code in CODES[1:]]
     stage = stage_at_code(model)
-    p1db_dbm, _ = p1db(stage)
     result = [
         ("gain_error_db", gap),
         ("gain_error_code", float(worst_code)),
@@ -546,7 +543,6 @@ def figures(model, reference_gains):
         ("step_error_max_db", max(errors)),
         ("phase_step_max_deg", max(phase_steps)),
         ("oip3_dbm", oip3_dbm(stage)),
-        ("p1db_dbm", p1db_dbm),
         ("acpr_dbc", acpr_dbc(stage)),
         ("nf_db", noise_figure_db(model, 17)),
     ]

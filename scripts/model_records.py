@@ -17,8 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pga import MeasurementError
 from pga.fingers import finger_counts
-from pga.model import (ACPR_OUTPUT_DBM, CHANNEL_HZ, CODES, OVERSAMPLE, SYMBOL_RATE, TONE_DBM,
-                       channel_powers, gains_db, modulated_output, oip3_dbm, p1db,
+from pga.model import (ACPR_OUTPUT_DBM, CHANNEL_HZ, CODES, OVERSAMPLE, SYMBOL_RATE, TONE_GATE_V,
+                       channel_powers, modulated_output, oip3_dbm, p1db,
                        read_characterisation, stage_at_code, wiring_capacitance)
 
 LONG_SYMBOLS = 16384
@@ -30,19 +30,12 @@ MAX_BYTES    = 150 * 1024
 # ------------------------------------------------------------------------------
 
 def per_code(model):
-    """P1dB and OIP3 of every code, or the reason that one has none.
-
-    The two tones of every code have the gate swing of code 17's test, so
-    they sit lower at the output by the gain that the code lacks.
-    """
-    gains = gains_db(model)
+    """P1dB and OIP3 of every code, or the reason that one has none."""
     rows = []
     for code in CODES:
         stage = stage_at_code(model, code)
-        tone = TONE_DBM - (gains[17] - gains[code])
         row = {"code": code}
-        for name, measure in (("p1db", lambda: p1db(stage)[0]),
-                              ("oip3", lambda: oip3_dbm(stage, tone_output_dbm=tone))):
+        for name, measure in (("p1db", lambda: p1db(stage)[0]), ("oip3", lambda: oip3_dbm(stage))):
             try:
                 row[name] = f"{measure():+.2f} dBm"
             except MeasurementError as error:
@@ -104,8 +97,7 @@ def report(folder, commit, rows, ratio, picture):
         "Output P1dB and OIP3 of every code at 2 GHz are given in the table below.",
         "A code whose input would leave the span of the characterised DC curves before",
         "1 dB of compression has no P1dB, and the table gives the reason. The two tones",
-        "of every code swing the gates as far as those of code 17, whose tones are",
-        f"{TONE_DBM:g} dBm each at the output.",
+        f"are {1e3 * TONE_GATE_V:g} mV each at the gates on every code.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

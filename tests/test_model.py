@@ -128,7 +128,7 @@ def test_third_order_intercept_of_a_cubic():
     gm, total, a3 = 0.05, 0.02, -0.02
     intercept = math.sqrt(4 / 3 * gm / abs(a3))
     expected = dbm(gm * intercept / total)
-    assert oip3_dbm(cubic_stage(a3, gm, total), tone_output_dbm=-40) == pytest.approx(expected, abs=0.05)
+    assert oip3_dbm(cubic_stage(a3, gm, total), tone_gate_v=0.001) == pytest.approx(expected, abs=0.05)
 
 
 def test_compression_point_of_a_cubic():
