@@ -543,7 +543,6 @@ def figures(model, reference_gains):
         ("step_error_max_db", max(errors)),
         ("phase_step_max_deg", max(phase_steps)),
         ("oip3_dbm", oip3_dbm(stage)),
-        ("acpr_dbc", acpr_dbc(stage)),
         ("nf_db", noise_figure_db(model, 17)),
     ]
     for code in CODES:

@@ -14,7 +14,7 @@ import numpy as np
 from pga import MeasurementError
 from pga.enables import CELLS, check_enables, decoder_supply
 from pga.fingers import finger_counts
-from pga.model import (CODES, figures, p1db, read_characterisation, stage_at_code,
+from pga.model import (CODES, acpr_dbc, figures, p1db, read_characterisation, stage_at_code,
                        wiring_capacitance)
 from pga.ngspice_data import log_records, read_log, read_wrdata
 from pga.post import compression_figures
@@ -138,13 +138,18 @@ def run():
     transistor = dict(compression_figures(compression))["p1db_dbm"]
     results.append(("p1db_transistor_dbm", transistor))
 
-    # A P1dB that the model cannot reach within its curves is no figure, so
-    # the rows on it read as not measured.
+    # A P1dB or ACPR that the model cannot reach within its curves is no
+    # figure, so the rows on it read as not measured.
+    stage = stage_at_code(model)
     try:
-        model_p1db, _ = p1db(stage_at_code(model))
+        model_p1db, _ = p1db(stage)
         results += [("p1db_dbm", model_p1db), ("p1db_gap_db", model_p1db - transistor)]
     except MeasurementError as error:
         print(f"model: no P1dB: {error}", file=sys.stderr)
+    try:
+        results.append(("acpr_dbc", acpr_dbc(stage)))
+    except MeasurementError as error:
+        print(f"model: no ACPR: {error}", file=sys.stderr)
     results += [(f"op_{name}_v", value) for name, value in bias.items()]
     return results
 
