@@ -33,15 +33,15 @@ vprb2n a2n outn 0
 rsrc2  a2p s2 100
 vsrc2  s2 a2n dc 0 ac {(port == 2) ? 1 : 0}
 
+* Each ac keeps its own operating point as a plot of its own, so the enables
+* are read from it and no separate op is run.
+.option keepopinfo
+
 .control
 set wr_singlescale
 set wr_vecnames
 foreach kk 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17
   alterparam code = $kk
-  alterparam port = 1
-  reset
-  op
-  wrdata enables_code{$kk}.txt en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 
   foreach pp 1 2
     alterparam port = $pp
     reset
@@ -52,6 +52,9 @@ foreach kk 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17
     let i2 = (i(vprb2p) - i(vprb2n)) / 2
     wrdata sp_code{$kk}_port{$pp}.txt v1 i1 v2 i2
   end
+  * the operating point that the last ac kept, the plot before it
+  setplot previous
+  wrdata enables_code{$kk}.txt en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 
 end
 .endc
 

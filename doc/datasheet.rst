@@ -27,7 +27,7 @@ registered decoder turns the 5-bit gain word into the eighteen cell enables.
 
 The transconductor array is the drawn core. Two copies of every cell are placed
 point-symmetric about the array centre, as shown below. The drawn array is
-156.7 um by 111.6 um (`make layout` on commit c2dbf86).
+156.7 um by 111.6 um (`make layout` on commit 761e97d).
 
 .. image:: gm_array.png
    :width: 90 %
@@ -82,16 +82,16 @@ ff_cold  ff       1.32 V  -40 C        bcs
 ----------------------------
 
 The electrical characteristics come from the sign-off run
-(`signoff run signoff/pga.toml`) of commit c2dbf86 in
-/work/main/build/signoff/pga and are given in the tables below.
+(`signoff run signoff/pga.toml`, called by `make test`) of commit 761e97d and
+are given in the tables below.
 
 .. include:: datasheet_table.rst
 
 6 Typical curves
 ----------------
 
-Every curve comes from the same sign-off run of commit c2dbf86
-(/work/main/build/signoff/pga) and was drawn by `make plots`. Each bench
+Every curve comes from the same sign-off run of commit 761e97d and was drawn
+by `make plots`. Each bench
 simulated the extracted core, which is the drawn transconductor array's
 extraction with every other block on its schematic. The shaded span marks the
 band from 1.6 to 2.4 GHz, and dashed red lines mark the limits of the
@@ -191,7 +191,31 @@ spectrum.
 8 Decoder supply current
 ------------------------
 
-DECODER_CURRENT
+The decoder draws its supply current from vddd only when its clock or its
+word moves, since its eighteen flip-flops and their enable buffers are static
+CMOS. The table below gives the vddd current at tt for three ways of driving
+it, each averaged over its window.
+
+==========================================  ==========  ========================
+Clock and gain word                         vddd        Run
+==========================================  ==========  ========================
+Clock running at 5 ns, a new word on every  208.4 uA    whole bench of the
+edge (the whole bench's sequence)                       sign-off run, 33 ns
+Clock running at 5 ns, a new word on every  100.95 uA   decoder_idd design
+fourth edge                                             bench, 120 ns
+One clock pulse for each new word, clock    58.14 uA    decoder_idd design
+held low in between, a word every 20 ns                 bench, 120 ns
+==========================================  ==========  ========================
+
+The whole bench is that of the sign-off run named in section 5 (pga with the
+decoder's Yosys netlist on the kit's cell models and the extracted core). The
+decoder_idd bench (benches/decoder_idd.sp, `signoff sim signoff/pga.toml
+decoder_idd --corner tt` on commit 761e97d) drives pga_core with the same
+netlist and the core extracted, with the words 4, 17, 0, 31, 9 and 13 in each
+window. With the clock stopped the remaining current is that of one clock pulse,
+the word's edges and the enables' loads at each change, so stopping the clock
+between gain changes saves about 43 uA at tt against a clock that runs on with
+a new word every fourth edge.
 
 9 Views
 -------
@@ -208,6 +232,9 @@ Target               Builds
                      reads an existing run instead.
 ``decoder``          build/decoder/gain_decoder.v, the decoder's gate-level
                      netlist on sg13g2 standard cells, and its SPICE netlist
+``routed``           build/flow/results/ihp-sg13g2/gain_decoder/base/6_final.v,
+                     the decoder's routed netlist from the kit's OpenROAD flow,
+                     with its database 6_final.odb and parasitics 6_final.spef
 ``layout``           build/layout/gm_array.gds, the drawn core, and its joined
                      extraction in build/pex/gm_array.spice
 ``datasheet-views``  All of the above

@@ -81,7 +81,9 @@ the row of signoff/pending that holds it.
      - Buffered vcas with 48 pF of cap_cmim, one net for cascodes and
        drivers.
      - whole bench vcas_settle figures. The 2 mV target is missed
-       (signoff/pending, vcas_settling).
+       (signoff/pending, vcas_settling); three buffers were tried (Design
+       failures, entries 5, 7 and 12) and the cause lies in the array's
+       drivers.
    * - R8
      - At ss_cold an NMOS error-amplifier pair has no room for its tail and
        a PMOS pair would need 1.25 V.
@@ -123,7 +125,7 @@ specification.
        cell disabled, and the load's against its output voltage, and uses
        both in its compression, two-tone and ACPR calculations. Its P1dB lies
        within 0.3 dB of the compression transient at every corner, where the
-       input curve alone read 3.2 dB high at ss_cold (model bench, core
+       input curve alone read 4.86 dBm against 1.54 dBm, 3.3 dB high, at ss_cold (a design deck of the model bench, core
        extracted).
      - The project row model_p1db_gap (at most 1 dB either way) at every
        corner, in the model bench.

@@ -212,3 +212,25 @@ Not fixed. With the design's own operating point the model's P1dB lies within
 it there. The model is not meant for a circuit whose sources sit at the edge
 of saturation, and a fault of that kind was not kept as the model's planted
 fault.
+
+12 Third vcas buffer, built and not kept
+----------------------------------------
+
+A third try at the vcas row replaced the buffer in bias with a flipped
+voltage follower (design decks at tt, not kept). Its best
+sizing left vcas 2.49 mV from its final value 1.5 ns after the 17 to 0 jump,
+against 22.3 mV with the buffer in the design, but 12.8 mV after the 0 to 31
+jump, and it moved the DC level of vcas by more than 20 mV from the level the
+cascode reference asks for. The charge does not leave vcas
+at the edge: the drivers in the array switch between 0.55 ns and 1.45 ns after
+the clock edge, so the buffer has less than 1 ns to return it. Returning it in
+that time needs either about 0.55 nF on vcas or about 0.65 S of output
+conductance in the buffer, neither of which fits the core or its current
+budget.
+
+Not fixed. With entries 5 and 7 this is the third recorded attempt, and the
+cause lies in the array: each driver draws one cascode gate's charge from
+vcas and dumps the other's to vss. A mend there (drivers that swap the charge
+between the two cascode gates, or a driver supply apart from vcas) changes
+the drawn core and was not built. The row stays in signoff/pending with its
+best figure.

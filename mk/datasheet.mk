@@ -45,10 +45,11 @@ touchstone: $(if $(SPARAM_RUN),,$(SPARAM_TT)/spec/values.csv)
 # ------------------------------------------------------------------------------
 # Views for an integrator
 # ------------------------------------------------------------------------------
-# Touchstone files, the decoder's gate-level netlist (build/decoder/gain_decoder.v)
+# Touchstone files, the decoder's gate-level netlist (build/decoder/gain_decoder.v),
+# its routed netlist and database (build/flow/results/.../6_final.v and .odb)
 # and the drawn core (build/layout/gm_array.gds).
 
-datasheet-views: touchstone decoder layout
+datasheet-views: touchstone decoder routed layout
 
 # ------------------------------------------------------------------------------
 # Model records too long for sign-off

@@ -43,21 +43,33 @@ def assemble(source, header, netlist, parameters=None):
     return "\n".join(head + lines[1:]).replace("$ROOT", str(ROOT)) + "\n"
 
 
-def simulate(source, folder, header, netlist, parameters=None):
-    """Run one deck in its folder; any ngspice error is fatal."""
+def start(source, folder, header, netlist, parameters=None):
+    """Start one deck in its folder; finish() waits for it."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
     deck.write_text(assemble(source, header, netlist, parameters))
     log = folder / "run.log"
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+    return source, log, process
+
+
+def finish(job):
+    """Wait for a started deck; any ngspice error is fatal."""
+    source, log, process = job
+    returncode = process.wait()
     lines = read_log(log)
     fatal = [line for line in lines if FATAL.search(line)]
-    if result.returncode != 0 or fatal:
-        detail = fatal[0] if fatal else f"exit status {result.returncode}"
-        raise MeasurementError(f"{source.name} in {folder}: {detail}")
+    if returncode != 0 or fatal:
+        detail = fatal[0] if fatal else f"exit status {returncode}"
+        raise MeasurementError(f"{source.name} in {log.parent}: {detail}")
     return lines
+
+
+def simulate(source, folder, header, netlist, parameters=None):
+    """Run one deck in its folder and wait for it."""
+    return finish(start(source, folder, header, netlist, parameters))
 
 
 def operating_point(lines, path):
@@ -112,6 +124,19 @@ def run():
     header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
     supply = decoder_supply()
 
+    # The transistor compression needs nothing of the rest, so it runs beside
+    # them: two ngspice runs of one thread each.
+    compression = directory / "compression"
+    compression_job = start(COMPRESSION, compression, header, netlist)
+    try:
+        return characterise(settings, directory, header, netlist, supply, compression, compression_job)
+    finally:
+        if compression_job[2].poll() is None:
+            compression_job[2].kill()
+            compression_job[2].wait()
+
+
+def characterise(settings, directory, header, netlist, supply, compression, compression_job):
     # transistor reference and its operating point
     reference = directory / "reference"
     lines = simulate(DECKS / "reference.sp", reference, header, netlist)
@@ -132,18 +157,24 @@ def run():
         kelvin=float(settings["SIGNOFF_TEMP"]) + 273.15)
     results = figures(model, reference_gains(reference))
 
-    # transistor compression beside the model's
-    compression = directory / "compression"
-    simulate(COMPRESSION, compression, header, netlist)
-    transistor = dict(compression_figures(compression))["p1db_dbm"]
-    results.append(("p1db_transistor_dbm", transistor))
+    # transistor compression beside the model's. A P1dB that the transistors
+    # or the model do not reach is no figure, so the rows on it read as not
+    # measured, which fails them.
+    finish(compression_job)
+    try:
+        transistor = dict(compression_figures(compression))["p1db_dbm"]
+        results.append(("p1db_transistor_dbm", transistor))
+    except MeasurementError as error:
+        transistor = None
+        print(f"model: no transistor P1dB: {error}", file=sys.stderr)
 
-    # A P1dB or ACPR that the model cannot reach within its curves is no
-    # figure, so the rows on it read as not measured.
+    # the model's P1dB and ACPR, where its curves reach them
     stage = stage_at_code(model)
     try:
         model_p1db, _ = p1db(stage)
-        results += [("p1db_dbm", model_p1db), ("p1db_gap_db", model_p1db - transistor)]
+        results.append(("p1db_dbm", model_p1db))
+        if transistor is not None:
+            results.append(("p1db_gap_db", model_p1db - transistor))
     except MeasurementError as error:
         print(f"model: no P1dB: {error}", file=sys.stderr)
     try:

@@ -19,7 +19,7 @@ OWN_LIMITS  = ROOT / "signoff" / "pga.toml"
 HEADER      = ["row", "where", "value", "unit", "netlist"]
 TYPICAL     = "tt"
 WIDTH       = 80
-STRETCH     = re.compile(r"^stretch row (\w+), (met|missed|not measured)\b")
+STRETCH     = re.compile(r"^stretch row (\w+), (met|missed|not measured|measured)\b")
 
 # The benches' netlists. signoff's values.csv says "schematic" for every
 # figure, but the RF benches reach gm_array, which pga.toml gives its

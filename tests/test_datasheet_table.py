@@ -60,6 +60,17 @@ def test_typical_and_worst_of_a_known_run(table):
     assert noise[6] == "met (stretch)"
 
 
+def test_recorded_stretch_row_without_limit(table):
+    rows = table_rows(table)
+    acpr = rows["Adjacent-channel power ratio of a"]
+    assert acpr[1:3] == ["no limit", "-60.5 dBc"]
+    # the status wraps in its column: "measured" above "(stretch)"
+    assert acpr[5:] == ["model", "measured"]
+    lines = table.splitlines()
+    below = lines[lines.index(next(line for line in lines if "Adjacent-channel" in line)) + 1]
+    assert below.rstrip(" |").endswith("(stretch)")
+
+
 def test_mismatch_row_has_no_typical(table):
     rows = table_rows(table)
     step = rows["Largest step at 2 GHz in the mismatch"]

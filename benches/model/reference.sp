@@ -24,12 +24,28 @@ vsrcn s1n 0 dc 0 ac -0.5
 rsrcp s1p inp 50
 rsrcn s1n inn 50
 
+* Each ac keeps its own operating point as a plot of its own, so the enables
+* and the operating point of code 17 are read from it and no separate op is
+* run. Code 17 comes last, so its operating point is the current plot after
+* the loop.
+.option keepopinfo
+
 .control
 set wr_singlescale
 set wr_vecnames
 
+* gain of every code
+foreach kk 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17
+  alterparam code = $kk
+  reset
+  ac lin 9 1.6e9 2.4e9
+  let s21 = 2 * (v(outp) - v(outn))
+  wrdata reference_code{$kk}.txt s21
+  setplot previous
+  wrdata enables_code{$kk}.txt en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17
+end
+
 * operating point at code 17
-op
 let vgn_op = v(xdut.vgn)
 let gate_op = (v(xdut.gp) + v(xdut.gn)) / 2
 let out_op = (v(outp) + v(outn)) / 2
@@ -44,17 +60,6 @@ echo "op vcas $&vcas_op"
 echo "op vpg $&vpg_op"
 echo "op vcm $&vcm_op"
 echo "op nb $&nb_op"
-
-* gain of every code
-foreach kk 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17
-  alterparam code = $kk
-  reset
-  op
-  wrdata enables_code{$kk}.txt en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17
-  ac lin 9 1.6e9 2.4e9
-  let s21 = 2 * (v(outp) - v(outn))
-  wrdata reference_code{$kk}.txt s21
-end
 .endc
 
 .end

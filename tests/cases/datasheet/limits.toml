@@ -38,3 +38,10 @@ figure = "model.oip3_dbm"
 min    = 6
 unit   = "dBm"
 about  = "Output third-order intercept at code 17, 2 GHz, 1 MHz tone spacing, on the model"
+
+[[spec]]
+name    = "acpr"
+figure  = "model.acpr_dbc"
+stretch = true
+unit    = "dBc"
+about   = "Adjacent-channel power ratio of a QPSK-like signal, recorded by the model"

@@ -37,7 +37,7 @@ The blocks are listed in the table below, one hand-written SPICE subcircuit a fi
 
 ## 2 Results
 
-The figures are those of `signoff run signoff/pga.toml` and `signoff run signoff/gm_array.toml` in CI, with the transconductor array drawn and extracted and every other block on its schematic with estimated wire loads. The model is not built, so no figure comes from it.
+The figures are those of `signoff run signoff/pga.toml` and `signoff run signoff/gm_array.toml` in CI (`make test` on commit 761e97d), with the transconductor array drawn and extracted and every other block on its schematic with estimated wire loads. The rows marked "model" come from the behavioural model (pga/model.py), whose parameters the model bench takes from block simulations with the core extracted at each corner.
 
 The table gives each row at tt and at its worst corner or sample. "Extracted core" means the drawn array's joined extraction (pga/merge.py) with every other block on its schematic.
 
@@ -61,6 +61,10 @@ The table gives each row at tt and at its worst corner or sample. "Extracted cor
 | Unit gm times the loop's rppd (own row) | 0.172 to 0.200 | 0.1876 | 0.1773 at ss_cold | schematic |
 | Loop current in the mismatch run (own row) | 138 to 187 uA | 162.5 uA | 157.1 to 172.1 uA | schematic |
 | Loop current 180 ns after a 30 uA kick (own row) | within 1 % | | 2.4e-6 at ss_cold | schematic |
+| Model gain less the transistors' at 2 GHz, 18 codes | at most 0.3 dB | 0.076 dB | 0.091 dB at ss_hot | model against extracted core |
+| OIP3, code 17, 2 GHz, tones 1 MHz apart | at least 6 dBm | 15.79 dBm | 11.92 dBm at ss_cold | model |
+| ACPR at 5 MHz, QPSK 3.84 Msym/s at -9 dBm (stretch, recorded) | no limit | -64.07 dBc | -56.69 dBc at ss_cold | model |
+| Model P1dB less the compression transient's (own row) | -1 to +1 dB | -0.05 dB | -0.27 dB at ff_cold | model against extracted core |
 | Decoder testbench failures | 0 | 0 | | RTL |
 | Unknown enables through reset and release | 0 | 0 | | RTL and Yosys netlist |
 | Detailed-route violations of the decoder | 0 | 0 | | routed decoder |
@@ -71,11 +75,13 @@ The output impedance of the stage without the PA at 2 GHz and code 17 is 258 + j
 
 Each block's shortest bench was also run at seven corner crossings outside CI (`make crossings`, doc/crossings.rst, runs on commit 21a8f35, core extracted in the RF benches); every figure with a row met it, with the lowest band minimum 11.16 dB at ss_bcs_hot.
 
-The decoder's rows come from `signoff sim` runs of its three benches, not yet from a sign-off run in CI. The testbench checks every gain word in ascending, descending and fixed-seed random order, the clamp, and an asynchronous reset in the middle of a sequence. The reset test runs on the RTL and on the Yosys netlist with the kit's cell models. The flow starts from the same Yosys netlist that the SPICE benches simulate and adds port and fanout buffers. Each corner is timed alone on its own Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C), with the one set of parasitics that the flow extracts after routing. With 150 fF on every enable, the enables settle 1.48 ns after the clock edge at the slow corner, against the 1.5 ns that section 6 of the architecture allows. A planted fault that clamps on the top bit of the gain word (tests/faults/clamp_on_top_bit.patch) gives 10 testbench failures.
+The testbench checks every gain word in ascending, descending and fixed-seed random order, the clamp, and an asynchronous reset in the middle of a sequence. The reset test runs on the RTL and on the Yosys netlist with the kit's cell models. The flow starts from the same Yosys netlist that the SPICE benches simulate and adds port and fanout buffers. Each corner is timed alone on its own Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C), with the one set of parasitics that the flow extracts after routing. With 150 fF on every enable, the enables settle 1.48 ns after the clock edge at the slow corner, against the 1.5 ns that the architecture (jewelstep_pga architecture, section 6, Gain decoder and timing) allows. A planted fault that clamps on the top bit of the gain word (tests/faults/clamp_on_top_bit.patch) gives 10 testbench failures.
 
-The decoder draws 101 uA from vddd at tt with the clock running and a new word on every fourth edge, and 58 uA with one clock pulse for each word and the clock stopped in between (decoder_idd design bench, Yosys netlist on the kit's transistors driving pga_core, core extracted).
+The decoder draws 208.4 uA from vddd at tt in the whole bench, whose clock runs at 5 ns with a new word on every edge (sign-off run). It draws 100.95 uA with the clock running and a new word on every fourth edge, and 58.14 uA with one clock pulse for each word and the clock stopped in between (decoder_idd design bench on commit 761e97d, Yosys netlist on the kit's transistors driving pga_core, core extracted).
 
-The model is not built, so its rows are not measured. Every unmet row and every part not built yet stands in signoff/pending with its reason. CI prints that list.
+The model's P1dB at code 17 lies within 0.3 dB of the compression transient's at every corner. A model of the array's input transfer curve alone, without the output curves, read 4.86 dBm against 1.54 dBm at ss_cold (a design deck of the model bench, core extracted, not kept). The model holds the output common mode at its operating point, so it is not meant for a circuit whose PMOS sources sit at the edge of saturation (doc/failures.rst, entry 11). `make model-records` writes a power sweep of every code and a long ACPR spectrum into doc/model_records.rst.
+
+One row is unmet: vcas is 22.3 mV from its final value 1.5 ns after the jump from code 17 to code 0 at tt, against 2 mV, while the amplitude error stays within its row. Three buffers were tried and the cause lies in the array's drivers (doc/failures.rst, entries 5, 7 and 12). It stands in signoff/pending with its reason, and CI prints that list.
 
 ## 3 Use
 
@@ -91,7 +97,7 @@ Build everything from source and run the tests and the sign-off of every configu
 
 Other targets build the drawn core (`make layout`, the GDS and its joined extraction in build/), its picture (`make layout-picture`) and the crossing runs outside CI (`make crossings`, which writes doc/crossings.rst).
 
-The datasheet is doc/datasheet.rst. `make plots` and `make datasheet-table` draw its curves and write its table from a sign-off run (`RUN`, by default build/signoff/pga, made on commit `RUN_COMMIT`). `make datasheet-views` builds the views for integration in build/: a Touchstone file of every code at tt (`make touchstone`, which runs the sparam bench alone), the decoder's gate-level netlist and the drawn core's GDS.
+The datasheet is doc/datasheet.rst. `make plots` and `make datasheet-table` draw its curves and write its table from a sign-off run (`RUN`, by default build/signoff/pga, made on commit `RUN_COMMIT`). `make datasheet-views` builds the views for integration in build/: a Touchstone file of every code at tt (`make touchstone`, which runs the sparam bench alone), the decoder's gate-level and routed netlists and the drawn core's GDS.
 
 The decoder has targets of its own. `make logic-bench` runs the testbench and `make logic-reset` the reset test in Icarus. `make routed` takes the Yosys netlist through the kit's OpenROAD flow into build/flow, in about a minute on two cores, and `make logic-flow` prints its route violations and slack.
 
