@@ -52,6 +52,10 @@ rpa   outp outn 100
 rsrcp s1p inp 50
 rsrcn s1n inn 50
 
+* Each ac keeps its own operating point as a plot of its own, so the enables
+* are read from it and no separate op is run. The transient is not affected.
+.option keepopinfo
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -61,12 +65,13 @@ foreach kk 04 17 00 09 13
   alterparam mode = 0
   alterparam code = $kk
   reset
-  op
-  wrdata enables_code{$kk}.txt en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 
   ac lin 3 1.9e9 2.1e9
   let vin = v(inp) - v(inn)
   let vout = v(outp) - v(outn)
   wrdata whole_ref_code{$kk}.txt vin vout
+  * the operating point that the ac kept, the plot before it
+  setplot previous
+  wrdata enables_code{$kk}.txt en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 
 end
 
 * whole circuit

@@ -27,7 +27,7 @@ registered decoder turns the 5-bit gain word into the eighteen cell enables.
 
 The transconductor array is the drawn core. Two copies of every cell are placed
 point-symmetric about the array centre, as shown below. The drawn array is
-156.7 um by 111.6 um (`make layout` on commit 761e97d).
+156.7 um by 111.6 um (`make layout` on commit a0139cb).
 
 .. image:: gm_array.png
    :width: 90 %
@@ -82,7 +82,7 @@ ff_cold  ff       1.32 V  -40 C        bcs
 ----------------------------
 
 The electrical characteristics come from the sign-off run
-(`signoff run signoff/pga.toml`, called by `make test`) of commit 761e97d and
+(`signoff run signoff/pga.toml`, called by `make test`) of commit a0139cb and
 are given in the tables below.
 
 .. include:: datasheet_table.rst
@@ -90,12 +90,11 @@ are given in the tables below.
 6 Typical curves
 ----------------
 
-Every curve comes from the same sign-off run of commit 761e97d and was drawn
-by `make plots`. Each bench
-simulated the extracted core, which is the drawn transconductor array's
-extraction with every other block on its schematic. The shaded span marks the
-band from 1.6 to 2.4 GHz, and dashed red lines mark the limits of the
-specification.
+Every curve comes from the same sign-off run of commit a0139cb and was drawn
+by `make plots`. Each bench simulated the extracted core, which is the drawn
+transconductor array's extraction with every other block on its schematic.
+The shaded span marks the band from 1.6 to 2.4 GHz, and dashed red lines mark
+the limits of the specification.
 
 The gain of every code at tt is shown below against frequency (sparam bench,
 extracted core).

@@ -125,8 +125,8 @@ specification.
        cell disabled, and the load's against its output voltage, and uses
        both in its compression, two-tone and ACPR calculations. Its P1dB lies
        within 0.3 dB of the compression transient at every corner, where the
-       input curve alone read 4.86 dBm against 1.54 dBm, 3.3 dB high, at ss_cold (a design deck of the model bench, core
-       extracted).
+       input curve alone read 4.86 dBm against 1.54 dBm, 3.3 dB high, at
+       ss_cold (a design deck of the model bench, core extracted).
      - The project row model_p1db_gap (at most 1 dB either way) at every
        corner, in the model bench.
    * - C2

@@ -37,7 +37,7 @@ The blocks are listed in the table below, one hand-written SPICE subcircuit a fi
 
 ## 2 Results
 
-The figures are those of `signoff run signoff/pga.toml` and `signoff run signoff/gm_array.toml` in CI (`make test` on commit 761e97d), with the transconductor array drawn and extracted and every other block on its schematic with estimated wire loads. The rows marked "model" come from the behavioural model (pga/model.py), whose parameters the model bench takes from block simulations with the core extracted at each corner.
+The figures are those of `signoff run signoff/pga.toml` and `signoff run signoff/gm_array.toml` in CI (`make test` on commit a0139cb), with the transconductor array drawn and extracted and every other block on its schematic with estimated wire loads. The rows marked "model" come from the behavioural model (pga/model.py), whose parameters the model bench takes from block simulations with the core extracted at each corner.
 
 The table gives each row at tt and at its worst corner or sample. "Extracted core" means the drawn array's joined extraction (pga/merge.py) with every other block on its schematic.
 
