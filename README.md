@@ -75,7 +75,7 @@ The output impedance of the stage without the PA at 2 GHz and code 17 is 258 + j
 
 Each block's shortest bench was also run at seven corner crossings outside CI (`make crossings`, doc/crossings.rst, runs on commit 21a8f35, core extracted in the RF benches); every figure with a row met it, with the lowest band minimum 11.16 dB at ss_bcs_hot.
 
-The testbench checks every gain word in ascending, descending and fixed-seed random order, the clamp, and an asynchronous reset in the middle of a sequence. The reset test runs on the RTL and on the Yosys netlist with the kit's cell models. The flow starts from the same Yosys netlist that the SPICE benches simulate and adds port and fanout buffers. Each corner is timed alone on its own Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C), with the one set of parasitics that the flow extracts after routing. With 150 fF on every enable, the enables settle 1.48 ns after the clock edge at the slow corner, against the 1.5 ns that the architecture (jewelstep_pga architecture, section 6, Gain decoder and timing) allows. A planted fault that clamps on the top bit of the gain word (tests/faults/clamp_on_top_bit.patch) gives 10 testbench failures.
+The testbench checks every gain word in ascending, descending and fixed-seed random order, the clamp, and an asynchronous reset in the middle of a sequence. The reset test runs on the RTL and on the Yosys netlist with the kit's cell models. On the RTL, gain and clk stay unknown until after the release of rst_n. On the netlist, gain becomes known at 10 ns, inside the reset, and clk only after the release: the kit's flip-flop model turns a change of D under an unknown clock into an unknown state, which a real edge-triggered cell never does, so that run does not check an unknown gain word through reset. The flow starts from the same Yosys netlist that the SPICE benches simulate and adds port and fanout buffers. Each corner is timed alone on its own Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C), with the one set of parasitics that the flow extracts after routing. With 150 fF on every enable, the enables settle 1.48 ns after the clock edge at the slow corner, against the 1.5 ns that the architecture (jewelstep_pga architecture, section 6, Gain decoder and timing) allows. A planted fault that clamps on the top bit of the gain word (tests/faults/clamp_on_top_bit.patch) gives 10 testbench failures.
 
 The decoder draws 208.4 uA from vddd at tt in the whole bench, whose clock runs at 5 ns with a new word on every edge (sign-off run). It draws 100.95 uA with the clock running and a new word on every fourth edge, and 58.14 uA with one clock pulse for each word and the clock stopped in between (decoder_idd design bench on commit 761e97d, Yosys netlist on the kit's transistors driving pga_core, core extracted).
 
