@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,9 @@ DECKS       = ROOT / "benches" / "model"
 COMPRESSION = ROOT / "benches" / "compression.sp"
 OPERATING   = ("vgn", "gate", "out", "vcas", "vpg", "vcm", "nb")
 RAIL_MARGIN = 0.10
+
+# a deck that runs in its folder: finish() waits for it
+Job = namedtuple("Job", "source log process")
 
 # ngspice lines that void a run
 FATAL = re.compile(r"^(error|fatal)|\berror:|timestep too small|no such vector|aborted",
@@ -52,18 +56,17 @@ def start(source, folder, header, netlist, parameters=None):
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
                                    stderr=subprocess.STDOUT)
-    return source, log, process
+    return Job(source, log, process)
 
 
 def finish(job):
     """Wait for a started deck; any ngspice error is fatal."""
-    source, log, process = job
-    returncode = process.wait()
-    lines = read_log(log)
+    returncode = job.process.wait()
+    lines = read_log(job.log)
     fatal = [line for line in lines if FATAL.search(line)]
     if returncode != 0 or fatal:
         detail = fatal[0] if fatal else f"exit status {returncode}"
-        raise MeasurementError(f"{source.name} in {log.parent}: {detail}")
+        raise MeasurementError(f"{job.source.name} in {job.log.parent}: {detail}")
     return lines
 
 
@@ -120,23 +123,24 @@ def environment():
 
 def run():
     settings = environment()
+
+    # The transistor compression needs nothing of the rest, so it runs beside
+    # them: two ngspice runs of one thread each.
+    compression = start(COMPRESSION, Path(settings["SIGNOFF_DIR"]) / "compression",
+                        settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
+    try:
+        return characterise(settings, compression)
+    finally:
+        if compression.process.poll() is None:
+            compression.process.kill()
+            compression.process.wait()
+
+
+def characterise(settings, compression):
     directory = Path(settings["SIGNOFF_DIR"])
     header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
     supply = decoder_supply()
 
-    # The transistor compression needs nothing of the rest, so it runs beside
-    # them: two ngspice runs of one thread each.
-    compression = directory / "compression"
-    compression_job = start(COMPRESSION, compression, header, netlist)
-    try:
-        return characterise(settings, directory, header, netlist, supply, compression, compression_job)
-    finally:
-        if compression_job[2].poll() is None:
-            compression_job[2].kill()
-            compression_job[2].wait()
-
-
-def characterise(settings, directory, header, netlist, supply, compression, compression_job):
     # transistor reference and its operating point
     reference = directory / "reference"
     lines = simulate(DECKS / "reference.sp", reference, header, netlist)
@@ -160,9 +164,9 @@ def characterise(settings, directory, header, netlist, supply, compression, comp
     # transistor compression beside the model's. A P1dB that the transistors
     # or the model do not reach is no figure, so the rows on it read as not
     # measured, which fails them.
-    finish(compression_job)
+    finish(compression)
     try:
-        transistor = dict(compression_figures(compression))["p1db_dbm"]
+        transistor = dict(compression_figures(compression.log.parent))["p1db_dbm"]
         results.append(("p1db_transistor_dbm", transistor))
     except MeasurementError as error:
         transistor = None
