@@ -179,7 +179,8 @@ the P1dB row's -3 dBm less 6 dB of back-off. Main and adjacent channels (5 MHz
 away) are both taken through the same root-raised-cosine filter.
 
 The model's gain less the transistors' at 2 GHz is shown below for every code
-at every corner (model bench, core extracted).
+at every corner (model bench of the sign-off run named in section 5, core
+extracted).
 
 .. image:: model_gain.png
 

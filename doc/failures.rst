@@ -217,7 +217,8 @@ fault.
 ----------------------------------------
 
 A third try at the vcas row replaced the buffer in bias with a flipped
-voltage follower (design decks at tt, not kept). Its best
+voltage follower (design decks at tt, not kept; whether they held the core
+extracted or on its schematic was not recorded). Its best
 sizing left vcas 2.49 mV from its final value 1.5 ns after the 17 to 0 jump,
 against 22.3 mV with the buffer in the design, but 12.8 mV after the 0 to 31
 jump, and it moved the DC level of vcas by more than 20 mV from the level the
@@ -234,3 +235,22 @@ vcas and dumps the other's to vss. A mend there (drivers that swap the charge
 between the two cascode gates, or a driver supply apart from vcas) changes
 the drawn core and was not built. The row stays in signoff/pending with its
 best figure.
+
+
+13 Model bench gave no OIP3 under its planted fault
+---------------------------------------------------
+
+The first full sign-off run with the model's planted fault (the output
+peaking coil in picohenry) failed the faults check on commit 761e97d: three of
+the four corners gave no OIP3. With the coil all but shorting the outputs, the
+compression transient that the model bench runs beside the model never fell
+by 1 dB (at most 0.536 dB at tt), and the bench stopped on that error before
+it printed any figure. The fault was meant to be caught by the OIP3 row, which
+never got a value.
+
+Fix: a P1dB that the transistors do not reach is left out of the bench's
+figures with a note on stderr, as the model's own P1dB and ACPR already were,
+so only the rows that need it (model_p1db_gap) read as not measured and fail.
+OIP3 is printed, and under the fault it reads -5.55 dBm at tt against 6 dBm
+(model bench on a patched copy, core extracted). The CI runs of commits
+a0139cb and 9d605c0 catch the fault.

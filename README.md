@@ -71,7 +71,7 @@ The table gives each row at tt and at its worst corner or sample. "Extracted cor
 | Decoder setup slack, 5 % derate | at least 0 ns | | 2.52 ns at slow, 3.39 ns at fast | routed decoder |
 | Decoder hold slack, 5 % derate | at least 0 ns | | 1.03 ns at slow, 1.00 ns at fast | routed decoder |
 
-The output impedance of the stage without the PA at 2 GHz and code 17 is 258 + j3 ohm at tt and 246 - j16 ohm at ss_hot (sparam). The drawn core is 156.7 um by 111.6 um (17,488 um2) with 4,460 fF of extracted wiring capacitance over all its nets, passes DRC and LVS, and gives 122.8 mS of transconductance at code 17 at tt, 92.4 mS at ss_hot and 158.2 mS at ff_cold (gm_array configuration, extracted). doc/gm_array.png shows it.
+The output impedance of the stage without the PA at 2 GHz and code 17 is 258 + j3 ohm at tt and 246 - j16 ohm at ss_hot (sparam bench of the sign-off run above, extracted core). The drawn core is 156.7 um by 111.6 um (17,488 um2) with 4,460 fF of extracted wiring capacitance over all its nets, passes DRC and LVS, and gives 122.8 mS of transconductance at code 17 at tt, 92.4 mS at ss_hot and 158.2 mS at ff_cold (`signoff run signoff/gm_array.toml` in the same CI run, extracted). doc/gm_array.png shows it.
 
 Each block's shortest bench was also run at seven corner crossings outside CI (`make crossings`, doc/crossings.rst, runs on commit 21a8f35, core extracted in the RF benches); every figure with a row met it, with the lowest band minimum 11.16 dB at ss_bcs_hot.
 
