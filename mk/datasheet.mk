@@ -22,10 +22,10 @@ datasheet: plots datasheet-table
 # RUN is only read. RUN_COMMIT must name the commit that the run was made on,
 # which is HEAD only when the run is fresh.
 
-plots:
+plots: | $(VENV_READY)
 	$(PYTHON) scripts/plots.py $(RUN) --output doc
 
-datasheet-table:
+datasheet-table: | $(VENV_READY)
 	$(PYTHON) scripts/datasheet_table.py $(RUN) --commit $(RUN_COMMIT) --output doc/datasheet_table.rst
 
 # ------------------------------------------------------------------------------
@@ -35,10 +35,10 @@ datasheet-table:
 # build/signoff is left as it was. SPARAM_RUN=RUN/spec/sparam/tt reads an
 # existing run instead.
 
-$(SPARAM_TT)/spec/values.csv: $(SPARAM_INPUTS)
+$(SPARAM_TT)/spec/values.csv: $(SPARAM_INPUTS) | $(VENV_READY)
 	$(SIGNOFF) sim signoff/pga.toml sparam --corner tt --samples 0 --out $(SPARAM_TT)
 
-touchstone: $(if $(SPARAM_RUN),,$(SPARAM_TT)/spec/values.csv)
+touchstone: $(if $(SPARAM_RUN),,$(SPARAM_TT)/spec/values.csv) | $(VENV_READY)
 	rm -rf $(TOUCHSTONE_DIR)
 	$(PYTHON) scripts/touchstone.py $(or $(SPARAM_RUN),$(SPARAM_TT)/spec/sparam/tt) $(TOUCHSTONE_DIR)
 
@@ -57,6 +57,6 @@ datasheet-views: touchstone decoder routed layout
 # A power sweep and intercept of every code, and a long ACPR record, from the
 # characterisation of the model bench's tt run in RUN.
 
-model-records:
+model-records: | $(VENV_READY)
 	$(PYTHON) scripts/model_records.py $(RUN)/spec/model/tt --commit $(RUN_COMMIT) \
 		--output doc/model_records.rst

@@ -33,6 +33,6 @@ $(DECODER_BUILD)/gain_decoder.json $(DECODER_BUILD)/gain_decoder.v &: $(DECODER_
 # ------------------------------------------------------------------------------
 
 $(DECODER_BUILD)/gain_decoder.spice $(DECODER_BUILD)/cells.txt &: \
-		$(DECODER_BUILD)/gain_decoder.json $(DECODER_CONVERT) $(DECODER_KIT)
-	python3 $(DECODER_CONVERT) --json $< --kit $(DECODER_KIT) \
+		$(DECODER_BUILD)/gain_decoder.json $(DECODER_CONVERT) $(DECODER_KIT) | $(VENV_READY)
+	$(PYTHON) $(DECODER_CONVERT) --json $< --kit $(DECODER_KIT) \
 		--spice $(DECODER_BUILD)/gain_decoder.spice --cells $(DECODER_BUILD)/cells.txt

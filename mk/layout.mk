@@ -29,7 +29,7 @@ $(LAYOUT_BUILD)/gm_array.gds: $(LAYOUT_INPUTS)
 build/extracted/gm_array.spice: $(LAYOUT_BUILD)/gm_array.gds cells/gm_array.spice cells/gm_cell.spice signoff/gm_array.toml
 	$(SIGNOFF) extract -D pex= signoff/gm_array.toml gm_array
 
-build/pex/gm_array.spice: build/extracted/gm_array.spice pga/merge.py
+build/pex/gm_array.spice: build/extracted/gm_array.spice pga/merge.py | $(VENV_READY)
 	$(PYTHON) -m pga.merge $< $@
 
 # ------------------------------------------------------------------------------
