@@ -37,6 +37,7 @@ from pga.ngspice_data import read_wrdata
 from pga.rf import adjacent_steps, dbm_from_amplitude, p1db_output_dbm
 
 BOLTZMANN   = 1.380649e-23
+NOISE_KELVIN = 290.0
 CENTRE_HZ   = 2.0e9
 SOURCE_OHM  = 100.0
 LOAD_OHM    = 100.0
@@ -74,7 +75,6 @@ class Characterisation:
     load_noise: float = 0.0        # A^2/Hz short-circuit at 2 GHz
     array_surface: dict = None     # state -> rows of (vi, vo, i)
     load_curve: np.ndarray = None      # rows of (vo, i)
-    kelvin: float = 300.15
 
 
 def _read(directory, name, columns):
@@ -100,7 +100,7 @@ def short_circuit_noise(voltage_density, admittance):
     return voltage_density * abs(1 + 2 * METER_OHM * admittance) / (2 * METER_OHM)
 
 
-def read_characterisation(directory, fingers, wiring_farad, kelvin=300.15, large_signal=True):
+def read_characterisation(directory, fingers, wiring_farad, large_signal=True):
     """Read the model decks' files from directory; any gap is a ModelError."""
     try:
         transfer = _read(directory, "input_transfer.txt", ("vgate", "vpin"))
@@ -152,7 +152,7 @@ def read_characterisation(directory, fingers, wiring_farad, kelvin=300.15, large
                             load=load, wiring_farad=wiring_farad, fingers=list(fingers),
                             gate_noise=gate_noise, array_noise=array_noise,
                             load_noise=load_noise, array_surface=surface,
-                            load_curve=curve, kelvin=kelvin)
+                            load_curve=curve)
 
 
 def wiring_capacitance(netlist_text, subckt="gm_array", nets=("outp", "outn")):
@@ -263,16 +263,15 @@ def gain_error_db(model_gains, reference_gains):
 # ------------------------------------------------------------------------------
 
 def noise_figure_db(model, code):
-    """Noise figure against the 100 ohm source, the PA's resistor included."""
+    """Standard noise figure, the 100 ohm source at 290 K and the PA's resistor noiseless."""
     gm, total = total_admittance(model, code)
     gm, total = at_centre(model, gm), at_centre(model, total)
     gate = at_centre(model, model.input_gate)
     weight = shares(model.fingers)
     enabled = code_states(code)
-    four_kt = 4 * BOLTZMANN * model.kelvin
-    source = four_kt * SOURCE_OHM * abs(gate) ** 2
+    source = 4 * BOLTZMANN * NOISE_KELVIN * SOURCE_OHM * abs(gate) ** 2
     array = weight[enabled].sum() * model.array_noise[1] + weight[~enabled].sum() * model.array_noise[0]
-    current = abs(gm) ** 2 * (model.gate_noise + source) + array + model.load_noise + four_kt / LOAD_OHM
+    current = abs(gm) ** 2 * (model.gate_noise + source) + array + model.load_noise
     return 10 * math.log10(current / (abs(gm) ** 2 * source))
 
 

@@ -114,7 +114,7 @@ def reference_gains(folder):
 # ------------------------------------------------------------------------------
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasurementError(f"{', '.join(missing)} not set; the model runs under signoff")
@@ -157,8 +157,7 @@ def characterise(settings, compression):
     check_states(blocks, supply)
 
     model = read_characterisation(
-        blocks, finger_counts(), wiring_capacitance(Path(netlist).read_text()),
-        kelvin=float(settings["SIGNOFF_TEMP"]) + 273.15)
+        blocks, finger_counts(), wiring_capacitance(Path(netlist).read_text()))
     results = figures(model, reference_gains(reference))
 
     # transistor compression beside the model's. A P1dB that the transistors

@@ -27,6 +27,8 @@ CENTRE_HZ    = 2.0e9
 BAND_HZ      = (1.6e9, 2.4e9)
 STABILITY_HZ = (0.1e9, 10e9)
 SETTLE_S     = 1.5e-9
+BOLTZMANN    = 1.380649e-23
+NOISE_KELVIN = 290.0
 
 
 # ------------------------------------------------------------------------------
@@ -187,9 +189,11 @@ def whole_figures(directory):
                          for name in ("vcas", "vocm")])
 
     figures = [
-        ("amp_error_db", max(abs(error) for error in errors)),
-        ("idd_ma",       1e3 * time_average(time, data["ivdd"] + data["ivddd"])),
-        ("iddd_ua",      1e6 * time_average(time, data["ivddd"])),
+        ("amp_error_db",       max(abs(error) for error in errors)),
+        ("idd_ma",             1e3 * time_average(time, data["ivdd"] + data["ivddd"])),
+        ("iddd_ua",            1e6 * time_average(time, data["ivddd"])),
+        ("vocm_settle_max_mv", max(abs(vocm) for _, vocm in settling)),
+        ("vcas_settle_max_mv", max(abs(vcas) for vcas, _ in settling)),
     ]
     for window, error, (vcas, vocm) in zip(windows, errors, settling):
         index = window["index"]
@@ -226,6 +230,28 @@ def cmfb_loop_figures(directory):
 
 
 # ------------------------------------------------------------------------------
+# noise
+# ------------------------------------------------------------------------------
+
+def noise_figure_db(path, source_ohm=Z0, frequency=CENTRE_HZ):
+    """Standard noise figure from the input-referred density of a .noise run.
+
+    The source must sit at 290 K in the deck, so its own density is 4kT0R.
+    """
+    data = read_wrdata(path, scale="frequency", columns=("inoise_spectrum",))
+    density = data["inoise_spectrum"]
+    if np.iscomplexobj(density) or np.any(density <= 0):
+        raise MeasurementError(f"{path}: inoise_spectrum is not a positive real density")
+    volts = interpolate_log(data["frequency"], density, frequency, str(path))
+    return 10 * math.log10(volts ** 2 / (4 * BOLTZMANN * NOISE_KELVIN * source_ohm))
+
+
+def noise_figures(directory):
+    check_enables(directory, decoder_supply(), required_codes=(HIGHEST_CODE,))
+    return [("nf_db", noise_figure_db(directory / "noise_input.txt"))]
+
+
+# ------------------------------------------------------------------------------
 # enables alone, for decks that print their own figures
 # ------------------------------------------------------------------------------
 
@@ -243,6 +269,7 @@ BENCHES = {
     "compression": compression_figures,
     "whole":       whole_figures,
     "cmfb_loop":   cmfb_loop_figures,
+    "noise":       noise_figures,
     "enables":     enables_figures,
 }
 

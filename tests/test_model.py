@@ -20,7 +20,7 @@ PA      = 1 / 100 + 2j * math.pi * 2e9 * 200e-15
 
 
 def known(directory=KNOWN, wiring=0.0):
-    return read_characterisation(directory, FINGERS, wiring, kelvin=300.0)
+    return read_characterisation(directory, FINGERS, wiring)
 
 
 def cubic_stage(a3, gm=0.05, total=0.02, span=10.0):
@@ -92,12 +92,11 @@ def test_steps_of_equal_cells_follow_the_enabled_share():
 
 def test_noise_figure_of_known_densities():
     model = known()
-    four_kt = 4 * BOLTZMANN * 300.0
-    source = four_kt * 100 * 0.25
+    source = 4 * BOLTZMANN * 290.0 * 100 * 0.25
     # 2 nV over the two 1 ohm meters, corrected for the array's 1 mS and the load's 5 mS
     array = (2e-9 * abs(1 + 2e-3) / 2) ** 2
     load = (2e-9 * abs(1 + 1e-2) / 2) ** 2
-    current = 0.05 ** 2 * (1e-18 + source) + array + load + four_kt / 100
+    current = 0.05 ** 2 * (1e-18 + source) + array + load
     expected = 10 * math.log10(current / (0.05 ** 2 * source))
     assert noise_figure_db(model, 17) == pytest.approx(expected, rel=1e-9)
 

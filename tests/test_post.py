@@ -233,7 +233,7 @@ ERROR_DB    = [0.10, -0.30, 0.20, 0.05, -0.60, 0.00]
 REF_DB      = {code: -12 + 1.5 * code for code in range(18)}
 
 
-def write_whole(directory):
+def write_whole(directory, vocm_mv=(-30.0,) * 6, vcas_mv=(4.0,) * 6):
     codes = sorted({min(code, 17) for code in WHOLE_CODES})
     write_enables(directory, codes)
     freq = np.array([1e9, 1.5e9, 2e9, 2.5e9])
@@ -254,8 +254,8 @@ def write_whole(directory):
         "vin": vin, "vout": vout,
         "ivdd": 0.020 + 0.002 * np.sin(2 * math.pi * TONE * time),
         "ivddd": 0.002 * time / stop,
-        "vcas": 0.62 + 0.004 * relax,
-        "vocm": 0.55 - 0.030 * relax,
+        "vcas": 0.62 + 1e-3 * np.asarray(vcas_mv)[delayed] * relax,
+        "vocm": 0.55 + 1e-3 * np.asarray(vocm_mv)[delayed] * relax,
     })
 
     log = ["tone 2e+09"]
@@ -279,6 +279,23 @@ def test_whole_figures(tmp_path):
     for index in range(len(WHOLE_CODES)):
         assert figures[f"vcas_settle_w{index}_mv"] == pytest.approx(4.0 * settle, abs=1e-3)
         assert figures[f"vocm_settle_w{index}_mv"] == pytest.approx(-30.0 * settle, abs=1e-3)
+    assert figures["vocm_settle_max_mv"] == pytest.approx(30.0 * settle, abs=1e-3)
+    assert figures["vcas_settle_max_mv"] == pytest.approx(4.0 * settle, abs=1e-3)
+
+
+@pytest.mark.parametrize("worst", [1, 4])
+def test_whole_settling_takes_the_largest_departure(tmp_path, worst):
+    vocm = [10.0, -20.0, 15.0, 5.0, -12.0, 8.0]
+    vcas = [1.0, 2.0, -3.0, 0.5, 2.5, 1.5]
+    vocm[worst], vcas[worst] = -70.0, -9.0
+    write_whole(tmp_path, vocm, vcas)
+    result, figures = post("whole", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    settle = math.exp(-1.3) - math.exp(-4.8)
+    assert figures["vocm_settle_max_mv"] == pytest.approx(70.0 * settle, abs=1e-3)
+    assert figures["vcas_settle_max_mv"] == pytest.approx(9.0 * settle, abs=1e-3)
+    assert figures[f"vocm_settle_w{worst}_mv"] == pytest.approx(-70.0 * settle, abs=1e-3)
 
 
 def test_whole_missing_reference_fails(tmp_path):
@@ -360,7 +377,7 @@ def test_cmfb_loop_without_enables_fails(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_unknown_bench_and_missing_folder(tmp_path):
-    result, figures = post("noise", tmp_path)
+    result, figures = post("distortion", tmp_path)
     assert result.returncode != 0 and "usage" in result.stderr and figures == {}
     result, figures = post("sparam", tmp_path / "absent")
     assert_fails(result, figures, "SIGNOFF_DIR is not set to a run folder")
