@@ -2,17 +2,16 @@
 * ==============================================================================
 * gm_array_gm.sp -- transconductance and input capacitance of gm_array
 * ==============================================================================
-* The array is biased as in the driver: gates near the replica's vgn, outputs
-* held at the common mode by ideal sources, vcas ideal and every enable at the
-* supply. Figures are for the whole array at 2 GHz.
+* The array runs at the circuit's own bias: the bias block in the same deck
+* gives vgn to the gates and vcas to the cascodes, and the outputs are held at
+* its vcm, where the common-mode loop holds them. Figures are for the whole
+* array at 2 GHz, every enable at the supply.
 
-.param vgate = 0.62
-.param vcascode = 0.92
-.param vout = 0.66
+* supplies
+vsupply vdd 0 {vdd}
 
-* supplies and bias
-vsupply vdd  0 {vdd}
-vcas    vcas 0 {vcascode}
+* bias block, as in pga_core
+xbias vgn vcas vcm nb vdd 0 bias
 
 * enables of code 17
 ven0  en0  0 {vdd}
@@ -34,20 +33,28 @@ ven15 en15 0 {vdd}
 ven16 en16 0 {vdd}
 ven17 en17 0 {vdd}
 
-* gates driven differentially
-vgp gp 0 dc {vgate} ac 0.5
-vgn gn 0 dc {vgate} ac -0.5
+* gates on vgn, driven differentially
+vgp gp vgn dc 0 ac 0.5
+vgn gn vgn dc 0 ac -0.5
 
-* outputs held at the common mode
-vop outp 0 dc {vout}
-von outn 0 dc {vout}
+* outputs held at vcm
+eop hop 0 vcm 0 1
+eon hon 0 vcm 0 1
+vop outp hop 0
+von outn hon 0
 
 xdut gp gn outp outn vcas en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 vdd 0 gm_array
 
 .control
 op
 let idc = -i(vop) * 1e3
+let vgate = v(vgn)
+let vcascode = v(vcas)
+let vout = v(vcm)
 echo "idc_ma = $&idc"
+echo "vgn_v = $&vgate"
+echo "vcas_v = $&vcascode"
+echo "vout_v = $&vout"
 ac lin 1 2e9 2e9
 let w = 2 * pi * 2e9
 let gm = abs(i(von) - i(vop)) * 1e3
