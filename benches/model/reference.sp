@@ -35,9 +35,17 @@ set wr_singlescale
 set wr_vecnames
 
 * gain of every code
+* Codes are changed with alter on the bench's level sources, because a reset
+* to take a new parameter costs as much as the operating point itself.
+let logic = @vlogic[dc]
 foreach kk 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17
-  alterparam code = $kk
-  reset
+  foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+    if $cell <= $kk
+      alter vlevel$cell dc = $&logic
+    else
+      alter vlevel$cell dc = 0
+    end
+  end
   ac lin 9 1.6e9 2.4e9
   let s21 = 2 * (v(outp) - v(outn))
   wrdata reference_code{$kk}.txt s21
