@@ -32,6 +32,15 @@ xmd mir mir vss vss sg13_lv_nmos w=4u l=1u ng=1
 xmo vpg mir vss vss sg13_lv_nmos w=4u l=1u ng=1
 
 * compensation on the source gates
-xcc vdd vpg cap_cmim w=20u l=20u               ; 0.6 pF, sets the loop bandwidth
+* Metal5 bottom plate (second pin) on vdd, to keep substrate noise off vpg
+xcc vpg vdd cap_cmim w=20u l=20u               ; 0.6 pF, sets the loop bandwidth
+xplate vdd vss cparasitic c=5f                 ; bottom plate, 7.136 aF/um2 and 27.5 aF/um of edge
+
+* wiring estimate, about 0.1 fF/um of Metal2 or Metal3
+xwsense sense vss cparasitic c=15f             ; 150 um from the sense resistors at the outputs
+xwdivs  gsense vss cparasitic c=5f             ; divider taps, 50 um to the pair, equal on both sides
+xwdivr  gref   vss cparasitic c=5f
+xwvpg   vpg    vss cparasitic c=60f            ; 600 um trunk and branches to both 1000 um sources
+xwtail  tail   vss cparasitic c=5f             ; 50 um between the tail and the pair's common source
 
 .ends cmfb
