@@ -36,14 +36,16 @@ op
 let idd      = -1e6*i(vdd)
 let iref     = 1e6*@n.xdut.xn2.nsg13_lv_nmos[ids]
 let iloop    = 1e6*@n.xdut.xm2.nsg13_lv_nmos[ids]
-let ifinger  = 1e6*@n.xdut.xri.nsg13_lv_nmos[ids]/4
+let ifinger  = 1e6*@n.xdut.xcas.xri.nsg13_lv_nmos[ids]/4
 let gm_unit  = 1e3*@n.xdut.xm1.nsg13_lv_nmos[gm]/9
 let r_loop   = v(xdut.rs)/@n.xdut.xm2.nsg13_lv_nmos[ids]
 let gm_r     = gm_unit*r_loop/1e3
 let vds_skew = 1000*(@n.xdut.xm2.nsg13_lv_nmos[vds] - @n.xdut.xm1.nsg13_lv_nmos[vds])
 let inb      = -1e6*i(vnbd)
-let margin   = 1000*(@n.xdut.xri.nsg13_lv_nmos[vds] - @n.xdut.xri.nsg13_lv_nmos[vdss])
-let offset   = 1000*(v(vcas) - v(xdut.vref))
+let margin   = 1000*(@n.xdut.xcas.xri.nsg13_lv_nmos[vds] - @n.xdut.xcas.xri.nsg13_lv_nmos[vdss])
+let cascode  = 1000*(@n.xdut.xcas.xrc1.nsg13_lv_nmos[vds] - @n.xdut.xcas.xrc1.nsg13_lv_nmos[vdss])
+let pass     = 1000*(abs(@n.xdut.xcas.xbps.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcas.xbps.nsg13_lv_pmos[vdss]))
+let offset   = 1000*(v(xdut.xcas.rsrc) - v(xdut.vref))
 let vgn_op   = v(vgn)
 let vcas_op  = v(vcas)
 let nb_op    = v(nb)
@@ -62,7 +64,13 @@ echo "vgn_v = $&vgn_op"
 echo "vcas_v = $&vcas_op"
 echo "nb_v = $&nb_op"
 echo "vds_margin_mv = $&margin"
-echo "vcas_offset_mv = $&offset"
+echo "cascode_margin_mv = $&cascode"
+echo "pass_margin_mv = $&pass"
+echo "servo_offset_mv = $&offset"
+let source_op    = v(xdut.xcas.rsrc)
+let cascode_vdss = @n.xdut.xcas.xrc1.nsg13_lv_nmos[vdss]
+set source_value = $&source_op
+set cascode_vdss_value = $&cascode_vdss
 set vcm_20k_value = $&vcm_20k
 set icm_20k_value = $&icm_20k
 
@@ -77,6 +85,11 @@ echo "vcm_v = $&vth"
 echo "vcm_ratio = $&rcm_ratio"
 echo "vcm_rth_kohm = $&rth_k"
 echo "vcm_loaded_v = $vcm_20k_value"
+
+* The replica's cascode drain sits at vgn. The array's sits at the output
+* common mode, taken as vcm, and falls 0.18 V at the P1dB swing.
+let swing_margin = 1000*(vth - 0.18 - $source_value - $cascode_vdss_value)
+echo "cascode_swing_margin_mv = $&swing_margin"
 alter rcm 20k
 
 * ------------------------------------------------------------------------------

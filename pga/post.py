@@ -226,6 +226,26 @@ def cmfb_loop_figures(directory):
 
 
 # ------------------------------------------------------------------------------
+# vcas_loop
+# ------------------------------------------------------------------------------
+
+def vcas_loop_figures(directory):
+    voltage_path = directory / "tian_v.txt"
+    current_path = directory / "tian_i.txt"
+    voltage_run = read_sweep(voltage_path, ("va", "vb", "iprobe"))
+    current_run = read_sweep(current_path, ("va", "vb", "iprobe"))
+    same_grid(voltage_run["frequency"], current_run["frequency"], current_path)
+
+    freq = voltage_run["frequency"]
+    loop_gain = tian_loop_gain(voltage_run, current_run, "vcas")
+    crossing, margin = unity_gain(freq, loop_gain, "vcas")
+    return [("phase_margin_deg", margin),
+            ("unity_gain_mhz",   crossing / 1e6),
+            ("loop_gain_db",     20 * math.log10(abs(loop_gain[0]))),
+            ("lowest_hz",        freq[0])]
+
+
+# ------------------------------------------------------------------------------
 # enables alone, for decks that print their own figures
 # ------------------------------------------------------------------------------
 
@@ -243,6 +263,7 @@ BENCHES = {
     "compression": compression_figures,
     "whole":       whole_figures,
     "cmfb_loop":   cmfb_loop_figures,
+    "vcas_loop":   vcas_loop_figures,
     "enables":     enables_figures,
 }
 
