@@ -356,6 +356,86 @@ def test_cmfb_loop_without_enables_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# vcas_loop
+# ------------------------------------------------------------------------------
+# A driver of gain -H(s) behind 2 kohm feeds a 50 pF load with 20 kohm to
+# ground, and the load's voltage is fed back. The true loop gain is
+# H Zb / (Ro + Zb).
+
+VCAS_FREQ = np.logspace(3, 10, 141)
+
+
+def vcas_driver(freq, gain, pole):
+    return gain / (1 + 1j * freq / pole) / (1 + 1j * freq / 300e6)
+
+
+def vcas_load(freq):
+    return 20e3 / (1 + 2j * math.pi * freq * 20e3 * 50e-12)
+
+
+def write_vcas_runs(directory, gain=40.0, pole=200e6, freq=VCAS_FREQ):
+    h, zb, ro = vcas_driver(freq, gain, pole), vcas_load(freq), 2e3
+    vb = -zb / (ro + zb * (1 + h))
+    write_wrdata(directory / "tian_v.txt", "frequency", freq,
+                 {"va": vb + 1, "vb": vb, "iprobe": vb / zb})
+    vb = zb * ro / (ro + zb * (1 + h))
+    write_wrdata(directory / "tian_i.txt", "frequency", freq,
+                 {"va": vb, "vb": vb, "iprobe": -(1 + h) * vb / ro})
+
+
+def ideal_vcas_loop(gain=40.0, pole=200e6):
+    freq = np.logspace(3, 10, 700001)
+    loop_gain = vcas_driver(freq, gain, pole) * vcas_load(freq) / (2e3 + vcas_load(freq))
+    crossing = np.argmax(np.abs(loop_gain) < 1)
+    return (freq[crossing], 180 + math.degrees(np.angle(loop_gain[crossing])),
+            20 * math.log10(abs(loop_gain[0])))
+
+
+def test_vcas_loop_figures(tmp_path):
+    write_vcas_runs(tmp_path)
+    result, figures = post("vcas_loop", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    crossing, margin, dc_db = ideal_vcas_loop()
+    assert 30 < margin < 90
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.3)
+    assert figures["unity_gain_mhz"] == pytest.approx(crossing / 1e6, rel=5e-3)
+    assert figures["loop_gain_db"] == pytest.approx(dc_db, abs=0.01)
+    assert figures["lowest_hz"] == pytest.approx(1e3)
+
+
+def test_vcas_loop_swapped_runs_fail(tmp_path):
+    write_vcas_runs(tmp_path)
+    voltage, current = tmp_path / "tian_v.txt", tmp_path / "tian_i.txt"
+    text = voltage.read_text()
+    voltage.write_text(current.read_text())
+    current.write_text(text)
+    assert_fails(*post("vcas_loop", tmp_path), "vcas: the voltage run does not hold vb - va at 1 V")
+
+
+def test_vcas_loop_descending_sweep_fails(tmp_path):
+    write_vcas_runs(tmp_path, freq=VCAS_FREQ[::-1])
+    assert_fails(*post("vcas_loop", tmp_path), "scale frequency does not increase")
+
+
+def test_vcas_loop_garbled_sweep_fails(tmp_path):
+    write_vcas_runs(tmp_path)
+    path = tmp_path / "tian_i.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40][:30] + "x" + lines[40][31:]
+    path.write_text("\n".join(lines))
+    result, figures = post("vcas_loop", tmp_path)
+    assert result.returncode != 0
+    assert "tian_i.txt" in result.stderr
+    assert figures == {}
+
+
+def test_vcas_loop_without_crossing_fails(tmp_path):
+    write_vcas_runs(tmp_path, gain=1e9, pole=1e9)
+    assert_fails(*post("vcas_loop", tmp_path), "vcas: |T| never crosses 1")
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
