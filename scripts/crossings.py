@@ -20,9 +20,11 @@ LOGS        = "build/crossings"
 
 # bench, block, figures
 BENCHES = (
-    ("gm_cell",     "gm_cell",     ("leak_ratio",)),
+    ("gm_cell",     "gm_cell",     ("leak_ratio", "vds_margin_state1_mv")),
     ("bias_op",     "bias",        ("iref_ua", "loop_ua", "gm_r", "vgn_v", "vcas_v",
-                                    "vds_margin_mv")),
+                                    "vds_margin_mv", "cascode_swing_margin_mv",
+                                    "pass_margin_mv")),
+    ("vcas_loop",   "bias",        ("phase_margin_deg",)),
     ("startup",     "bias",        ("ibias_ratio", "kick_error")),
     ("cmfb_loop",   "cmfb, load",  ("phase_margin_deg",)),
     ("sparam",      "pga_core",    ("gain_min_db", "s11_max_db", "k_min", "delta_max",
