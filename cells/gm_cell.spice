@@ -27,8 +27,24 @@ xcrp outn gcr sp vss sg13_lv_nmos w={0.42u*fingers} l=0.13u ng={fingers}
 xcrn outp gcr sn vss sg13_lv_nmos w={0.42u*fingers} l=0.13u ng={fingers}
 
 * enable inverter
-xenbp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xenbp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; loaded by one gate pair only
 xenbn enb en vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+
+* non-overlap generator
+* Two cross-coupled NORs drive the cascode drivers. Each NOR releases its
+* output only once the other has fallen, so a cascode gate turns off only
+* after the opposite one has turned on, in both directions. The series PMOS
+* (0.6 um, half the strength of the 0.3 um NMOS pull-down) make the
+* turn-off edge the slow one on purpose. The finger widths are the driver
+* rows' own, so the two inputs of a NOR share one two-finger device.
+xnan offsw en    vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xnab offsw offcr vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpaa mida  en    vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xpab offsw offcr mida vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xnbn offcr enb   vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xnba offcr offsw vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpbb midb  enb   vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xpba offcr offsw midb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * cascode gate drivers on vcas
 * Both halves share each gate net, so the net is a virtual ground for the
@@ -36,11 +52,11 @@ xenbn enb en vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
 * driver's resistance. A net per half would follow its source and leak. The
 * always-on net goes through a driver held on, the same devices as the
 * others, so all three nets match for common-mode signals and mismatch.
-xdonp gon vss vcas vdd sg13_lv_pmos w={0.6u*drivers} l=0.13u ng={drivers} ; a 0.6 um finger for two gate fingers, RC near 3 ps
-xdonn gon vss vss vss sg13_lv_nmos w={0.3u*drivers} l=0.13u ng={drivers}  ; off, capacitance match only
-xdswp gsw enb vcas vdd sg13_lv_pmos w={0.6u*drivers} l=0.13u ng={drivers}
-xdswn gsw enb vss vss sg13_lv_nmos w={0.3u*drivers} l=0.13u ng={drivers}
-xdcrp gcr en vcas vdd sg13_lv_pmos w={0.6u*drivers} l=0.13u ng={drivers}
-xdcrn gcr en vss vss sg13_lv_nmos w={0.3u*drivers} l=0.13u ng={drivers}
+xdonp gon vss   vcas vdd sg13_lv_pmos w={0.6u*drivers} l=0.13u ng={drivers} ; a 0.6 um finger for two gate fingers, RC near 3 ps
+xdonn gon vss   vss  vss sg13_lv_nmos w={0.3u*drivers} l=0.13u ng={drivers} ; off, capacitance match only
+xdswp gsw offsw vcas vdd sg13_lv_pmos w={0.6u*drivers} l=0.13u ng={drivers}
+xdswn gsw offsw vss  vss sg13_lv_nmos w={0.3u*drivers} l=0.13u ng={drivers}
+xdcrp gcr offcr vcas vdd sg13_lv_pmos w={0.6u*drivers} l=0.13u ng={drivers}
+xdcrn gcr offcr vss  vss sg13_lv_nmos w={0.3u*drivers} l=0.13u ng={drivers}
 
 .ends gm_cell

@@ -64,7 +64,7 @@ OUT_WIDTH = 0.4
 # drivers, um from the n half's substrate tie; row k of each kind is a pair
 Y_ND = (7.5, 9.0, 10.5)
 Y_PD = (17.6, 15.8, 14.0)
-Y_LINES = {"gon": 11.65, "gsw": 12.2, "gcr": 12.75, "en": 13.3, "enb": 13.85}
+Y_LINES = {"offcr": 11.1, "gon": 11.65, "gsw": 12.2, "gcr": 12.75, "en": 13.3, "enb": 13.85, "offsw": 14.4}
 Y_NWELL = (11.9, 19.8)
 Y_NTAP = (19.0, 19.5)
 LINE_WIDTH = 0.3
@@ -268,9 +268,16 @@ def half_width(parts):
 
 DRIVERS = (
     ("xdonn", "xdonp", "vss", "gon"),
-    ("xdswn", "xdswp", "enb", "gsw"),
-    ("xdcrn", "xdcrp", "en", "gcr"),
+    ("xdswn", "xdswp", "offsw", "gsw"),
+    ("xdcrn", "xdcrp", "offcr", "gcr"),
 )
+
+# non-overlap NORs: device names of the two fingers, then left gate, right gate, output
+NORS = (
+    (("xnan", "xnab"), ("xpaa", "xpab"), "en", "offcr", "offsw"),
+    (("xnbn", "xnba"), ("xpbb", "xpba"), "enb", "offsw", "offcr"),
+)
+NOR_GAP = 1.3
 
 
 def driver_pairs(parts):
@@ -300,6 +307,39 @@ def place_drivers(layout, parts):
         taken += [gate_x, free[0]]
         placed.append((right, nmos, pmos, gate, drain, gate_x, free[0]))
     return placed
+
+
+def place_nors(layout, parts):
+    """NOR columns in row 0, left of the enable inverter."""
+    drivers = place_drivers(layout, parts)
+    taken = [x for *_, gate_x, drain_x in drivers for x in (gate_x, drain_x)] + list(TRACKS.values())
+    right, nmos, pmos = drivers[3][:3]
+    left = right - max(nmos.width, pmos.width)
+    placed = []
+    for nmos_names, pmos_names, left_gate, right_gate, output in NORS:
+        nmos = nor_device(layout, parts, nmos_names)
+        pmos = nor_device(layout, parts, pmos_names)
+        right = left - NOR_GAP
+        for _ in range(100):
+            x = right - nmos.width
+            straps = (x - 0.3, x + nmos.strips[1][0], right + 0.29)
+            if all(abs(strap - t) > 0.43 for strap in straps for t in taken):
+                break
+            right -= 0.51
+        else:
+            raise RuntimeError("no room for the straps of a NOR")
+        taken += straps
+        placed.append((x, nmos, pmos, (left_gate, right_gate, output), straps))
+        left = x - 0.7
+    return placed
+
+
+def nor_device(layout, parts, names):
+    """One two-finger PCell for a NOR's two single-finger devices."""
+    first, second = (parts[name] for name in names)
+    if first != second or first.count != 1:
+        raise RuntimeError(f"{names}: NOR devices must be equal single fingers")
+    return Device(layout, names[0], Part(first.width, 2))
 
 
 def draw_drivers(pen, layout, parts):
@@ -335,9 +375,54 @@ def draw_drivers(pen, layout, parts):
             pen.centred("via3", gate_x, Y_LINES[gate], VIA, VIA)
 
 
+def draw_nors(pen, layout, parts):
+    """Split gates: the left finger's pad left of the device, the right one's
+    right of it. The series PMOS keep their middle strip to themselves."""
+    y_n, y_p = Y_ND[0], Y_PD[0]
+    for x, nmos, pmos, (left_gate, right_gate, output), straps in place_nors(layout, parts):
+        left_x, drain_x, right_x = straps
+        for device, y in ((nmos, y_n), (pmos, y_p)):
+            pen.place(device, x, y)
+            (l0, r0, b0), (l1, r1, b1) = device.gates
+            pen.box("poly", x + l0, y - 0.31, x + r0, y + b0)
+            pen.box("poly", x + l1, y - 0.31, x + r1, y + b1)
+            pen.box("poly", left_x - 0.15, y - 0.31, x + r0, y - 0.18)
+            pen.box("poly", x + l1, y - 0.31, right_x + 0.15, y - 0.18)
+            for pad in (left_x, right_x):
+                pen.box("poly", pad - 0.15, y + PAD_Y - 0.16, pad + 0.15, y - 0.18)
+                pen.centred("cont", pad, y + PAD_Y, CONT, CONT)
+                pen.box("m1", pad - 0.13, y + PAD_Y - 0.23, pad + 0.13, y + PAD_Y + 0.13)
+                pen.via(1, pad, y + PAD_Y)
+                pen.centred("via2", pad, y + PAD_Y, VIA, VIA)
+
+        # parallel NMOS: sources to the vss bus, shared drain to the output strap
+        strip_vias(pen, [drain_x], y_n + nmos.top / 2)
+        m2_track(pen, [drain_x], y_n + nmos.top / 2)
+        pen.centred("via2", drain_x, y_n + nmos.top / 2, VIA, VIA)
+        comb_y = comb(pen, nmos, x, y_n)
+        for sx in nmos.even():
+            pen.centred("via1", x + sx, comb_y, VIA, VIA)
+            pen.centred("m1", x + sx, comb_y, 0.29, 0.21)
+
+        # series PMOS: left strip to the well tie, right strip to the output strap
+        middle = y_p + pmos.top / 2
+        vdd_x, out_x = x + pmos.strips[0][0], x + pmos.strips[2][0]
+        pen.box("m1", vdd_x - 0.13, y_p + pmos.top - 0.1, vdd_x + 0.13, Y_NTAP[0] + 0.1)
+        strip_vias(pen, [out_x], middle)
+        pen.box("m2", drain_x - 0.15, middle - 0.1, out_x + 0.15, middle + 0.1)
+        pen.centred("via2", drain_x, middle, VIA, VIA)
+
+        pen.box("m3", drain_x - 0.1, y_n + nmos.top / 2 - 0.15, drain_x + 0.1, middle + 0.15)
+        pen.centred("via3", drain_x, Y_LINES[output], VIA, VIA)
+        for strap, net in ((left_x, left_gate), (right_x, right_gate)):
+            pen.box("m3", strap - 0.1, y_n + PAD_Y - 0.15, strap + 0.1, y_p + PAD_Y + 0.15)
+            pen.centred("via3", strap, Y_LINES[net], VIA, VIA)
+
+
 def drivers_width(layout, parts):
     placed = place_drivers(layout, parts)
-    return max(max(nmos.width, pmos.width) - right for right, nmos, pmos, *_ in placed)
+    width = max(max(nmos.width, pmos.width) - right for right, nmos, pmos, *_ in placed)
+    return max(width, *[-x + 0.7 for x, *_ in place_nors(layout, parts)])
 
 
 def width_of(part, pitch=0.51):
@@ -372,6 +457,7 @@ def draw_slice(pen, layout, parts, left):
     draw_half(pen, layout, parts, "n")
     draw_half(pen.moved(mirrored()), layout, parts, "p")
     draw_drivers(pen, layout, parts)
+    draw_nors(pen, layout, parts)
 
     # cascode gate tracks from the n half through the drivers to the p half
     for role, x in TRACKS.items():
@@ -490,7 +576,7 @@ def build(counts, path):
     pen = Pen(layout, top)
 
     cells = plan(counts)
-    widths = [slice_width(layout, copies[0]) for copies in cells]
+    widths = [max(slice_width(layout, copy) for copy in copies) for copies in cells]
     rows = arrange(widths, ROWS_PER_HALF)
     length = max(sum(widths[k] for k in row) for row in rows) + 2 * DUMMY
     left, right = -length / 2, length / 2
