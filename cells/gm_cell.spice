@@ -27,24 +27,26 @@ xcrp outn gcr sp vss sg13_lv_nmos w={0.42u*fingers} l=0.13u ng={fingers}
 xcrn outp gcr sn vss sg13_lv_nmos w={0.42u*fingers} l=0.13u ng={fingers}
 
 * enable inverter
-xenbp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; loaded by one gate pair only
-xenbn enb en vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xenbp enb en vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=2 ; two fingers, so enb keeps pace with en into the NOR and its line
+xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
 
 * non-overlap generator
 * Two cross-coupled NORs drive the cascode drivers. Each NOR releases its
 * output only once the other has fallen, so a cascode gate turns off only
 * after the opposite one has turned on, in both directions. The series PMOS
-* (0.6 um, half the strength of the 0.3 um NMOS pull-down) make the
-* turn-off edge the slow one on purpose. The finger widths are the driver
-* rows' own, so the two inputs of a NOR share one two-finger device.
-xnan offsw en    vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xnab offsw offcr vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xpaa mida  en    vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xpab offsw offcr mida vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xnbn offcr enb   vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xnba offcr offsw vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xpbb midb  enb   vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xpba offcr offsw midb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* pair pulls up about half as hard as one NMOS, so the turn-off edge is the
+* slow one. Two fingers an input bring that edge within about 1 ns of the
+* clock at ss_cold with 24 driver fingers on the output. The finger widths
+* are the driver rows' own, and the inputs of a NOR share one four-finger
+* device (gates A B B A).
+xnan offsw en    vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=2
+xnab offsw offcr vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=2
+xpaa mida  en    vdd  vdd sg13_lv_pmos w=1.2u l=0.13u ng=2
+xpab offsw offcr mida vdd sg13_lv_pmos w=1.2u l=0.13u ng=2
+xnbn offcr enb   vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=2
+xnba offcr offsw vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=2
+xpbb midb  enb   vdd  vdd sg13_lv_pmos w=1.2u l=0.13u ng=2
+xpba offcr offsw midb vdd sg13_lv_pmos w=1.2u l=0.13u ng=2
 
 * cascode gate drivers on vcas
 * Both halves share each gate net, so the net is a virtual ground for the

@@ -272,7 +272,7 @@ DRIVERS = (
     ("xdcrn", "xdcrp", "offcr", "gcr"),
 )
 
-# non-overlap NORs: device names of the two fingers, then left gate, right gate, output
+# non-overlap NORs: device names, then outer gate, inner gate, output
 NORS = (
     (("xnan", "xnab"), ("xpaa", "xpab"), "en", "offcr", "offsw"),
     (("xnbn", "xnba"), ("xpbb", "xpba"), "enb", "offsw", "offcr"),
@@ -322,7 +322,7 @@ def place_nors(layout, parts):
         right = left - NOR_GAP
         for _ in range(100):
             x = right - nmos.width
-            straps = (x - 0.3, x + nmos.strips[1][0], right + 0.29)
+            straps = (x - 0.3, x + nmos.strips[1][0], x + nmos.strips[2][0], right + 0.29)
             if all(abs(strap - t) > 0.43 for strap in straps for t in taken):
                 break
             right -= 0.51
@@ -335,11 +335,11 @@ def place_nors(layout, parts):
 
 
 def nor_device(layout, parts, names):
-    """One two-finger PCell for a NOR's two single-finger devices."""
+    """One four-finger PCell for a NOR's two two-finger devices."""
     first, second = (parts[name] for name in names)
-    if first != second or first.count != 1:
-        raise RuntimeError(f"{names}: NOR devices must be equal single fingers")
-    return Device(layout, names[0], Part(first.width, 2))
+    if first != second or first.count != 2:
+        raise RuntimeError(f"{names}: NOR devices must be equal and of two fingers")
+    return Device(layout, names[0], Part(first.width, 4))
 
 
 def draw_drivers(pen, layout, parts):
@@ -376,45 +376,54 @@ def draw_drivers(pen, layout, parts):
 
 
 def draw_nors(pen, layout, parts):
-    """Split gates: the left finger's pad left of the device, the right one's
-    right of it. The series PMOS keep their middle strip to themselves."""
+    """Gates A B B A: the outer fingers go to pads left and right of the
+    device, the inner pair to a pad under the centre strip. The series PMOS
+    join their two middle strips above the device."""
     y_n, y_p = Y_ND[0], Y_PD[0]
-    for x, nmos, pmos, (left_gate, right_gate, output), straps in place_nors(layout, parts):
-        left_x, drain_x, right_x = straps
+    for x, nmos, pmos, (outer, inner, output), straps in place_nors(layout, parts):
+        left_x, drain_x, centre_x, right_x = straps
         for device, y in ((nmos, y_n), (pmos, y_p)):
             pen.place(device, x, y)
-            (l0, r0, b0), (l1, r1, b1) = device.gates
-            pen.box("poly", x + l0, y - 0.31, x + r0, y + b0)
-            pen.box("poly", x + l1, y - 0.31, x + r1, y + b1)
-            pen.box("poly", left_x - 0.15, y - 0.31, x + r0, y - 0.18)
-            pen.box("poly", x + l1, y - 0.31, right_x + 0.15, y - 0.18)
-            for pad in (left_x, right_x):
+            gates = device.gates
+            for gx1, gx2, gy in gates:
+                pen.box("poly", x + gx1, y - 0.31, x + gx2, y + gy)
+            pen.box("poly", left_x - 0.15, y - 0.31, x + gates[0][1], y - 0.18)
+            pen.box("poly", x + gates[1][0], y - 0.31, x + gates[2][1], y - 0.18)
+            pen.box("poly", x + gates[3][0], y - 0.31, right_x + 0.15, y - 0.18)
+            for pad in (left_x, centre_x, right_x):
                 pen.box("poly", pad - 0.15, y + PAD_Y - 0.16, pad + 0.15, y - 0.18)
                 pen.centred("cont", pad, y + PAD_Y, CONT, CONT)
                 pen.box("m1", pad - 0.13, y + PAD_Y - 0.23, pad + 0.13, y + PAD_Y + 0.13)
                 pen.via(1, pad, y + PAD_Y)
                 pen.centred("via2", pad, y + PAD_Y, VIA, VIA)
 
-        # parallel NMOS: sources to the vss bus, shared drain to the output strap
-        strip_vias(pen, [drain_x], y_n + nmos.top / 2)
-        m2_track(pen, [drain_x], y_n + nmos.top / 2)
+        # parallel NMOS: sources to the vss bus, drains to the output strap
+        odds = [x + s for s in nmos.odd()]
+        strip_vias(pen, odds, y_n + nmos.top / 2)
+        m2_track(pen, odds, y_n + nmos.top / 2)
         pen.centred("via2", drain_x, y_n + nmos.top / 2, VIA, VIA)
         comb_y = comb(pen, nmos, x, y_n)
         for sx in nmos.even():
             pen.centred("via1", x + sx, comb_y, VIA, VIA)
             pen.centred("m1", x + sx, comb_y, 0.29, 0.21)
 
-        # series PMOS: left strip to the well tie, right strip to the output strap
+        # series PMOS: outer strips to the well tie, centre strip to the output
+        top = y_p + pmos.top
         middle = y_p + pmos.top / 2
-        vdd_x, out_x = x + pmos.strips[0][0], x + pmos.strips[2][0]
-        pen.box("m1", vdd_x - 0.13, y_p + pmos.top - 0.1, vdd_x + 0.13, Y_NTAP[0] + 0.1)
+        for sx in (pmos.strips[0][0], pmos.strips[4][0]):
+            pen.box("m1", x + sx - 0.13, top - 0.1, x + sx + 0.13, Y_NTAP[0] + 0.1)
+        mids = [x + pmos.strips[k][0] for k in (1, 3)]
+        for sx in mids:
+            pen.box("m1", sx - 0.08, top - 0.05, sx + 0.08, top + 0.41)
+        pen.box("m1", mids[0] - 0.08, top + 0.2, mids[1] + 0.08, top + 0.41)
+        out_x = x + pmos.strips[2][0]
         strip_vias(pen, [out_x], middle)
         pen.box("m2", drain_x - 0.15, middle - 0.1, out_x + 0.15, middle + 0.1)
         pen.centred("via2", drain_x, middle, VIA, VIA)
 
         pen.box("m3", drain_x - 0.1, y_n + nmos.top / 2 - 0.15, drain_x + 0.1, middle + 0.15)
         pen.centred("via3", drain_x, Y_LINES[output], VIA, VIA)
-        for strap, net in ((left_x, left_gate), (right_x, right_gate)):
+        for strap, net in ((left_x, outer), (centre_x, inner), (right_x, outer)):
             pen.box("m3", strap - 0.1, y_n + PAD_Y - 0.15, strap + 0.1, y_p + PAD_Y + 0.15)
             pen.centred("via3", strap, Y_LINES[net], VIA, VIA)
 

@@ -52,12 +52,22 @@ def test_plan_keeps_every_width():
     assert inputs == sum(counts)
 
 
-def test_single_finger_devices():
+def test_fixed_devices():
     cells = plan()
-    assert all(copy["xenbp"] == Part(0.5, 1) for copies_of_cell in cells for copy in copies_of_cell)
+    assert all(copy["xenbp"] == Part(0.5, 2) for copies_of_cell in cells for copy in copies_of_cell)
 
 
 def test_plan_has_two_copies_a_cell():
     cells = plan()
     assert len(cells) == len(finger_counts())
     assert all(len(copies_of_cell) == 2 for copies_of_cell in cells)
+
+
+def test_nor_inputs_share_one_device():
+    # each NOR is drawn as one two-finger device per type
+    cells = plan()
+    pairs = (("xnan", "xnab"), ("xnbn", "xnba"), ("xpaa", "xpab"), ("xpbb", "xpba"))
+    for copy in (copy for copies_of_cell in cells for copy in copies_of_cell):
+        for first, second in pairs:
+            assert copy[first] == copy[second]
+            assert copy[first].count == 2
