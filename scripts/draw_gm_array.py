@@ -316,7 +316,7 @@ def place_nors(layout, parts):
     right, nmos, pmos = drivers[3][:3]
     left = right - max(nmos.width, pmos.width)
     placed = []
-    for nmos_names, pmos_names, left_gate, right_gate, output in NORS:
+    for nmos_names, pmos_names, outer, inner, output in NORS:
         nmos = nor_device(layout, parts, nmos_names)
         pmos = nor_device(layout, parts, pmos_names)
         right = left - NOR_GAP
@@ -329,7 +329,7 @@ def place_nors(layout, parts):
         else:
             raise RuntimeError("no room for the straps of a NOR")
         taken += straps
-        placed.append((x, nmos, pmos, (left_gate, right_gate, output), straps))
+        placed.append((x, nmos, pmos, (outer, inner, output), straps))
         left = x - 0.7
     return placed
 
@@ -585,6 +585,7 @@ def build(counts, path):
     pen = Pen(layout, top)
 
     cells = plan(counts)
+    # the two copies of a cell can place their straps differently; the wider sets the slice
     widths = [max(slice_width(layout, copy) for copy in copies) for copies in cells]
     rows = arrange(widths, ROWS_PER_HALF)
     length = max(sum(widths[k] for k in row) for row in rows) + 2 * DUMMY
