@@ -27,8 +27,26 @@ xcrp outn gcr sp vss sg13_lv_nmos w={0.42u*fingers} l=0.13u ng={fingers}
 xcrn outp gcr sn vss sg13_lv_nmos w={0.42u*fingers} l=0.13u ng={fingers}
 
 * enable inverter
-xenbp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xenbn enb en vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xenbp enb en vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=2 ; two fingers, so enb keeps pace with en into the NOR and its line
+xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
+
+* non-overlap generator
+* Two cross-coupled NORs drive the cascode drivers. Each NOR releases its
+* output only once the other has fallen, so a cascode gate turns off only
+* after the opposite one has turned on, in both directions. The series PMOS
+* pair pulls up about half as hard as one NMOS, so the turn-off edge is the
+* slow one. Two fingers an input bring that edge within about 1 ns of the
+* clock at ss_cold with 24 driver fingers on the output. The finger widths
+* are the driver rows' own, and the inputs of a NOR share one four-finger
+* device (gates A B B A).
+xnan offsw en    vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=2
+xnab offsw offcr vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=2
+xpaa mida  en    vdd  vdd sg13_lv_pmos w=1.2u l=0.13u ng=2
+xpab offsw offcr mida vdd sg13_lv_pmos w=1.2u l=0.13u ng=2
+xnbn offcr enb   vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=2
+xnba offcr offsw vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=2
+xpbb midb  enb   vdd  vdd sg13_lv_pmos w=1.2u l=0.13u ng=2
+xpba offcr offsw midb vdd sg13_lv_pmos w=1.2u l=0.13u ng=2
 
 * cascode gate drivers on vcas
 * Both halves share each gate net, so the net is a virtual ground for the
@@ -36,11 +54,11 @@ xenbn enb en vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
 * driver's resistance. A net per half would follow its source and leak. The
 * always-on net goes through a driver held on, the same devices as the
 * others, so all three nets match for common-mode signals and mismatch.
-xdonp gon vss vcas vdd sg13_lv_pmos w={0.6u*drivers} l=0.13u ng={drivers} ; a 0.6 um finger for two gate fingers, RC near 3 ps
-xdonn gon vss vss vss sg13_lv_nmos w={0.3u*drivers} l=0.13u ng={drivers}  ; off, capacitance match only
-xdswp gsw enb vcas vdd sg13_lv_pmos w={0.6u*drivers} l=0.13u ng={drivers}
-xdswn gsw enb vss vss sg13_lv_nmos w={0.3u*drivers} l=0.13u ng={drivers}
-xdcrp gcr en vcas vdd sg13_lv_pmos w={0.6u*drivers} l=0.13u ng={drivers}
-xdcrn gcr en vss vss sg13_lv_nmos w={0.3u*drivers} l=0.13u ng={drivers}
+xdonp gon vss   vcas vdd sg13_lv_pmos w={0.6u*drivers} l=0.13u ng={drivers} ; a 0.6 um finger for two gate fingers, RC near 3 ps
+xdonn gon vss   vss  vss sg13_lv_nmos w={0.3u*drivers} l=0.13u ng={drivers} ; off, capacitance match only
+xdswp gsw offsw vcas vdd sg13_lv_pmos w={0.6u*drivers} l=0.13u ng={drivers}
+xdswn gsw offsw vss  vss sg13_lv_nmos w={0.3u*drivers} l=0.13u ng={drivers}
+xdcrp gcr offcr vcas vdd sg13_lv_pmos w={0.6u*drivers} l=0.13u ng={drivers}
+xdcrn gcr offcr vss  vss sg13_lv_nmos w={0.3u*drivers} l=0.13u ng={drivers}
 
 .ends gm_cell
