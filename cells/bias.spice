@@ -134,6 +134,6 @@ xbn  pd   bo   vss  vss  sg13_lv_nmos w=0.8u l=0.5u  ng=1  $ density of xbmd, 4 
 xbpd pd   pd   vdd  vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
 xbps drive pd  vdd  vdd  sg13_lv_pmos w=40u  l=0.13u ng=20 $ twenty xbpd fingers, 80 uA
 xbsk drive nb  vss  vss  sg13_lv_nmos w=8u   l=1u    ng=4  $ four nb units, 80 uA class-A pull-down
-xccs vcas vss  cap_cmim w=180u l=180u                      $ 48 pF, takes the cascode gate charge of a code change
+xccs vcas vss  cap_cmim w=207u l=207u                      $ 64 pF, holds the output common mode within 30 mV of a full-range jump at ff_cold
 
 .ends
