@@ -254,3 +254,122 @@ so only the rows that need it (model_p1db_gap) read as not measured and fail.
 OIP3 is printed, and under the fault it reads -5.55 dBm at tt against 6 dBm
 (model bench on a patched copy, core extracted). The CI runs of commits
 a0139cb and 9d605c0 catch the fault.
+
+
+14 Break before make in the cells
+---------------------------------
+
+After the jumps from 4 to 17 and from 0 to 31 the output common mode was 58
+to 70 mV from its final value 1.5 ns after the clock edge at ss_hot and
+ss_cold (whole bench of the sign-off run of bb7bb47, core extracted), against
+30 mV. A minimum inverter made enb for every switched-cascode driver of a
+copy, while the crossed drivers took en directly. On an enable the crossed
+cascode turned off about 0.8 ns before the switched one turned on, and the
+cell's source node fell to 120 mV against a Vdsat of 165 mV at ss_cold.
+
+The drivers are now fed by two cross-coupled NOR gates, whose outputs cannot
+both be high, so the opposite cascode conducts before either one lets go, in
+both directions. The turn-off edge goes through two PMOS in series and is the
+slow one. Three attempts were made (whole bench, core extracted):
+
+1. NORs of one finger an input and the minimum inverter. The order held, but
+   disabled cells kept three cascodes on for more than 2 ns after the edge,
+   and the amplitude error of code 0 was 3.00 dB at ss_cold (commit bb73b90).
+2. Two fingers an input and a two-finger inverter. The switched cascode comes
+   on 0.32 to 0.47 ns before the crossed one turns off at ss_cold and ss_hot
+   (jump decks, not kept). The common mode settles within 16.6 mV at ss_cold
+   and ss_hot and 26.7 mV at tt, but 30.16 mV after 17 to 0 at ff_cold,
+   where vcas is still 32.2 mV low (commit d86616a). With the vcas servo of
+   entry 15 it reads 32.7 mV there (commit 489e404 merged with the NORs).
+3. The same cells with the vcas decoupling raised from 48 pF to 64 pF. The
+   common mode then settles within 25.2 mV at ff_cold and 19.9 mV at tt after
+   17 to 0 (design runs on a copy of commit 9f2fd34 with the larger capacitor,
+   which is commit b80e5e0).
+
+Fix: the NOR pair and 64 pF on vcas. The row vocm_settling holds the output
+common mode at every corner. The NOR pair widens the drawn array from
+156.7 um to 210.2 um. The vcas droop that remains is the charge that the
+drivers take from vcas (entry 12).
+
+15 Input devices near triode at the slow, cold corner
+-----------------------------------------------------
+
+At ss_cold the array's input devices kept 11 mV of Vds above Vdsat and the
+replica 15 mV, against 50 mV in the plan, while the cascodes had over 300 mV
+to spare (bias_op and the gm_cell bench at the circuit's own bias, commit
+bb7bb47). vcas came from a stack of four short devices plus a current
+through rppd, whose Vgs follows the cascode rather than the input device's
+saturation voltage.
+
+Fix: a servo sets vcas so that the replica's input drain sits at vref, one
+loop finger's current through about 15 kohm of rppd. The loop holds gm times
+rppd constant, and a finger's saturation voltage is close to 2 I/gm, so vref
+follows it. The replica keeps 55.9 mV at ss_cold and the array's own input
+device 51.9 mV (bias_op and gm_cell, schematic, commit 489e404). The rows
+vds_margin and cell_vds_margin hold both at every corner.
+
+16 vcas pass device in triode at 1.08 V and 85 C
+------------------------------------------------
+
+The vcas buffer's pass device had 125.6 mV of Vds against 190.3 mV of Vdsat
+at ss_hot, so its loop gain there was 23.1 dB. With the input devices' 50 mV
+margin of entry 15, vcas sits 0.95 V to 0.98 V at 1.08 V, so a PMOS pass
+device from vdd keeps about 0.11 V. Three attempts were made:
+
+1. The buffer as it was: 125.6 mV against 190.3 mV (design review).
+2. The servo's pass device as a mirror of its own diode at 80 uA, 40 um at
+   0.13 um: -62.0 mV of margin at ss_hot (bias_op, commit 489e404).
+3. A sweep of sg13_lv_pmos at 85 C over width, length and current, down to
+   0.05 uA in 40 um (a device deck, not kept): the kit's model gives no
+   saturation voltage below 137 mV at 0.13 um or 122 mV at 1 um.
+
+Not fixed. An NMOS pass device would need its gate above vdd, and a PMOS
+pull-up beside it would only move the triode device there. The servo is
+stable, with 70.8 to 81.7 degrees of margin (vcas_loop, commit b80e5e0), and
+its loop gain at ss_hot is 27.2 dB. The row vcas_pass_saturation stands in
+signoff/pending with its best figure.
+
+17 Coils detuned by their winding capacitance
+---------------------------------------------
+
+The lumped coils had no capacitance, so neither could self-resonate inside
+the 10 GHz that K and Delta are judged to. The winding of the kit's inductor3
+geometry on TopMetal2 (4 turns, 8 um wide) puts 166 fF on a 9.4 nH coil and
+124 fF on a 6.4 nH one, half at each end, and the coupling capacitors' bottom
+plates add 82 fF each on the pins. With the coils as they were, the input
+resonance moved from 2.00 GHz to 1.88 GHz and the band minimum at tt fell
+from 12.14 dB to 11.90 dB (sparam, core extracted, commit b5aff14 before the
+retune).
+
+Fix: the input coil is 9.4 nH and the output coil 6.4 nH, which centres S11
+on 2 GHz and evens out the band edges. K has no dip at either coil's
+self-resonance, 8.06 GHz and 11.27 GHz differential.
+
+18 Noise figure referred to the bench temperature
+-------------------------------------------------
+
+The noise bench divided the input-referred density by 4kT times 100 ohm at
+the bench temperature and left the source at that temperature, and it counted
+the PA's 100 ohm as the driver's noise. At 85 C that is not the standard
+noise figure. Setting the source resistors to 290 K with their instance
+parameter temp did not work: in .noise, ngspice 45 took temp=16.85 as 317 K
+at 27 C, an offset on the circuit temperature like dtemp (a wire deck, not
+kept).
+
+Fix: the bench sets dtemp on the source resistors from the bench temperature,
+the PA resistor is noiseless, and the post script refers the density to
+4kT0 times 100 ohm with T0 at 290 K. A matched 3 dB pad at -40 C, 27 C and
+85 C gives 1 + T/T0 in ngspice within 0.005 dB (tests/test_noise.py). The
+model's noise figure uses the same reference.
+
+19 The array's row at a bias the circuit never has
+--------------------------------------------------
+
+The gm_array and gm_cell benches held the gates at 0.62 V, vcas at 0.92 V and
+the outputs at 0.66 V or 0.68 V at every corner, while the circuit's own bias
+moves vgn from 0.55 V to 0.71 V and vcas from 0.90 V to 0.95 V. The array's
+92.4 mS at ss_hot described none of the circuit's states.
+
+Fix: both benches take vgn and vcas from the bias block in the same deck and
+hold the outputs at its vcm. At ss_hot the array then gives 109.7 mS against
+the same 85 mS row (gm_array_gm, core extracted, commit 7d4be1d).
