@@ -283,7 +283,7 @@ slow one. Three attempts were made (whole bench, core extracted):
    entry 15 it reads 32.7 mV there (commit 489e404 merged with the NORs).
 3. The same cells with the vcas decoupling raised from 48 pF to 64 pF. The
    common mode then settles within 25.2 mV at ff_cold and 19.9 mV at tt after
-   17 to 0 (design runs on a copy of commit 9f2fd34 with the larger capacitor,
+   17 to 0 (design runs on a copy of commit ce2ecaa with the larger capacitor,
    which is commit b80e5e0).
 
 Fix: the NOR pair and 64 pF on vcas. The row vocm_settling holds the output
