@@ -203,3 +203,71 @@ fix that the design carries and the test or run that covers it.
      - A 10 nH Q-8 coil across the gates, 740 fingers a side.
      - sparam input_match, peak_gain, stability_k and stability_delta at
        every corner, and noise_figure.
+
+4 Review of the drawn and extracted design
+------------------------------------------
+
+The design as signed off on commit bb7bb47 was reviewed by one reviewer who
+read its netlists, benches and sign-off outputs and ran design decks on the
+extracted array at tt, ss_hot and ss_cold. Five findings had no row. The table
+gives each with the fix that the design now carries and the row or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - On an enable the crossed cascode turns off about 1 ns before the
+       switched one turns on, so the output common mode is 58 to 70 mV from
+       its final value 1.5 ns after a full-range jump at the slow corners.
+     - high
+     - Cross-coupled NOR gates feed the cascode drivers in make-before-break
+       order, and vcas is decoupled by 64 pF (doc/failures.rst, entry 14).
+     - whole vocm_settle_max_mv, row vocm_settling at every corner.
+   * - D2
+     - The input devices keep 11 to 15 mV of Vds above Vdsat at ss_cold.
+     - high
+     - A servo holds the replica's input drain at a loop finger's current
+       through rppd, which tracks Vdsat (entry 15).
+     - bias_op vds_margin_mv (row vds_margin) and gm_cell
+       vds_margin_state1_mv (row cell_vds_margin) at every corner; bias_op
+       at the seven crossings in doc/crossings.rst.
+   * - D3
+     - The vcas buffer is a feedback amplifier with no stability row, and
+       its pass device is in triode at ss_hot.
+     - medium
+     - The servo's loop is measured by Tian's method. Its pass device stays
+       in triode at ss_hot, because vcas leaves about 0.11 V there (entry
+       16).
+     - vcas_loop phase_margin_deg, row vcas_loop_margin at every corner;
+       bias_op pass_margin_mv, row vcas_pass_saturation, in signoff/pending.
+   * - D4
+     - The drawn array's row runs at fixed bias voltages that the circuit
+       never has.
+     - medium
+     - The gm_array and gm_cell benches take vgn, vcas and vcm from the
+       bias block in the same deck (entry 19).
+     - gm_array_gm gm_ms, row array_gm of the drawn array's configuration,
+       held on the bias block's schematic until that block is drawn
+       (signoff/pending).
+   * - D5
+     - The lumped coils have no winding capacitance and never self-resonate
+       below 10 GHz.
+     - medium
+     - Each coil carries the substrate capacitance of a drawn winding of the
+       kit's inductor3 geometry, and both coils were retuned (entry 17).
+     - sparam stability_k, stability_delta, input_match and peak_gain at
+       every corner.
+
+The smaller findings were mended as well. The bias and cmfb blocks carry
+estimated wire loads, and the coupling capacitors' bottom plates sit on the
+pins with their capacitance to the substrate. The noise bench gives the
+standard noise figure with the source at 290 K (entry 18). The whole core is
+ramped from a supply of zero at every corner by `make ramp`, outside CI
+(doc/ramp.rst).

@@ -95,7 +95,9 @@ Build everything from source and run the tests and the sign-off of every configu
 
     make test
 
-Other targets build the drawn core (`make layout`, the GDS and its joined extraction in build/), its picture (`make layout-picture`) and the crossing runs outside CI (`make crossings`, which writes doc/crossings.rst).
+Other targets build the drawn core (`make layout`, the GDS and its joined extraction in build/), its picture (`make layout-picture`), the crossing runs outside CI (`make crossings`, which writes doc/crossings.rst) and the whole core's start from a supply of zero at every corner (`make ramp`, which writes doc/ramp.rst).
+
+The project's Python packages (requirements.txt) are installed by make into a virtual environment in build/venv, whose bin/ leads PATH in every recipe, because the distribution's python3 refuses a system-wide pip install. Debian's python3-venv must be installed.
 
 The datasheet is doc/datasheet.rst. `make plots` and `make datasheet-table` draw its curves and write its table from a sign-off run (`RUN`, by default build/signoff/pga, made on commit `RUN_COMMIT`). `make datasheet-views` builds the views for integration in build/: a Touchstone file of every code at tt (`make touchstone`, which runs the sparam bench alone), the decoder's gate-level and routed netlists and the drawn core's GDS.
 
