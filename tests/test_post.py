@@ -40,6 +40,13 @@ def write_wrdata(path, scale_name, scale, vectors):
     path.write_text("\n".join(lines) + "\n\n")
 
 
+def swap_files(first, second):
+    """Exchange the contents of two files, as a run that wrote each into the other."""
+    text = first.read_text()
+    first.write_text(second.read_text())
+    second.write_text(text)
+
+
 def write_enables(directory, codes, supply=1.2):
     for code in codes:
         levels = {f"en{j}": [supply if on else 0.0] for j, on in enumerate(thermometer(code))}
@@ -359,10 +366,7 @@ def test_cmfb_loop_figures(tmp_path):
 
 def test_cmfb_loop_swapped_runs_fail(tmp_path):
     copy_tian_cases(tmp_path)
-    voltage, current = tmp_path / "tian_code17_v.txt", tmp_path / "tian_code17_i.txt"
-    text = voltage.read_text()
-    voltage.write_text(current.read_text())
-    current.write_text(text)
+    swap_files(tmp_path / "tian_code17_v.txt", tmp_path / "tian_code17_i.txt")
     assert_fails(*post("cmfb_loop", tmp_path), "code 17: the voltage run does not hold vb - va at 1 V")
 
 
@@ -423,10 +427,7 @@ def test_vcas_loop_figures(tmp_path):
 
 def test_vcas_loop_swapped_runs_fail(tmp_path):
     write_vcas_runs(tmp_path)
-    voltage, current = tmp_path / "tian_v.txt", tmp_path / "tian_i.txt"
-    text = voltage.read_text()
-    voltage.write_text(current.read_text())
-    current.write_text(text)
+    swap_files(tmp_path / "tian_v.txt", tmp_path / "tian_i.txt")
     assert_fails(*post("vcas_loop", tmp_path), "vcas: the voltage run does not hold vb - va at 1 V")
 
 
