@@ -207,20 +207,24 @@ def whole_figures(directory):
 # cmfb_loop
 # ------------------------------------------------------------------------------
 
+def tian_loop(voltage_path, current_path, what):
+    """Frequency, loop gain, unity-gain frequency and phase margin of a Tian probe's two runs."""
+    voltage_run = read_sweep(voltage_path, ("va", "vb", "iprobe"))
+    current_run = read_sweep(current_path, ("va", "vb", "iprobe"))
+    same_grid(voltage_run["frequency"], current_run["frequency"], current_path)
+    loop_gain = tian_loop_gain(voltage_run, current_run, what)
+    crossing, margin = unity_gain(voltage_run["frequency"], loop_gain, what)
+    return voltage_run["frequency"], loop_gain, crossing, margin
+
+
 def cmfb_loop_figures(directory):
     check_enables(directory, decoder_supply(), required_codes=LOOP_CODES)
 
     margins, crossings = {}, {}
     for code in LOOP_CODES:
-        voltage_path = directory / f"tian_code{code:02d}_v.txt"
-        current_path = directory / f"tian_code{code:02d}_i.txt"
-        voltage_run = read_sweep(voltage_path, ("va", "vb", "iprobe"))
-        current_run = read_sweep(current_path, ("va", "vb", "iprobe"))
-        same_grid(voltage_run["frequency"], current_run["frequency"], current_path)
-
-        what = f"code {code:02d}"
-        loop_gain = tian_loop_gain(voltage_run, current_run, what)
-        crossings[code], margins[code] = unity_gain(voltage_run["frequency"], loop_gain, what)
+        _, _, crossings[code], margins[code] = tian_loop(
+            directory / f"tian_code{code:02d}_v.txt", directory / f"tian_code{code:02d}_i.txt",
+            f"code {code:02d}")
 
     figures = [("phase_margin_deg", min(margins.values()))]
     for code in LOOP_CODES:
@@ -256,15 +260,8 @@ def noise_figures(directory):
 # ------------------------------------------------------------------------------
 
 def vcas_loop_figures(directory):
-    voltage_path = directory / "tian_v.txt"
-    current_path = directory / "tian_i.txt"
-    voltage_run = read_sweep(voltage_path, ("va", "vb", "iprobe"))
-    current_run = read_sweep(current_path, ("va", "vb", "iprobe"))
-    same_grid(voltage_run["frequency"], current_run["frequency"], current_path)
-
-    freq = voltage_run["frequency"]
-    loop_gain = tian_loop_gain(voltage_run, current_run, "vcas")
-    crossing, margin = unity_gain(freq, loop_gain, "vcas")
+    freq, loop_gain, crossing, margin = tian_loop(directory / "tian_v.txt",
+                                                  directory / "tian_i.txt", "vcas")
     return [("phase_margin_deg", margin),
             ("unity_gain_mhz",   crossing / 1e6),
             ("loop_gain_db",     20 * math.log10(abs(loop_gain[0]))),
