@@ -373,3 +373,21 @@ moves vgn from 0.55 V to 0.71 V and vcas from 0.90 V to 0.95 V. The array's
 Fix: both benches take vgn and vcas from the bias block in the same deck and
 hold the outputs at its vcm. At ss_hot the array then gives 109.7 mS against
 the same 85 mS row (gm_array_gm, core extracted, commit 7d4be1d).
+
+20 The array's configuration failed on its undrawn bias block
+-------------------------------------------------------------
+
+Once the gm_array bench held the bias block in its deck (entry 19), the
+clean-clone CI run of commit b80e5e0 ended SIGNOFF FAIL in signoff/gm_array:
+its spec check reported that the bias block has no layout yet. In an analog
+configuration, signoff judges every row on the extracted netlists, and a row
+whose bench holds a block with no layout fails, whatever its figure. The
+array itself is drawn; the bias block is not (jewelstep_pga architecture,
+section 13, More drawn blocks).
+
+Fix: the row stands in signoff/pending as gm_array:spec:array_gm with that
+reason, and signoff holds it on the bias block's schematic in the item
+array_gm/schematic against the same 85 mS. The clean-clone run of 4fee7e0
+ended SIGNOFF OPEN with only that row open, and the item gave 110.67 mS at
+ss_hot, its worst corner, on the schematic. The row closes when the bias block
+is drawn.
