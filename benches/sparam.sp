@@ -2,9 +2,9 @@
 * ==============================================================================
 * sparam.sp -- two-port S-parameters, 0.1 to 10 GHz, every code
 * ==============================================================================
-* Each code is run twice, driving port 1 and then port 2 from 100 ohm
-* differential, and the post script forms S from the port voltages and
-* currents. The PA's 200 fF sits across the outputs inside the two-port.
+* Each code is one sp analysis with 100 ohm differential ports, and the post
+* script forms S from the admittance matrix. The PA's 200 fF sits across the
+* outputs inside the two-port.
 
 .include $ROOT/cells/pga_core.spice
 .include $ROOT/benches/enables.inc
@@ -18,21 +18,16 @@ vlogic  vddd 0 {vddd}
 xdut inp inn outp outn en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 vdd 0 pga_core
 cpa  outp outn 200f
 
-* port 1, 100 ohm differential
-vsrc1p s1p 0 dc 0 ac 0.5
-vsrc1n s1n 0 dc 0 ac -0.5
-rsrc1p s1p a1p 50
-rsrc1n s1n a1n 50
-vprb1p a1p inp 0
-vprb1n a1n inn 0
+* ports, 100 ohm differential, both floating like the PA input
+vport1 inp  inn  dc 0 ac 1 portnum 1 z0 100
+vport2 outp outn dc 0 ac 1 portnum 2 z0 100
 
-* port 2, 100 ohm differential, floating like the PA input
-vprb2p a2p outp 0
-vprb2n a2n outn 0
-rsrc2  a2p s2 100
-vsrc2  s2 a2n dc 0 ac 0
+* The floating port leaves the pins' DC level to the termination's centre
+* tap, which is only decoupled, so the pins get a path to ground.
+rpinp inp 0 1meg
+rpinn inn 0 1meg
 
-* Each ac keeps its own operating point as a plot of its own, so the enables
+* Each sp keeps its own operating point as a plot of its own, so the enables
 * are read from it and no separate op is run.
 .option keepopinfo
 
@@ -40,9 +35,8 @@ vsrc2  s2 a2n dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
-* Codes and ports are changed with alter on the bench's level and port
-* sources, because a reset to take a new parameter costs as much as the
-* operating point itself.
+* Codes are changed with alter on the bench's level sources, because a reset
+* to take a new parameter costs as much as the operating point itself.
 let logic = @vlogic[dc]
 foreach kk 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17
   * enable levels of the code
@@ -54,29 +48,26 @@ foreach kk 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17
     end
   end
 
-  * port 1
-  alter vsrc1p ac = 0.5
-  alter vsrc1n ac = -0.5
-  alter vsrc2 ac = 0
-  ac dec 40 1e8 1e10
-  let v1 = v(inp) - v(inn)
-  let i1 = (i(vprb1p) - i(vprb1n)) / 2
-  let v2 = v(outp) - v(outn)
-  let i2 = (i(vprb2p) - i(vprb2n)) / 2
+  * One sp solves both ports on one operating point. Its Y columns are
+  * written as the two excitations of the post script: 1 V on one port with
+  * the other shorted, and the currents flowing into both.
+  sp dec 40 1e8 1e10
+  let one  = 1 + 0 * Y_1_1
+  let zero = 0 * Y_1_1
+
+  let v1 = one
+  let i1 = Y_1_1
+  let v2 = zero
+  let i2 = Y_2_1
   wrdata sp_code{$kk}_port1.txt v1 i1 v2 i2
 
-  * port 2
-  alter vsrc1p ac = 0
-  alter vsrc1n ac = 0
-  alter vsrc2 ac = 1
-  ac dec 40 1e8 1e10
-  let v1 = v(inp) - v(inn)
-  let i1 = (i(vprb1p) - i(vprb1n)) / 2
-  let v2 = v(outp) - v(outn)
-  let i2 = (i(vprb2p) - i(vprb2n)) / 2
+  let v1 = zero
+  let i1 = Y_1_2
+  let v2 = one
+  let i2 = Y_2_2
   wrdata sp_code{$kk}_port2.txt v1 i1 v2 i2
 
-  * the operating point that the last ac kept, the plot before it
+  * the operating point that the last sp kept, the plot before it
   setplot previous
   wrdata enables_code{$kk}.txt en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17
 end
