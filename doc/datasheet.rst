@@ -20,14 +20,14 @@ Every cell stays biased on every code. A disabled cell opens crossed cascodes
 that split its current equally between both outputs, so its signal cancels
 while the DC current and the input capacitance are the same on every code. The
 input is terminated in 100 ohm differential and coupled to the gates through
-cap_cmim, and a 10 nH coil across the gates resonates the input capacitance
+cap_cmim, and a 9.4 nH coil across the gates resonates the input capacitance
 near 2 GHz. A constant-gm loop holds the transconductance of a unit finger near
 a constant over rppd, and common-mode feedback sets the PMOS load sources. A
 registered decoder turns the 5-bit gain word into the eighteen cell enables.
 
 The transconductor array is the drawn core. Two copies of every cell are placed
 point-symmetric about the array centre, as shown below. The drawn array is
-156.7 um by 111.6 um (`make layout` on commit a0139cb).
+210.2 um by 111.6 um (`make layout`, drawn in the CI run of commit 4e8dee6).
 
 .. image:: gm_array.png
    :width: 90 %
@@ -82,7 +82,7 @@ ff_cold  ff       1.32 V  -40 C        bcs
 ----------------------------
 
 The electrical characteristics come from the sign-off run
-(`signoff run signoff/pga.toml`, called by `make test`) of commit a0139cb and
+(`signoff run signoff/pga.toml`, called by `make test`) of commit 4e8dee6 and
 are given in the tables below.
 
 .. include:: datasheet_table.rst
@@ -90,7 +90,7 @@ are given in the tables below.
 6 Typical curves
 ----------------
 
-Every curve comes from the same sign-off run of commit a0139cb and was drawn
+Every curve comes from the same sign-off run of commit 4e8dee6 and was drawn
 by `make plots`. Each bench simulated the extracted core, which is the drawn
 transconductor array's extraction with every other block on its schematic.
 The shaded span marks the band from 1.6 to 2.4 GHz, and dashed red lines mark
@@ -199,7 +199,7 @@ it, each averaged over its window.
 ==========================================  ==========  ========================
 Clock and gain word                         vddd        Run
 ==========================================  ==========  ========================
-Clock running at 5 ns, a new word on every  208.4 uA    whole bench of the
+Clock running at 5 ns, a new word on every  202.2 uA    whole bench of the
 edge (the whole bench's sequence)                       sign-off run, 33 ns
 Clock running at 5 ns, a new word on every  100.95 uA   decoder_idd design
 fourth edge                                             bench, 120 ns

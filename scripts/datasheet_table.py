@@ -34,6 +34,7 @@ NETLISTS = {
     "gm_cell":     "schematic",
     "bias_op":     "schematic",
     "startup":     "schematic",
+    "vcas_loop":   "schematic",
     "logic_bench": "RTL",
     "logic_reset": "RTL and gates",
     "logic_flow":  "routed",

@@ -37,51 +37,56 @@ The blocks are listed in the table below, one hand-written SPICE subcircuit a fi
 
 ## 2 Results
 
-The figures are those of `signoff run signoff/pga.toml` and `signoff run signoff/gm_array.toml` in CI (`make test` on commit a0139cb), with the transconductor array drawn and extracted and every other block on its schematic with estimated wire loads. The rows marked "model" come from the behavioural model (pga/model.py), whose parameters the model bench takes from block simulations with the core extracted at each corner.
+The figures are those of `signoff run signoff/pga.toml` and `signoff run signoff/gm_array.toml` in CI (`make test` on commit 4e8dee6), with the transconductor array drawn and extracted and every other block on its schematic with estimated wire loads. The rows marked "model" come from the behavioural model (pga/model.py), whose parameters the model bench takes from block simulations with the core extracted at each corner.
 
 The table gives each row at tt and at its worst corner or sample. "Extracted core" means the drawn array's joined extraction (pga/merge.py) with every other block on its schematic.
 
 | Row | Limit | tt | Worst | Netlist |
 |---|---|---|---|---|
-| Peak gain, code 17, 1.6 to 2.4 GHz | at least 10 dB | 12.14 dB | 11.03 dB at ss_hot | extracted core |
+| Peak gain, code 17, 1.6 to 2.4 GHz | at least 10 dB | 11.97 dB | 10.93 dB at ss_hot | extracted core |
 | Steps at 2 GHz | 1.0 to 2.0 dB | 1.36 to 1.60 dB | 1.35 dB at ss_cold, 1.60 dB at ff_cold | extracted core |
-| Steps in the 20-sample mismatch run | 1.0 to 2.0 dB | | 1.22 to 1.66 dB | extracted core |
-| S11, every code, in band | at most -10 dB | -13.91 dB | -13.58 dB at ss_hot | extracted core |
-| Rollet K, 0.1 to 10 GHz | above 1 | 4.42 | 4.32 at ff_cold | extracted core |
-| abs(Delta), 0.1 to 10 GHz | below 1 | 0.781 | 0.792 at ss_cold | extracted core |
-| Phase step at 2 GHz (stretch) | at most 5 deg | 0.87 deg | 0.99 deg at ss_hot | extracted core |
-| Output P1dB, code 17 | at least -3 dBm | +3.66 dBm | +1.54 dBm at ss_cold | extracted core |
-| Noise figure, code 17, estimate from .noise (stretch) | at most 8 dB | 5.09 dB | 5.32 dB at ss_cold | extracted core |
-| Amplitude error, whole circuit in transient | at most 1 dB | 0.09 dB | 0.34 dB at ss_cold | extracted core |
-| Supply current | at most 30 mA | 27.99 mA | | extracted core |
-| Common-mode loop phase margin | at least 45 deg | 81.0 deg | 79.5 deg at ff_cold | extracted core |
+| Steps in the 20-sample mismatch run | 1.0 to 2.0 dB | | 1.27 to 1.76 dB | extracted core |
+| S11, every code, in band | at most -10 dB | -14.56 dB | -14.41 dB at ff_cold | extracted core |
+| Rollet K, 0.1 to 10 GHz | above 1 | 4.44 | 4.29 at ff_cold | extracted core |
+| abs(Delta), 0.1 to 10 GHz | below 1 | 0.827 | 0.837 at ss_cold | extracted core |
+| Phase step at 2 GHz (stretch) | at most 5 deg | 0.87 deg | 0.99 deg at ss_cold | extracted core |
+| Output P1dB, code 17 | at least -3 dBm | +3.63 dBm | +1.90 dBm at ss_hot | extracted core |
+| Noise figure, code 17, source at 290 K (stretch) | at most 8 dB | 5.09 dB | 5.64 dB at ss_hot | extracted core |
+| Amplitude error, whole circuit in transient | at most 1 dB | 0.10 dB | 0.22 dB at ss_hot | extracted core |
+| Supply current | at most 30 mA | 28.10 mA | | extracted core |
+| Common-mode loop phase margin | at least 45 deg | 80.1 deg | 78.6 deg at ff_cold | extracted core |
 | Start-up current ratio, both references | 0.95 to 1.05 | | 1.000 | schematic |
-| Disabled-cell leak, 28-finger gm_cell (own row) | at most 0.005 | | 9.9e-6 at ss_cold | schematic |
-| Disabled-cell leak in the mismatch run (own row) | at most 0.05 | | 0.031 | schematic |
+| Disabled-cell leak, 28-finger gm_cell (own row) | at most 0.005 | | 5.5e-6 at ss_cold | schematic |
+| Disabled-cell leak in the mismatch run (own row) | at most 0.05 | | 0.023 | schematic |
 | Unit gm times the loop's rppd (own row) | 0.172 to 0.200 | 0.1876 | 0.1773 at ss_cold | schematic |
-| Loop current in the mismatch run (own row) | 138 to 187 uA | 162.5 uA | 157.1 to 172.1 uA | schematic |
+| Loop current in the mismatch run (own row) | 138 to 187 uA | | 157.1 to 172.1 uA | schematic |
 | Loop current 180 ns after a 30 uA kick (own row) | within 1 % | | 2.4e-6 at ss_cold | schematic |
-| Model gain less the transistors' at 2 GHz, 18 codes | at most 0.3 dB | 0.076 dB | 0.091 dB at ss_hot | model against extracted core |
-| OIP3, code 17, 2 GHz, tones 1 MHz apart | at least 6 dBm | 15.79 dBm | 11.92 dBm at ss_cold | model |
-| ACPR at 5 MHz, QPSK 3.84 Msym/s at -9 dBm (stretch, recorded) | no limit | -64.07 dBc | -56.69 dBc at ss_cold | model |
-| Model P1dB less the compression transient's (own row) | -1 to +1 dB | -0.05 dB | -0.27 dB at ff_cold | model against extracted core |
+| Replica input device's Vds above Vdsat (own row) | at least 50 mV | 73.4 mV | 55.9 mV at ss_cold | schematic |
+| Enabled cell's input device Vds above Vdsat, own bias (own row) | at least 50 mV | 76.5 mV | 51.9 mV at ss_cold | schematic |
+| vcas servo phase margin (own row) | at least 45 deg | 75.6 deg | 70.8 deg at ff_cold | schematic |
+| vcas pass device Vds above Vdsat (own row, unmet) | at least 0 mV | 101.5 mV | -62.0 mV at ss_hot | schematic |
+| Output common mode 1.5 ns after a code change (own row) | at most 30 mV | 19.9 mV | 25.2 mV at ff_cold | extracted core |
+| Model gain less the transistors' at 2 GHz, 18 codes | at most 0.3 dB | 0.074 dB | 0.095 dB at ss_hot | model against extracted core |
+| OIP3, code 17, 2 GHz, tones 1 MHz apart | at least 6 dBm | 15.63 dBm | 13.41 dBm at ss_hot | model |
+| ACPR at 5 MHz, QPSK 3.84 Msym/s at -9 dBm (stretch, recorded) | no limit | -63.76 dBc | -59.11 dBc at ss_hot | model |
+| Model P1dB less the compression transient's (own row) | -1 to +1 dB | -0.08 dB | +0.28 dB at ss_cold | model against extracted core |
 | Decoder testbench failures | 0 | 0 | | RTL |
 | Unknown enables through reset and release | 0 | 0 | | RTL and Yosys netlist |
 | Detailed-route violations of the decoder | 0 | 0 | | routed decoder |
 | Decoder setup slack, 5 % derate | at least 0 ns | | 2.52 ns at slow, 3.39 ns at fast | routed decoder |
 | Decoder hold slack, 5 % derate | at least 0 ns | | 1.03 ns at slow, 1.00 ns at fast | routed decoder |
 
-The output impedance of the stage without the PA at 2 GHz and code 17 is 258 + j3 ohm at tt and 246 - j16 ohm at ss_hot (sparam bench of the sign-off run above, extracted core). The drawn core is 156.7 um by 111.6 um (17,488 um2) with 4,460 fF of extracted wiring capacitance over all its nets, passes DRC and LVS, and gives 122.8 mS of transconductance at code 17 at tt, 92.4 mS at ss_hot and 158.2 mS at ff_cold (`signoff run signoff/gm_array.toml` in the same CI run, extracted). doc/gm_array.png shows it.
+The output impedance of the stage without the PA at 2 GHz and code 17 is 243 + j25 ohm at tt and 236 + j2 ohm at ss_hot (sparam bench of the sign-off run above, extracted core). The drawn core is 210.2 um by 111.6 um (23,459 um2) with 5,835 fF of extracted wiring capacitance over all its nets, and passes DRC and LVS with 864 devices (`signoff run signoff/gm_array.toml` in the same CI run). doc/gm_array.png shows it. The array's bench takes its gate, cascode and output bias from the bias block in the same deck, and because the bias block is not drawn, signoff holds the array_gm row on the schematic: 127.1 mS of transconductance at code 17 at tt, 110.7 mS at ss_hot and 143.9 mS at ff_cold, against at least 85 mS. With the drawn array extracted and the bias block on its schematic the same bench gave 127.4, 109.7 and 143.3 mS (gm_array_gm design runs on commit 7d4be1d).
 
-Each block's shortest bench was also run at seven corner crossings outside CI (`make crossings`, doc/crossings.rst, runs on commit 21a8f35, core extracted in the RF benches); every figure with a row met it, with the lowest band minimum 11.16 dB at ss_bcs_hot.
+Each block's shortest bench was also run at seven corner crossings outside CI (`make crossings`, doc/crossings.rst, runs on commit b80e5e0, core extracted in the RF benches). Every figure with a row met it, with the lowest band minimum 11.28 dB at ss_bcs_hot, except the vcas pass device's Vds margin, which is also unmet at ss_hot.
 
 The testbench checks every gain word in ascending, descending and fixed-seed random order, the clamp, and an asynchronous reset in the middle of a sequence. The reset test runs on the RTL and on the Yosys netlist with the kit's cell models. On the RTL, gain and clk stay unknown until after the release of rst_n. On the netlist, gain becomes known at 10 ns, inside the reset, and clk only after the release: the kit's flip-flop model turns a change of D under an unknown clock into an unknown state, which a real edge-triggered cell never does, so that run does not check an unknown gain word through reset. The flow starts from the same Yosys netlist that the SPICE benches simulate and adds port and fanout buffers. Each corner is timed alone on its own Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C), with the one set of parasitics that the flow extracts after routing. With 150 fF on every enable, the enables settle 1.48 ns after the clock edge at the slow corner, against the 1.5 ns that the architecture (jewelstep_pga architecture, section 6, Gain decoder and timing) allows. A planted fault that clamps on the top bit of the gain word (tests/faults/clamp_on_top_bit.patch) gives 10 testbench failures.
 
-The decoder draws 208.4 uA from vddd at tt in the whole bench, whose clock runs at 5 ns with a new word on every edge (sign-off run). It draws 100.95 uA with the clock running and a new word on every fourth edge, and 58.14 uA with one clock pulse for each word and the clock stopped in between (decoder_idd design bench on commit 761e97d, Yosys netlist on the kit's transistors driving pga_core, core extracted).
+The decoder draws 202.2 uA from vddd at tt in the whole bench, whose clock runs at 5 ns with a new word on every edge (sign-off run). It draws 100.95 uA with the clock running and a new word on every fourth edge, and 58.14 uA with one clock pulse for each word and the clock stopped in between (decoder_idd design bench on commit 761e97d, Yosys netlist on the kit's transistors driving pga_core, core extracted).
 
 The model's P1dB at code 17 lies within 0.3 dB of the compression transient's at every corner. A model of the array's input transfer curve alone, without the output curves, read 4.86 dBm against 1.54 dBm at ss_cold (a design deck of the model bench, core extracted, not kept). The model holds the output common mode at its operating point, so it is not meant for a circuit whose PMOS sources sit at the edge of saturation (doc/failures.rst, entry 11). `make model-records` writes a power sweep of every code and a long ACPR spectrum into doc/model_records.rst.
 
-One row is unmet: vcas is 22.3 mV from its final value 1.5 ns after the jump from code 17 to code 0 at tt, against 2 mV, while the amplitude error stays within its row. Three buffers were tried and the cause lies in the array's drivers (doc/failures.rst, entries 5, 7 and 12). It stands in signoff/pending with its reason, and CI prints that list.
+Four items stand in signoff/pending with their reasons, and CI prints that list. vcas is 17.3 mV from its final value 1.5 ns after the jump from code 17 to code 0 at tt, and 24.7 mV at ff_cold, against 2 mV (whole bench design runs, core extracted), while the amplitude error and the output common mode stay within their rows; three buffers were tried and the cause lies in the array's drivers (doc/failures.rst, entries 5, 7 and 12). The vcas pass device keeps -62.0 mV of Vds above its saturation voltage at ss_hot, out of reach with a PMOS pass device from vdd after three attempts (entry 16). The array's cascode keeps 16.3 mV at tt and -52.4 mV at ss_hot of the 50 mV that the architecture budgets under a 0.18 V output swing (bias_op, schematic), while the P1dB row holds at every corner. The array_gm row of the gm_array configuration is held on the schematic until the bias block is drawn.
 
 ## 3 Use
 
