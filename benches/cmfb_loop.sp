@@ -10,7 +10,8 @@
 * 17 to 0 at 15 ns, with the loop closed by the probe's zero DC source.
 
 .param mode = 0
-.param code = 17
+.param code  = 17
+.param state = 0
 .param injection = 1
 
 * supplies
@@ -18,7 +19,7 @@ vsupply vdd  0 {vdd}
 vlogic  vddd 0 {vddd}
 
 * core with the loop opened at vpg
-xinput inp inn gp gn vgn 0 input_net
+xinput inp inn gp gn vgn tap0 tap1 tap2 vdd 0 input_net
 xarray gp gn outp outn vcas en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 vdd 0 gm_array
 xload  outp outn vpgb vdd 0 load
 xcmfb  outp outn vcm vpga nb vdd 0 cmfb

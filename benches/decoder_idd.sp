@@ -18,7 +18,7 @@ vsupply vdd  0 {vdd}
 vlogic  vddd 0 {vddd}
 
 xdec  clk rst_n gain0 gain1 gain2 gain3 gain4 en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 vddd 0 gain_decoder
-xcore inp inn outp outn en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 vdd 0 pga_core
+xcore inp inn outp outn en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 tap0 tap1 tap2 vdd 0 pga_core
 
 * PA and 100 ohm differential source at rest
 cpa   outp outn 200f

@@ -2,10 +2,12 @@
 * enables.inc -- bench enable drivers with their own clamp
 * ==============================================================================
 * Each enable comes from a bench logic level through a kit buffer on vddd, as
-* the decoder would drive it. The bench sets .param code; codes above 17 are
-* clamped here, apart from the decoder's own clamp.
+* the decoder would drive it. The bench sets .param code and .param state;
+* codes above 17 and state 3 are clamped here, apart from the decoder's own
+* clamp.
 
-.param codeeff = {min(max(code, 0), 17)}
+.param codeeff  = {min(max(code, 0), 17)}
+.param stateeff = {min(max(state, 0), 2)}
 
 vlevel0  level0  0 {(0 <= codeeff) ? vddd : 0}
 vlevel1  level1  0 {(1 <= codeeff) ? vddd : 0}
@@ -44,3 +46,12 @@ xbuffer14 en14 level14 vddd 0 sg13g2_buf_1
 xbuffer15 en15 level15 vddd 0 sg13g2_buf_1
 xbuffer16 en16 level16 vddd 0 sg13g2_buf_1
 xbuffer17 en17 level17 vddd 0 sg13g2_buf_1
+
+* tap selects, one-hot
+vtaplevel0 taplevel0 0 {(stateeff == 0) ? vddd : 0}
+vtaplevel1 taplevel1 0 {(stateeff == 1) ? vddd : 0}
+vtaplevel2 taplevel2 0 {(stateeff == 2) ? vddd : 0}
+
+xtapbuffer0 tap0 taplevel0 vddd 0 sg13g2_buf_1
+xtapbuffer1 tap1 taplevel1 vddd 0 sg13g2_buf_1
+xtapbuffer2 tap2 taplevel2 vddd 0 sg13g2_buf_1

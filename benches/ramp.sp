@@ -10,14 +10,15 @@
 .options method=gear reltol=1e-4
 .include $ROOT/cells/pga_core.spice
 .include $ROOT/benches/enables.inc
-.param code = 17
+.param code  = 17
+.param state = 0
 
 * supplies
 vsupply vdd  0 dc {vdd} pwl(0 0 1u {vdd})
 vlogic  vddd 0 {vddd}
 
 * device under test, PA and a quiet 100 ohm source
-xdut inp inn outp outn en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 vdd 0 pga_core
+xdut inp inn outp outn en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 tap0 tap1 tap2 vdd 0 pga_core
 cpa   outp outn 200f
 rpa   outp outn 100
 rsrcp inp 0 50

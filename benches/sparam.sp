@@ -8,14 +8,15 @@
 
 .include $ROOT/cells/pga_core.spice
 .include $ROOT/benches/enables.inc
-.param code = 17
+.param code  = 17
+.param state = 0
 
 * supplies
 vsupply vdd  0 {vdd}
 vlogic  vddd 0 {vddd}
 
 * device under test
-xdut inp inn outp outn en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 vdd 0 pga_core
+xdut inp inn outp outn en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 tap0 tap1 tap2 vdd 0 pga_core
 cpa  outp outn 200f
 
 * ports, 100 ohm differential, both floating like the PA input

@@ -8,7 +8,8 @@
 * Reset is held at the operating point, so every flip-flop starts defined.
 
 .param mode = 0
-.param code = 17
+.param code  = 17
+.param state = 0
 
 * supplies
 vsupply vdd  0 {vdd}
@@ -17,7 +18,7 @@ vlogic  vddd 0 {vddd}
 .if (mode == 0)
 .include $ROOT/cells/pga_core.spice
 .include $ROOT/benches/enables.inc
-xref inp inn outp outn en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 vdd 0 pga_core
+xref inp inn outp outn en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 tap0 tap1 tap2 vdd 0 pga_core
 vsrcp s1p 0 dc 0 ac 0.5
 vsrcn s1n 0 dc 0 ac -0.5
 .else

@@ -1,32 +1,114 @@
 * ==============================================================================
-* input_net.spice -- input termination, coupling and gate bias
+* input_net.spice -- tapped termination, tap switches, coupling and gate bias
 * ==============================================================================
+* Each 50 ohm half of the termination is a ladder from the pin to the centre
+* tap, which is tied to vss so that every switch channel sits at 0 V DC. The
+* taps are at 0, -13.5 and -27 dB. A T switch (series, shunt, series) feeds
+* each tap to a summing node under the coupling capacitor, and one path a side
+* is on in every state, so the gate node carries the same switch capacitance
+* whatever the state.
 
-.subckt input_net inp inn gp gn vgn vss
+.subckt input_net inp inn gp gn vgn tap0 tap1 tap2 vdd vss
 
-* termination at the pins
-xrtp inp ct vss rppd w=12u l=2.2u b=0   ; 50 ohm with the contact heads
-xrtn inn ct vss rppd w=12u l=2.2u b=0
-xct  ct vss cap_cmim w=40u l=40u        ; 2.4 pF centre-tap decoupling, bottom plate on vss
+* ------------------------------------------------------------------------------
+* Tapped termination
+* ------------------------------------------------------------------------------
+* rppd with its contact heads, 39.39 + 8.37 + 2.24 ohm. The taps sit 0.04 dB
+* above 13.5 n dB at tt, because the on path loads them slightly.
+xr1p inp  t1p vss rppd w=15.24u l=2.2u b=0    ; 39.39 ohm, pin to tap 1
+xr2p t1p  t2p vss rppd w=71.68u l=2.2u b=0    ; 8.37 ohm, tap 1 to tap 2
+xr3p t2p  vss vss rppd w=267.1u l=2.2u b=0    ; 2.24 ohm, tap 2 to the centre tap
+xr1n inn  t1n vss rppd w=15.24u l=2.2u b=0
+xr2n t1n  t2n vss rppd w=71.68u l=2.2u b=0
+xr3n t2n  vss vss rppd w=267.1u l=2.2u b=0
 
-* coupling capacitors
-* Metal5 bottom plate (second pin) on the pin, where 50 ohm swamps it and the gate keeps its tuning
-xccp gp inp cap_cmim w=100u l=100u      ; 15 pF, 0.4 dB lost to the gate capacitance
-xccn gn inn cap_cmim w=100u l=100u
+* Tap series resistors
+* The lower taps see a much lower source resistance than the pin (9 and 2 ohm
+* against 25 ohm), which would load the resonant gate node less and raise the
+* lower states by about 0.3 dB. A series resistor brings each back to about
+* 25 ohm.
+xs1p t1p  a1p vss rppd w=38.6u l=2.2u b=0     ; 16 ohm
+xs2p t2p  a2p vss rppd w=26.3u l=2.2u b=0     ; 23 ohm
+xs1n t1n  a1n vss rppd w=38.6u l=2.2u b=0
+xs2n t2n  a2n vss rppd w=26.3u l=2.2u b=0
 
-* gate resonator
-xres gp gn vss peaking_inductor inductance=9.4n ; tunes out the gate capacitance of the array near 2 GHz
+* ------------------------------------------------------------------------------
+* T switches
+* ------------------------------------------------------------------------------
+* Series devices of 250 um keep an on path near 6 ohm at ss_hot, and the
+* shunt of 80 um holds the middle of an off path near 10 ohm, which keeps the
+* pin's feedthrough into state 2 low. The series gates are fed through 2 kohm,
+* so a gate follows its channel at 2 GHz and the on resistance does not swing
+* with the signal.
+xtap0 inp a1p a2p sump inn a1n a2n sumn tap0 tap1 tap2 vdd vss tap_paths
 
-* gate bias
-xrbp vgn gp vss rppd w=0.5u l=20u b=0   ; 10 kohm, far above the 50 ohm source
+* ------------------------------------------------------------------------------
+* Coupling capacitors
+* ------------------------------------------------------------------------------
+* Metal5 bottom plate (second pin) on the summing node, where the on path's
+* low source resistance swamps it
+xccp gp sump cap_cmim w=100u l=100u           ; 15 pF, 0.4 dB lost to the gate capacitance
+xccn gn sumn cap_cmim w=100u l=100u
+
+* ------------------------------------------------------------------------------
+* Gate resonator and bias
+* ------------------------------------------------------------------------------
+xres gp gn vss peaking_inductor inductance=6.8n  ; tunes out the array and the switches near 2 GHz
+xrbp vgn gp vss rppd w=0.5u l=20u b=0         ; 10 kohm, far above the source
 xrbn vgn gn vss rppd w=0.5u l=20u b=0
 
-* pin and plate wiring estimate
-xwirep inp vss cparasitic c=60f
-xwiren inn vss cparasitic c=60f
-
-* bottom plates, 7.136 aF/um2 and 27.5 aF/um of edge
-xplatep inp vss cparasitic c=82f
-xplaten inn vss cparasitic c=82f
+* ------------------------------------------------------------------------------
+* Wiring estimate
+* ------------------------------------------------------------------------------
+xwirep inp  vss cparasitic c=60f              ; pin and ladder wiring
+xwiren inn  vss cparasitic c=60f
+xplatep sump vss cparasitic c=82f             ; bottom plate, 7.136 aF/um2 and 27.5 aF/um of edge
+xplaten sumn vss cparasitic c=82f
+xwiresp sump vss cparasitic c=40f             ; three paths joining under the capacitor
+xwiresn sumn vss cparasitic c=40f
 
 .ends input_net
+
+* ==============================================================================
+* tap_paths -- three T switches a side with their local drivers
+* ==============================================================================
+
+.subckt tap_paths a0p a1p a2p sump a0n a1n a2n sumn tap0 tap1 tap2 vdd vss
+xpath0 a0p sump a0n sumn tap0 vdd vss tap_switch
+xpath1 a1p sump a1n sumn tap1 vdd vss tap_switch
+xpath2 a2p sump a2n sumn tap2 vdd vss tap_switch
+.ends tap_paths
+
+* ==============================================================================
+* tap_switch -- one T switch a side and its local drivers
+* ==============================================================================
+
+.subckt tap_switch ap sump an sumn sel vdd vss
+
+* Local drivers
+* The select line crosses the core from the decoder, so each path buffers it
+* beside its switches. shunt turns the shunts on when the path is off, and
+* drive takes the series gates through their resistors.
+xinvp shunt sel   vdd vdd sg13_lv_pmos w=4u  l=0.13u ng=2
+xinvn shunt sel   vss vss sg13_lv_nmos w=2u  l=0.13u ng=2
+xdrvp drive shunt vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4    ; charges 2 pF of series gates through 2 kohm
+xdrvn drive shunt vss vss sg13_lv_nmos w=8u  l=0.13u ng=4
+
+* Each series gate has its own feed. A gate shared by both series devices
+* of a path would carry the tap's signal past the shunt of an off path.
+xrg1p drive g1p vss rppd w=0.5u l=4u b=0       ; 2 kohm gate feeds
+xrg2p drive g2p vss rppd w=0.5u l=4u b=0
+xrg1n drive g1n vss rppd w=0.5u l=4u b=0
+xrg2n drive g2n vss rppd w=0.5u l=4u b=0
+
+* positive side
+xs1p ap   g1p   midp vss sg13_lv_nmos w=250u l=0.13u ng=25  ; 2.8 ohm at tt
+xs2p midp g2p   sump vss sg13_lv_nmos w=250u l=0.13u ng=25
+xshp midp shunt vss  vss sg13_lv_nmos w=80u  l=0.13u ng=8
+
+* negative side
+xs1n an   g1n   midn vss sg13_lv_nmos w=250u l=0.13u ng=25
+xs2n midn g2n   sumn vss sg13_lv_nmos w=250u l=0.13u ng=25
+xshn midn shunt vss  vss sg13_lv_nmos w=80u  l=0.13u ng=8
+
+.ends tap_switch

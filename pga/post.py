@@ -269,6 +269,63 @@ def vcas_loop_figures(directory):
 
 
 # ------------------------------------------------------------------------------
+# ladder
+# ------------------------------------------------------------------------------
+
+COARSE_STATES = (0, 1, 2)
+COARSE_STEP_DB = 13.5
+ISOLATION_HZ   = 2.4e9
+
+
+def ladder_figures(directory):
+    directory = Path(directory)
+    runs = {}
+    for state in COARSE_STATES:
+        path = directory / f"ladder_state{state}.txt"
+        runs[state] = read_sweep(path, ("vgate", "vsum", "vdrive"))
+        same_grid(runs[0]["frequency"], runs[state]["frequency"], path)
+    freq = runs[0]["frequency"]
+    gate_db = {state: 20 * np.log10(np.abs(run["vgate"])) for state, run in runs.items()}
+
+    figures, errors, spans = [], [], []
+    for state in COARSE_STATES[1:]:
+        error = gate_db[0] - gate_db[state] - COARSE_STEP_DB * state
+        at_centre = interpolate_log(freq, error, CENTRE_HZ, f"state {state}")
+        span = band_values(freq, error, *BAND_HZ, f"state {state}")
+        errors.append(abs(at_centre))
+        spans.append(span.max() - span.min())
+        figures += [(f"tap{state}_error_db", at_centre), (f"tap{state}_flatness_db", spans[-1])]
+
+    # summing node: 1 kohm from a 1 V drive into the node's own admittance
+    capacitance = []
+    for state, run in runs.items():
+        admittance = (run["vdrive"] - run["vsum"]) / 1e3 / run["vsum"]
+        susceptance = interpolate_log(freq, admittance.imag, CENTRE_HZ, f"state {state}")
+        capacitance.append(susceptance / (2 * math.pi * CENTRE_HZ) * 1e15)
+    figures += [(f"switch_capacitance_state{state}_ff", value)
+                for state, value in zip(COARSE_STATES, capacitance)]
+
+    paths = {}
+    for state in (0, 1):
+        path = directory / f"ladder_path{state}.txt"
+        data = read_sweep(path, ("vload",))
+        if not np.isclose(data["frequency"][0], ISOLATION_HZ, rtol=1e-6):
+            raise MeasurementError(f"{path}: expected one point at {ISOLATION_HZ:g} Hz")
+        paths[state] = abs(data["vload"][0])
+    if paths[1] <= 0:
+        raise MeasurementError("off path load voltage is zero")
+
+    figures += [
+        ("tap_error_db",            max(errors)),
+        ("flatness_db",             max(spans)),
+        ("isolation_db",            20 * math.log10(paths[0] / paths[1])),
+        ("switch_capacitance_ff",   max(capacitance)),
+        ("switch_capacitance_spread_ff", max(capacitance) - min(capacitance)),
+    ]
+    return figures
+
+
+# ------------------------------------------------------------------------------
 # enables alone, for decks that print their own figures
 # ------------------------------------------------------------------------------
 
@@ -289,6 +346,7 @@ BENCHES = {
     "noise":       noise_figures,
     "vcas_loop":   vcas_loop_figures,
     "enables":     enables_figures,
+    "ladder":      ladder_figures,
 }
 
 

@@ -17,7 +17,7 @@ voutp   outp 0 {out_op}
 voutn   outn 0 {out_op}
 
 * input network and the array's gates
-xinput inp inn gp gn vgn 0 input_net
+xinput inp inn gp gn vgn tap0 tap1 tap2 vdd 0 input_net
 xarray gp gn outp outn vcas en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 vdd 0 gm_array
 
 * 100 ohm differential source, 1 V EMF
