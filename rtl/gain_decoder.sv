@@ -1,19 +1,25 @@
 // ==============================================================================
-// gain_decoder.sv -- registered thermometer decoder for the gain word
+// gain_decoder.sv -- registered gain and coarse tap decoder
 // ==============================================================================
 
 module gain_decoder (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [4:0]  gain,
-  output logic [17:0] en
+  input  logic [1:0]  att,
+  output logic [17:0] en,
+  output logic [2:0]  tap
 );
 
-  localparam int unsigned CODE_MAX = 17;
+  localparam int unsigned CODE_MAX  = 17;
+  localparam int unsigned STATE_MAX = 2;
 
   // Clamp
   logic [4:0] code;
   assign code = (gain > 5'(CODE_MAX)) ? 5'(CODE_MAX) : gain;
+
+  logic [1:0] state;
+  assign state = (att > 2'(STATE_MAX)) ? 2'(STATE_MAX) : att;
 
   // Thermometer decode
   logic [17:0] word;
@@ -22,13 +28,27 @@ module gain_decoder (
       word[i] = (5'(i) <= code);
   end
 
-  // Output register
+  // One-hot tap select
+  logic [2:0] select;
+  always_comb begin
+    for (int n = 0; n <= STATE_MAX; n++)
+      select[n] = (state == 2'(n));
+  end
+
+  // Output registers
+  // Reset selects code 0 and the deepest tap.
   logic        base_q;
   logic [17:1] step_q;
+  logic [2:0]  tap_q;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) step_q <= '0;
-    else        step_q <= word[17:1];
+    if (!rst_n) begin
+      step_q <= '0;
+      tap_q  <= 3'b100;
+    end else begin
+      step_q <= word[17:1];
+      tap_q  <= select;
+    end
   end
 
   // en[0] never changes after reset, but it keeps its own flip-flop so that
@@ -40,6 +60,7 @@ module gain_decoder (
     else        base_q <= word[0];
   end
 
-  assign en = {step_q, base_q};
+  assign en  = {step_q, base_q};
+  assign tap = tap_q;
 
 endmodule

@@ -57,7 +57,7 @@ opt_clean -purge
 # Checks
 # ------------------------------------------------------------------------------
 
-select -assert-count 18 t:sg13g2_dfrbp_1
+select -assert-count 21 t:sg13g2_dfrbp_1
 select -assert-none t:\$*
 check -assert
 stat -liberty $liberty

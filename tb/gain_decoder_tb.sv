@@ -8,23 +8,27 @@ module gain_decoder_tb;
 
   localparam real PERIOD_NS    = 5.0;
   localparam int  SEED         = 24681;
-  localparam int  RANDOM_WORDS = 96;
+  localparam int  WORDS        = 128;
+  localparam int  RANDOM_WORDS = 256;
   localparam int  REPORT_LIMIT = 20;
 
   logic        clk = 1'b0;
   logic        rst_n;
   logic [4:0]  gain;
+  logic [1:0]  att;
   logic [17:0] en;
+  logic [2:0]  tap;
 
-  gain_decoder dut (.clk(clk), .rst_n(rst_n), .gain(gain), .en(en));
+  gain_decoder dut (.clk(clk), .rst_n(rst_n), .gain(gain), .att(att), .en(en), .tap(tap));
 
   always #(PERIOD_NS / 2) clk = ~clk;
 
   // ----------------------------------------------------------------------------
   // Reference model
   // ----------------------------------------------------------------------------
-  // Counts up the enabled cells one by one instead of decoding a word, so it
-  // shares no expression with the design.
+  // Counts up the enabled cells one by one and walks the tap select up from
+  // tap 0 instead of decoding a word, so it shares no expression with the
+  // design.
 
   function automatic logic [17:0] enables_for(input logic [4:0] word);
     logic [17:0] enables;
@@ -37,13 +41,30 @@ module gain_decoder_tb;
     return enables;
   endfunction
 
-  localparam logic [17:0] RESET_ENABLES = 18'h00001;
+  function automatic logic [2:0] taps_for(input logic [1:0] word);
+    logic [2:0] taps;
+    int         steps;
+    steps = int'(word);
+    if (steps > 2) steps = 2;
+    taps = 3'b001;
+    repeat (steps) taps = {taps[1:0], 1'b0};
+    return taps;
+  endfunction
 
-  logic [17:0] expected;
+  localparam logic [17:0] RESET_ENABLES = 18'h00001;
+  localparam logic [2:0]  RESET_TAPS    = 3'b100;
+
+  logic [17:0] expected_en;
+  logic [2:0]  expected_tap;
 
   always @(posedge clk or negedge rst_n)
-    if (!rst_n) expected <= RESET_ENABLES;
-    else        expected <= enables_for(gain);
+    if (!rst_n) begin
+      expected_en  <= RESET_ENABLES;
+      expected_tap <= RESET_TAPS;
+    end else begin
+      expected_en  <= enables_for(gain);
+      expected_tap <= taps_for(att);
+    end
 
   // ----------------------------------------------------------------------------
   // Checks
@@ -54,11 +75,11 @@ module gain_decoder_tb;
 
   task automatic check(input string where);
     checks++;
-    if (en !== expected) begin
+    if (en !== expected_en || tap !== expected_tap) begin
       failures++;
       if (failures <= REPORT_LIMIT)
-        $display("mismatch at %0.1f ns (%s): gain %0d, en %b, expected %b",
-                 $realtime, where, gain, en, expected);
+        $display("mismatch at %0.1f ns (%s): att %0d gain %0d, en %b tap %b, expected %b %b",
+                 $realtime, where, att, gain, en, tap, expected_en, expected_tap);
     end
   endtask
 
@@ -73,25 +94,36 @@ module gain_decoder_tb;
     check("after falling edge");
   end
 
+  // Coverage of the captured words
+  bit captured[WORDS];
+
+  logic [6:0] held_word;
+
+  always @(posedge clk) begin
+    held_word = {att, gain};
+    if (rst_n === 1'b1 && ^held_word !== 1'bx)
+      captured[held_word] = 1'b1;
+  end
+
   // ----------------------------------------------------------------------------
   // Stimulus
   // ----------------------------------------------------------------------------
-  // A new word is applied on the falling edge, half a period ahead of the
-  // rising edge that captures it.
+  // A new word {att, gain} is applied on the falling edge, half a period ahead
+  // of the rising edge that captures it.
 
-  task automatic apply(input logic [4:0] word);
+  task automatic apply(input logic [6:0] word);
     @(negedge clk);
-    gain = word;
+    {att, gain} = word;
   endtask
 
-  int order[32];
+  int order[WORDS];
   int seed = SEED;
 
   task automatic shuffle();
     int pick, held;
-    for (int index = 0; index < 32; index++)
+    for (int index = 0; index < WORDS; index++)
       order[index] = index;
-    for (int index = 31; index > 0; index--) begin
+    for (int index = WORDS - 1; index > 0; index--) begin
       pick = $unsigned($random(seed)) % (index + 1);
       held = order[index];
       order[index] = order[pick];
@@ -102,19 +134,19 @@ module gain_decoder_tb;
   // Reset pulse between clock edges
   // Asserted 1.3 ns after a rising edge and released 1.2 ns after a falling
   // edge, so both the asynchronous clear and the recovery are away from the
-  // edge that captures gain.
+  // edge that captures the word.
   task automatic reset_pulse(input int held_cycles);
     @(posedge clk);
     #1.3;
     rst_n = 1'b0;
     #0.1;
     checks++;
-    if (en !== RESET_ENABLES) begin
+    if (en !== RESET_ENABLES || tap !== RESET_TAPS) begin
       failures++;
-      $display("mismatch at %0.1f ns: en %b while reset is asserted, expected %b",
-               $realtime, en, RESET_ENABLES);
+      $display("mismatch at %0.1f ns: en %b tap %b while reset is asserted, expected %b %b",
+               $realtime, en, tap, RESET_ENABLES, RESET_TAPS);
     end
-    gain = 5'd31;
+    {att, gain} = 7'h7f;
     repeat (held_cycles) @(posedge clk);
     @(negedge clk);
     #1.2;
@@ -123,38 +155,47 @@ module gain_decoder_tb;
 
   initial begin
     rst_n = 1'b0;
+    att   = 2'd0;
     gain  = 5'd0;
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
 
     // Ascending and descending
-    for (int word = 0; word < 32; word++) apply(5'(word));
-    for (int word = 31; word >= 0; word--) apply(5'(word));
+    for (int word = 0; word < WORDS; word++) apply(7'(word));
+    for (int word = WORDS - 1; word >= 0; word--) apply(7'(word));
 
     // Every word in a fixed-seed random order
     shuffle();
-    for (int index = 0; index < 32; index++) apply(5'(order[index]));
+    for (int index = 0; index < WORDS; index++) apply(7'(order[index]));
 
     // Reset in the middle of a random sequence
     shuffle();
-    for (int index = 0; index < 16; index++) apply(5'(order[index]));
+    for (int index = 0; index < WORDS / 2; index++) apply(7'(order[index]));
     reset_pulse(3);
-    for (int index = 16; index < 32; index++) apply(5'(order[index]));
+    for (int index = WORDS / 2; index < WORDS; index++) apply(7'(order[index]));
 
     // Random words with repeats
     for (int index = 0; index < RANDOM_WORDS; index++)
-      apply(5'($unsigned($random(seed)) % 32));
+      apply(7'($unsigned($random(seed)) % WORDS));
 
-    // Full-range jumps and the clamp
-    apply(5'd17);
-    apply(5'd0);
-    apply(5'd31);
-    apply(5'd18);
-    apply(5'd16);
-    apply(5'd0);
+    // Full-range jumps and both clamps
+    apply({2'd0, 5'd17});
+    apply({2'd2, 5'd0});
+    apply({2'd3, 5'd31});
+    apply({2'd1, 5'd18});
+    apply({2'd3, 5'd16});
+    apply({2'd0, 5'd9});
+    apply({2'd2, 5'd0});
 
     repeat (2) @(posedge clk);
     #2;
+
+    for (int word = 0; word < WORDS; word++)
+      if (!captured[word]) begin
+        failures++;
+        $display("word att %0d gain %0d was never captured", word / 32, word % 32);
+      end
+
     $display("gain_decoder_tb: %0d checks", checks);
     $display("failures = %0d", failures);
     $finish;
