@@ -12,6 +12,16 @@ from pathlib import Path
 TOP = "gain_decoder"
 SUPPLY = {"VDD": "vddd", "VSS": "vss"}
 
+# Ports in the order of the subcircuit line, which every deck instance follows
+PORTS = [
+    ("clk",   "input",  1),
+    ("rst_n", "input",  1),
+    ("gain",  "input",  5),
+    ("att",   "input",  2),
+    ("en",    "output", 18),
+    ("tap",   "output", 3),
+]
+
 
 class NetlistError(Exception):
     pass
@@ -43,6 +53,17 @@ def spice_name(name):
     name = name.lstrip("\\")
     name = re.sub(r"\[(\d+)\]", r"_\1", name)
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def check_ports(module, expected=PORTS):
+    """Fail unless the module has exactly the expected ports in that order."""
+    found = [(name, info["direction"], len(info["bits"]))
+             for name, info in module["ports"].items()]
+    if found != list(expected):
+        def text(ports):
+            return ", ".join(f"{name} {direction} {width}" for name, direction, width in ports)
+        raise NetlistError(f"ports of {TOP} are [{text(found)}], "
+                           f"expected [{text(expected)}]")
 
 
 def port_bits(module):
@@ -90,6 +111,7 @@ def convert(design, kit_ports, script_name):
     if TOP not in design["modules"]:
         raise NetlistError(f"module {TOP} is missing from the JSON netlist")
     module = design["modules"][TOP]
+    check_ports(module)
     pins = port_bits(module)
     names = name_nets(module, pins)
 
