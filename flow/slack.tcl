@@ -20,8 +20,8 @@ if {[llength [all_clocks]] != 1} {
   error "expected one clock, found [llength [all_clocks]]"
 }
 set endpoints [llength [sta::endpoints]]
-if {$endpoints < 36} {
-  error "only $endpoints timed endpoints, expected the 18 flip-flops and 18 outputs"
+if {$endpoints < 42} {
+  error "only $endpoints timed endpoints, expected the 21 flip-flops and 21 outputs"
 }
 
 foreach {check min_max} {setup max hold min} {

@@ -33,11 +33,11 @@ def figures(result):
     return found
 
 
-def make_db(tmp_path, markers):
-    path = tmp_path / f"feedthrough_{markers}.odb"
+def make_db(tmp_path, markers, top="feedthrough"):
+    path = tmp_path / f"{top}_{markers}.odb"
     result = openroad(CASES / "make_db.tcl",
-                      CASE_NETLIST=str(CASES / "feedthrough.v"),
-                      CASE_TOP="feedthrough",
+                      CASE_NETLIST=str(CASES / f"{top}.v"),
+                      CASE_TOP=top,
                       CASE_MARKERS=str(markers),
                       CASE_DB=str(path))
     assert result.returncode == 0, result.stdout + result.stderr
@@ -98,6 +98,14 @@ def test_slack_takes_the_worst_output_in_either_place(tmp_path, sdc):
     values = figures(result)
     assert values["setup_slack_slow_ns"] == pytest.approx(2.5, abs=1e-3)
     assert values["hold_slack_slow_ns"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_slack_fails_below_the_endpoint_count(tmp_path):
+    result = slack(make_db(tmp_path, 0, "feedthrough_short"), CASES / "feedthrough.sdc",
+                   CASES / "feedthrough_short.spef")
+    assert result.returncode != 0
+    assert "36 timed endpoints" in result.stdout + result.stderr
+    assert figures(result) == {}
 
 
 def test_slack_fails_when_nothing_is_timed(tmp_path):

@@ -1,11 +1,11 @@
 // ==============================================================================
-// feedthrough.v -- 36 outputs wired straight from one input
+// feedthrough.v -- 42 outputs wired straight from one input
 // ==============================================================================
 
 module feedthrough (clk, a, y);
   input         clk;
   input         a;
-  output [35:0] y;
+  output [41:0] y;
 
   assign y[0] = a;
   assign y[1] = a;
@@ -43,5 +43,11 @@ module feedthrough (clk, a, y);
   assign y[33] = a;
   assign y[34] = a;
   assign y[35] = a;
+  assign y[36] = a;
+  assign y[37] = a;
+  assign y[38] = a;
+  assign y[39] = a;
+  assign y[40] = a;
+  assign y[41] = a;
 
 endmodule
