@@ -72,7 +72,7 @@ foreach kk 00 17
   alterparam injection = 1
   reset
   op
-  wrdata enables_code{$kk}.txt en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 
+  wrdata enables_code{$kk}.txt en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 tap0 tap1 tap2
   ac dec 20 1e4 1e10
   let va = v(vpga)
   let vb = v(vpgb)

@@ -37,7 +37,7 @@ rsrcn s1n inn 50
 set wr_singlescale
 set wr_vecnames
 op
-wrdata enables_code17.txt en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 
+wrdata enables_code17.txt en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 tap0 tap1 tap2
 tran 2p 50n 0 5p
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)

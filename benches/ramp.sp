@@ -30,7 +30,7 @@ set wr_vecnames
 
 * on state
 op
-wrdata enables_code17.txt en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17
+wrdata enables_code17.txt en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 tap0 tap1 tap2
 let idd_on   = -i(vsupply)
 let loop_on  = @n.xdut.xbias.xm2.nsg13_lv_nmos[ids]
 let ref_on   = @n.xdut.xbias.xn2.nsg13_lv_nmos[ids]

@@ -72,7 +72,7 @@ foreach kk 04 17 00 09 13
   wrdata whole_ref_code{$kk}.txt vin vout
   * the operating point that the ac kept, the plot before it
   setplot previous
-  wrdata enables_code{$kk}.txt en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 
+  wrdata enables_code{$kk}.txt en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 tap0 tap1 tap2
 end
 
 * whole circuit

@@ -52,30 +52,71 @@ def check_enable_levels(levels, code, supply, source="enables"):
                 f"wants it {'high' if high else 'low'}")
 
 
-def check_enables(directory, supply, required_codes=()):
-    """Check every enables_codeKK.txt in directory and return the codes seen.
+TAPS = 3
 
-    At least one file must exist, and each code in required_codes must have one.
+
+def check_tap_levels(levels, state, supply, source="enables"):
+    """Fail unless the tap selects sit near a rail and exactly tap[state] is high."""
+    for n, level in enumerate(levels):
+        if abs(level) <= RAIL_MARGIN * supply:
+            high = False
+        elif abs(level - supply) <= RAIL_MARGIN * supply:
+            high = True
+        else:
+            raise MeasurementError(
+                f"{source}: tap{n} = {level:.4g} V is not within 10 % of 0 or {supply:.4g} V")
+        if high != (n == state):
+            raise MeasurementError(
+                f"{source}: tap{n} is {'high' if high else 'low'} but state {state} "
+                f"wants it {'high' if n == state else 'low'}")
+
+
+def check_enables(directory, supply, required_codes=(), required_coarse=()):
+    """Check every enables file in directory and return the state-0 codes seen.
+
+    enables_codeKK.txt is code KK in coarse state 0 and enables_stateN_codeKK.txt
+    code KK in state N; the tap selects are checked wherever a file has them,
+    and a state file must have them. At least one file must exist, each code in
+    required_codes needs a state-0 file and each (state, code) pair in
+    required_coarse a state file.
     """
     directory = Path(directory)
-    codes = []
-    for path in sorted(directory.glob("enables_code*.txt")):
-        match = re.fullmatch(r"enables_code(\d\d)\.txt", path.name)
+    codes, coarse = [], []
+    for path in sorted(directory.glob("enables_*code*.txt")):
+        match = re.fullmatch(r"enables_(?:state(\d)_)?code(\d\d)\.txt", path.name)
         if not match:
-            raise MeasurementError(f"{path}: name does not read enables_codeKK.txt")
-        code = int(match.group(1))
+            raise MeasurementError(f"{path}: name does not read enables_[stateN_]codeKK.txt")
+        state = int(match.group(1)) if match.group(1) else None
+        code = int(match.group(2))
         names = [f"en{j}" for j in range(CELLS)]
-        data = read_wrdata(path, columns=names)
+        data = read_wrdata(path)
+        missing = [name for name in names if name not in data]
+        if missing:
+            raise MeasurementError(f"{path}: missing vector {missing[0]}")
         if len(next(iter(data.values()))) != 1:
             raise MeasurementError(f"{path}: expected one operating-point row")
-        if any(np.iscomplexobj(data[name]) for name in names):
+        if any(np.iscomplexobj(data[name]) for name in data):
             raise MeasurementError(f"{path}: enables are complex, not an operating point")
         check_enable_levels([float(data[name][0]) for name in names], code, supply, str(path))
-        codes.append(code)
-    if not codes:
+
+        taps = [f"tap{n}" for n in range(TAPS)]
+        if any(name in data for name in taps) or state is not None:
+            absent = [name for name in taps if name not in data]
+            if absent:
+                raise MeasurementError(f"{path}: missing vector {absent[0]}")
+            check_tap_levels([float(data[name][0]) for name in taps], state or 0, supply, str(path))
+        if state is None:
+            codes.append(code)
+        else:
+            coarse.append((state, code))
+    if not codes and not coarse:
         raise MeasurementError(f"{directory}: no enables_codeKK.txt file")
     missing = sorted(set(required_codes) - set(codes))
     if missing:
         raise MeasurementError(
             f"{directory}: no enables file for code(s) {', '.join(f'{c:02d}' for c in missing)}")
+    missing = sorted(set(required_coarse) - set(coarse))
+    if missing:
+        raise MeasurementError(
+            f"{directory}: no enables file for " + ", ".join(f"state {s} code {c:02d}" for s, c in missing))
     return codes

@@ -30,6 +30,12 @@ SETTLE_S     = 1.5e-9
 BOLTZMANN    = 1.380649e-23
 NOISE_KELVIN = 290.0
 
+# coarse states: taps 13.5 dB apart, levels joined from code 17 to code 9
+COARSE_STATES  = (0, 1, 2)
+COARSE_STEP_DB = 13.5
+JUNCTION_CODE  = 9
+COARSE_CODES   = (JUNCTION_CODE, HIGHEST_CODE)
+
 
 # ------------------------------------------------------------------------------
 # Readers
@@ -62,11 +68,12 @@ def same_grid(first, second, path):
 # sparam
 # ------------------------------------------------------------------------------
 
-def two_port(directory, code):
+def two_port(directory, code, state=0):
     """Frequency and S-matrices of one code from its two excitation files."""
     runs = []
+    prefix = f"state{state}_" if state else ""
     for port in (1, 2):
-        path = Path(directory) / f"sp_code{code:02d}_port{port}.txt"
+        path = Path(directory) / f"sp_{prefix}code{code:02d}_port{port}.txt"
         runs.append((path, read_sweep(path, ("v1", "i1", "v2", "i2"))))
     freq = runs[0][1]["frequency"]
     same_grid(freq, runs[1][1]["frequency"], runs[1][0])
@@ -74,7 +81,8 @@ def two_port(directory, code):
 
 
 def sparam_figures(directory):
-    check_enables(directory, decoder_supply(), required_codes=CODES)
+    check_enables(directory, decoder_supply(), required_codes=CODES,
+                  required_coarse=[(state, code) for state in COARSE_STATES[1:] for code in COARSE_CODES])
 
     gains, phases = {}, {}
     s11_peaks, k_lows, delta_highs = [], [], []
@@ -113,6 +121,51 @@ def sparam_figures(directory):
     ]
     figures += [(f"gain_code{code:02d}_db", gains[code]) for code in CODES]
     figures += [(f"phase_code{code:02d}_deg", float(wrap_degrees(phases[code]))) for code in CODES]
+    return figures + coarse_figures(directory, gains, phases)
+
+
+def coarse_figures(directory, gains, phases):
+    """Codes 9 and 17 in the lower coarse states against the same codes in state 0."""
+    level_gain = {(0, code): gains[code] for code in CODES}
+    level_phase = {(0, code): phases[code] for code in CODES}
+    s11_peaks, k_lows, delta_highs = [], [], []
+    for state in COARSE_STATES[1:]:
+        for code in COARSE_CODES:
+            freq, s = two_port(directory, code, state)
+            what = f"state {state} code {code:02d}"
+            k, delta = rollet(s)
+            s11_db = 20 * np.log10(np.abs(s[:, 0, 0]))
+            level_gain[state, code], level_phase[state, code] = complex_at(freq, s[:, 1, 0], CENTRE_HZ, what)
+            s11_peaks.append(band_values(freq, s11_db, *BAND_HZ, what).max())
+            k_lows.append(band_values(freq, k, *STABILITY_HZ, what).min())
+            delta_highs.append(band_values(freq, np.abs(delta), *STABILITY_HZ, what).max())
+
+    taps, errors = [], []
+    for state in COARSE_STATES[1:]:
+        for code in COARSE_CODES:
+            tap = level_gain[state, code] - level_gain[0, code]
+            taps.append((f"tap_state{state}_code{code:02d}_db", tap))
+            errors.append(abs(tap + COARSE_STEP_DB * state))
+
+    # code 17 of state n up to code 9 of state n - 1
+    junctions, junction_phases = [], []
+    for state in COARSE_STATES[1:]:
+        low, high = (state, HIGHEST_CODE), (state - 1, JUNCTION_CODE)
+        junctions.append(level_gain[high] - level_gain[low])
+        junction_phases.append(abs(wrap_degrees(level_phase[high] - level_phase[low])))
+
+    figures = [
+        ("coarse_tap_error_db",          max(errors)),
+        ("junction_step_min_db",         min(junctions)),
+        ("junction_step_max_db",         max(junctions)),
+        ("coarse_s11_max_db",            max(s11_peaks)),
+        ("coarse_k_min",                 min(k_lows)),
+        ("coarse_delta_max",             max(delta_highs)),
+        ("junction_phase_step_max_deg",  max(junction_phases)),
+    ]
+    figures += taps
+    figures += [(f"gain_state{state}_code{code:02d}_db", level_gain[state, code])
+                for state in COARSE_STATES[1:] for code in COARSE_CODES]
     return figures
 
 
@@ -272,8 +325,6 @@ def vcas_loop_figures(directory):
 # ladder
 # ------------------------------------------------------------------------------
 
-COARSE_STATES = (0, 1, 2)
-COARSE_STEP_DB = 13.5
 ISOLATION_HZ   = 2.4e9
 
 

@@ -79,3 +79,54 @@ def test_supply_falls_back_to_vdd():
         decoder_supply({})
     with pytest.raises(MeasurementError, match="not a number"):
         decoder_supply({"SIGNOFF_VDDD": "high"})
+
+
+# ------------------------------------------------------------------------------
+# Coarse states
+# ------------------------------------------------------------------------------
+
+def write_coarse(directory, state, code, taps, name=None):
+    names = " ".join(f"en{j}" for j in range(18)) + " tap0 tap1 tap2"
+    levels = levels_of(code) + taps
+    values = " ".join(f"{level:.8e}" for level in levels)
+    name = name or f"enables_state{state}_code{code:02d}.txt"
+    (directory / name).write_text(f" vdd {names}\n 1.2 {values}\n")
+
+
+def one_hot(state, high=SUPPLY - 0.05, low=0.03):
+    return [high if n == state else low for n in range(3)]
+
+
+def test_coarse_states_pass(tmp_path):
+    write_coarse(tmp_path, 0, 17, one_hot(0), name="enables_code17.txt")
+    for state in (1, 2):
+        for code in (9, 17):
+            write_coarse(tmp_path, state, code, one_hot(state))
+    codes = check_enables(tmp_path, SUPPLY, required_codes=(17,),
+                          required_coarse=((1, 9), (1, 17), (2, 9), (2, 17)))
+    assert codes == [17]
+
+
+def test_wrong_tap_fails(tmp_path):
+    write_coarse(tmp_path, 1, 9, one_hot(2))
+    with pytest.raises(MeasurementError, match="tap1 is low but state 1"):
+        check_enables(tmp_path, SUPPLY)
+
+
+def test_state_file_without_taps_fails(tmp_path):
+    write_enables(tmp_path, 9, levels_of(9))
+    (tmp_path / "enables_code09.txt").rename(tmp_path / "enables_state1_code09.txt")
+    with pytest.raises(MeasurementError, match="missing vector tap0"):
+        check_enables(tmp_path, SUPPLY)
+
+
+def test_tap_between_rails_fails(tmp_path):
+    write_coarse(tmp_path, 0, 5, [0.6, 0.0, 0.0], name="enables_code05.txt")
+    with pytest.raises(MeasurementError, match="tap0 = 0.6"):
+        check_enables(tmp_path, SUPPLY)
+
+
+def test_missing_coarse_file_fails(tmp_path):
+    write_coarse(tmp_path, 1, 9, one_hot(1))
+    with pytest.raises(MeasurementError, match="state 2 code 17"):
+        check_enables(tmp_path, SUPPLY, required_coarse=((1, 9), (2, 17)))
