@@ -3,9 +3,10 @@
 * whole.sp -- whole circuit on transistors, six codes at 5 ns
 * ==============================================================================
 * mode 0 is pga_core with bench enables for the small-signal reference of each
-* code; mode 1 is the whole pga, whose decoder steps through 4, 17, 0, 31, 9
-* and 13 on clock edges at 3, 8, 13, 18, 23 and 28 ns while a 2 GHz tone runs.
-* Reset is held at the operating point, so every flip-flop starts defined.
+* level; mode 1 is the whole pga, whose decoder steps through gain words 4,
+* 17, 0, 31, 9 and 13 and coarse words 0, 1, 0, 2, 3 and 0 on clock edges at
+* 3, 8, 13, 18, 23 and 28 ns while a 2 GHz tone runs. Reset is held at the
+* operating point, so every flip-flop starts defined.
 
 .param mode = 0
 .param code  = 17
@@ -23,7 +24,7 @@ vsrcp s1p 0 dc 0 ac 0.5
 vsrcn s1n 0 dc 0 ac -0.5
 .else
 .include $ROOT/cells/pga.spice
-xdut inp inn outp outn clk rst_n gain0 gain1 gain2 gain3 gain4 vdd vddd 0 pga
+xdut inp inn outp outn clk rst_n gain0 gain1 gain2 gain3 gain4 att0 att1 vdd vddd 0 pga
 
 * 2 GHz tone, -20 dBm available
 vsrcp s1p 0 dc 0 sin(0 0.0316 2e9)
@@ -38,6 +39,9 @@ vgain1 gain1d 0 pwl(0 0 16.95n 0 17n {vddd} 21.95n {vddd} 22n 0)
 vgain2 gain2d 0 pwl(0 {vddd} 6.95n {vddd} 7n 0 16.95n 0 17n {vddd} 21.95n {vddd} 22n 0 26.95n 0 27n {vddd})
 vgain3 gain3d 0 pwl(0 0 16.95n 0 17n {vddd} 32n {vddd})
 vgain4 gain4d 0 pwl(0 0 6.95n 0 7n {vddd} 11.95n {vddd} 12n 0 16.95n 0 17n {vddd} 21.95n {vddd} 22n 0)
+* coarse words 0, 1, 0, 2, 3, 0 on the same edges
+vatt0  att0d  0 pwl(0 0 6.95n 0 7n {vddd} 11.95n {vddd} 12n 0 21.95n 0 22n {vddd} 26.95n {vddd} 27n 0)
+vatt1  att1d  0 pwl(0 0 16.95n 0 17n {vddd} 26.95n {vddd} 27n 0)
 rclk   clkd   clk   100
 rrst   rstd   rst_n 100
 rgain0 gain0d gain0 100
@@ -45,6 +49,8 @@ rgain1 gain1d gain1 100
 rgain2 gain2d gain2 100
 rgain3 gain3d gain3 100
 rgain4 gain4d gain4 100
+ratt0  att0d  att0  100
+ratt1  att1d  att1  100
 .endif
 
 * PA and 100 ohm differential source
@@ -61,18 +67,28 @@ rsrcn s1n inn 50
 set wr_singlescale
 set wr_vecnames
 
-* small-signal reference of each code
-foreach kk 04 17 00 09 13
+* small-signal reference of each level, the windows' states beside their codes
+set states = ( 0 1 0 2 2 0 )
+foreach kk 04 17 00 17 09 13
+  set st = $states[1]
+  shift states
   alterparam mode = 0
+  alterparam state = $st
   alterparam code = $kk
   reset
   ac lin 3 1.9e9 2.1e9
   let vin = v(inp) - v(inn)
   let vout = v(outp) - v(outn)
-  wrdata whole_ref_code{$kk}.txt vin vout
+
+  if $st = 0
+    set name = ""
+  else
+    set name = "state{$st}_"
+  end
+  wrdata whole_ref_{$name}code{$kk}.txt vin vout
   * the operating point that the ac kept, the plot before it
   setplot previous
-  wrdata enables_code{$kk}.txt en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 tap0 tap1 tap2
+  wrdata enables_{$name}code{$kk}.txt en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 tap0 tap1 tap2
 end
 
 * whole circuit
@@ -99,6 +115,12 @@ echo "window 2 0 1.5e-08 1.8e-08"
 echo "window 3 31 2e-08 2.3e-08"
 echo "window 4 9 2.5e-08 2.8e-08"
 echo "window 5 13 3e-08 3.3e-08"
+echo "coarse 0 0"
+echo "coarse 1 1"
+echo "coarse 2 0"
+echo "coarse 3 2"
+echo "coarse 4 3"
+echo "coarse 5 0"
 .endc
 
 .end

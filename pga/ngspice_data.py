@@ -160,6 +160,17 @@ def log_windows(lines, with_code=False, path="run.log"):
     return [windows[index] for index in sorted(windows)]
 
 
+def log_coarse(lines, path="run.log"):
+    """Coarse words as a dict of window index -> word ('coarse INDEX WORD')."""
+    words = {}
+    for record in log_records(lines, "coarse", 2, path):
+        index = _index(record[0], "coarse", path)
+        if index in words:
+            raise MeasurementError(f"{path}: coarse word {index} is given twice")
+        words[index] = _index(record[1], "coarse", path)
+    return words
+
+
 def log_edges(lines, path="run.log"):
     """Clock edges as a dict of window index -> time."""
     edges = {}

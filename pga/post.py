@@ -12,7 +12,7 @@ import numpy as np
 from pga import MeasurementError
 from pga.enables import HIGHEST_CODE, check_enables, decoder_supply
 from pga.loop import tian_loop_gain, unity_gain
-from pga.ngspice_data import log_edges, log_tone, log_windows, read_log, read_wrdata
+from pga.ngspice_data import log_coarse, log_edges, log_tone, log_windows, read_log, read_wrdata
 from pga.rf import (adjacent_steps, band_values, complex_at, dbm_from_amplitude,
                     interpolate_log, output_impedance, p1db_output_dbm, rollet,
                     s_matrix, wrap_degrees)
@@ -221,10 +221,22 @@ def whole_figures(directory):
     if missing:
         raise MeasurementError(f"{log_path}: no 'edge' line for window(s) {missing}")
 
-    reference_codes = sorted({min(window["code"], HIGHEST_CODE) for window in windows})
-    check_enables(directory, decoder_supply(), required_codes=reference_codes)
-    reference = {code: reference_gain_db(directory / f"whole_ref_code{code:02d}.txt", tone)
-                 for code in reference_codes}
+    # Every window names its coarse word; state 3 is clamped to state 2.
+    words = log_coarse(lines, log_path)
+    missing = [window["index"] for window in windows if window["index"] not in words]
+    if missing:
+        raise MeasurementError(f"{log_path}: no 'coarse' line for window(s) {missing}")
+    for window in windows:
+        window["level"] = (min(words[window["index"]], COARSE_STATES[-1]), min(window["code"], HIGHEST_CODE))
+
+    levels = sorted({window["level"] for window in windows})
+    check_enables(directory, decoder_supply(),
+                  required_codes=[code for state, code in levels if state == 0],
+                  required_coarse=[level for level in levels if level[0] > 0])
+    reference = {}
+    for state, code in levels:
+        prefix = f"state{state}_" if state else ""
+        reference[state, code] = reference_gain_db(directory / f"whole_ref_{prefix}code{code:02d}.txt", tone)
 
     columns = ("vin", "vout", "ivdd", "ivddd", "vcas", "vocm")
     data = read_transient(directory / "whole_tran.txt", columns)
@@ -235,7 +247,7 @@ def whole_figures(directory):
         span = (tone, window["start"], window["stop"])
         gain = 20 * math.log10(amplitude_in_window(time, data["vout"], *span)
                                / amplitude_in_window(time, data["vin"], *span))
-        errors.append(gain - reference[min(window["code"], HIGHEST_CODE)])
+        errors.append(gain - reference[window["level"]])
         settled = edges[window["index"]] + SETTLE_S
         settling.append([1e3 * (sample_at(time, data[name], settled)
                                 - sample_at(time, data[name], window["stop"]))
