@@ -39,9 +39,10 @@ vtap0 tap0 0 {vdd}
 vtap1 tap1 0 0
 vtap2 tap2 0 0
 
-* 100 ohm differential source
-vsrc  srcp srcn dc 0 ac 1
-vmid  srcn 0 0
+* 100 ohm differential source, balanced about ground so that both halves of
+* the ladder are driven
+vsrcp srcp 0 dc 0 ac 0.5
+vsrcn srcn 0 dc 0 ac -0.5
 rsrcp srcp inp 50
 rsrcn srcn inn 50
 
@@ -57,8 +58,8 @@ xarray gp gn outp outn vcas en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en
 * Path 0 is driven and loaded; paths 1 and 2 are terminated at their taps.
 * Path 0 off with path 1 on gives the isolation, path 0 on the reference.
 * The capacitance on the summing node is read with the drive shorted.
-vtest   tstp tstn dc 0 ac 1
-vtmid   tstn 0 0
+vtestp  tstp 0 dc 0 ac 0.5
+vtestn  tstn 0 dc 0 ac -0.5
 rtestp  tstp ap 25
 rtestn  tstn an 25
 rloadp  sump 0 25
