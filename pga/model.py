@@ -10,10 +10,11 @@ array, the load and the PA share one voltage Vo, so
     Gm(k) Vg + (Yarray(k) + Yload + Ypa) Vo = 0
     S21(k) = 2 Vo / Vs = -2 Hg Gm(k) / Ytotal(k)
 
-with Hg = Vg / Vs the input network's transfer into the array's gates.  Cell
-i of n(i) unit fingers carries the share w(i) = n(i) / N of the array's
-transconductance and of its admittance in its own state, and the extracted
-wiring capacitance Cw of the output nets is added once:
+with Hg = Vg / Vs the input network's transfer into the array's gates through
+the tap of the coarse state, so the tap's loss is cascaded ahead of the
+array.  Cell i of n(i) unit fingers carries the share w(i) = n(i) / N of the
+array's transconductance and of its admittance in its own state, and the
+extracted wiring capacitance Cw of the output nets is added once:
 
     Gm(k)     = sum over i of w(i) Gm[s(i)]
     Yarray(k) = j w Cw + sum over i of w(i) (Y[s(i)] - j w Cw)
@@ -36,18 +37,26 @@ from pga import MeasurementError
 from pga.ngspice_data import read_wrdata
 from pga.rf import adjacent_steps, dbm_from_amplitude, p1db_output_dbm
 
-BOLTZMANN   = 1.380649e-23
+BOLTZMANN    = 1.380649e-23
 NOISE_KELVIN = 290.0
-CENTRE_HZ   = 2.0e9
-SOURCE_OHM  = 100.0
-LOAD_OHM    = 100.0
-LOAD_FARAD  = 200e-15
-METER_OHM   = 1.0
-STEP_DB     = 1.5
-CODES       = range(18)
-FIT_ORDER   = 11
-PHASES      = 32
-TONE_GATE_V = 0.01
+CENTRE_HZ    = 2.0e9
+SOURCE_OHM   = 100.0
+LOAD_OHM     = 100.0
+LOAD_FARAD   = 200e-15
+METER_OHM    = 1.0
+STEP_DB      = 1.5
+CODES        = range(18)
+FIT_ORDER    = 11
+PHASES       = 32
+TONE_GATE_V  = 0.01
+
+# coarse states and the gain map
+COARSE       = (0, 1, 2)
+COARSE_DB    = 13.5
+COARSE_CODES = (9, 17)
+TOP_DB       = 12.0
+LEVELS       = ([(0, code) for code in range(9, 18)] + [(1, code) for code in range(9, 18)]
+                + [(2, code) for code in CODES])
 
 
 class ModelError(MeasurementError):
@@ -63,7 +72,7 @@ class Characterisation:
     """Block figures at one corner, each an array over frequency."""
 
     frequency: np.ndarray
-    input_gate: np.ndarray         # Hg, gate voltage over source EMF
+    input_gate: np.ndarray         # Hg of state 0, gate voltage over source EMF
     input_pin: np.ndarray          # pin voltage over source EMF
     gm: dict                       # state -> short-circuit transconductance
     admittance: dict               # state -> array output admittance
@@ -75,6 +84,7 @@ class Characterisation:
     load_noise: float = 0.0        # A^2/Hz short-circuit at 2 GHz
     array_surface: dict = None     # state -> rows of (vi, vo, i)
     load_curve: np.ndarray = None      # rows of (vo, i)
+    tap_gate: dict = None          # coarse state -> Hg through its tap
 
 
 def _read(directory, name, columns):
@@ -103,20 +113,27 @@ def short_circuit_noise(voltage_density, admittance):
 def read_characterisation(directory, fingers, wiring_farad, large_signal=True):
     """Read the model decks' files from directory; any gap is a ModelError."""
     try:
-        transfer = _read(directory, "input_transfer.txt", ("vgate", "vpin"))
+        transfer = _read(directory, "input_transfer_tap0.txt", ("vgate", "vpin"))
         frequency = transfer["frequency"]
+        tap_gate = {0: transfer["vgate"]}
+        for state in COARSE[1:]:
+            name = f"input_transfer_tap{state}.txt"
+            data = _read(directory, name, ("vgate",))
+            if not np.allclose(data["frequency"], frequency, rtol=1e-9):
+                raise ModelError(f"{name}: frequencies differ from input_transfer_tap0.txt")
+            tap_gate[state] = data["vgate"]
         gm, admittance = {}, {}
         for state in (1, 0):
             output = _read(directory, f"array_output_state{state}.txt", ("vg", "vo", "io"))
             drive = _read(directory, f"array_drive_state{state}.txt", ("vg", "vo", "io"))
             for data, what in ((output, "output"), (drive, "drive")):
                 if not np.allclose(data["frequency"], frequency, rtol=1e-9):
-                    raise ModelError(f"array_{what}_state{state}.txt: frequencies differ from input_transfer.txt")
+                    raise ModelError(f"array_{what}_state{state}.txt: frequencies differ from input_transfer_tap0.txt")
             admittance[state] = _meter_admittance(output)
             gm[state] = (drive["io"] - admittance[state] * drive["vo"]) / drive["vg"]
         load_data = _read(directory, "load_output.txt", ("vo", "io"))
         if not np.allclose(load_data["frequency"], frequency, rtol=1e-9):
-            raise ModelError("load_output.txt: frequencies differ from input_transfer.txt")
+            raise ModelError("load_output.txt: frequencies differ from input_transfer_tap0.txt")
         load = _meter_admittance(load_data)
 
         centre = int(np.argmin(abs(frequency - CENTRE_HZ)))
@@ -152,7 +169,7 @@ def read_characterisation(directory, fingers, wiring_farad, large_signal=True):
                             load=load, wiring_farad=wiring_farad, fingers=list(fingers),
                             gate_noise=gate_noise, array_noise=array_noise,
                             load_noise=load_noise, array_surface=surface,
-                            load_curve=curve)
+                            load_curve=curve, tap_gate=tap_gate)
 
 
 def wiring_capacitance(netlist_text, subckt="gm_array", nets=("outp", "outn")):
@@ -230,10 +247,10 @@ def total_admittance(model, code):
     return gm, admittance + model.load + pa_admittance(model.frequency)
 
 
-def s21(model, code):
-    """Model S21 of a code over the characterised frequencies."""
+def s21(model, code, state=0):
+    """Model S21 of a code in a coarse state over the characterised frequencies."""
     gm, total = total_admittance(model, code)
-    return -2 * model.input_gate * gm / total
+    return -2 * model.tap_gate[state] * gm / total
 
 
 def at_centre(model, values):
@@ -243,6 +260,29 @@ def at_centre(model, values):
 
 def gains_db(model):
     return {code: 20 * math.log10(abs(at_centre(model, s21(model, code)))) for code in CODES}
+
+
+def level_gains_db(model):
+    """Gain at the centre of every level of the gain map, by (state, code)."""
+    return {(state, code): 20 * math.log10(abs(at_centre(model, s21(model, code, state))))
+            for state, code in LEVELS}
+
+
+def nominal_level_db(state, code):
+    return TOP_DB - STEP_DB * (CODES[-1] - code) - COARSE_DB * state
+
+
+def coarse_gain_error_db(model, reference_gains):
+    """Largest gap to the transistors over codes 9 and 17 of states 1 and 2."""
+    wanted = [(state, code) for state in COARSE[1:] for code in COARSE_CODES]
+    missing = [level for level in wanted if level not in reference_gains]
+    if missing:
+        raise ModelError(f"reference gain missing for state and code {missing}")
+    gaps = []
+    for state, code in wanted:
+        gain = 20 * math.log10(abs(at_centre(model, s21(model, code, state))))
+        gaps.append(abs(gain - reference_gains[(state, code)]))
+    return max(gaps)
 
 
 def step_errors_db(model):
@@ -527,8 +567,12 @@ def acpr_dbc(stage, output_dbm=ACPR_OUTPUT_DBM, symbols=SYMBOLS):
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(model, reference_gains):
-    """The model's figures at its corner, in print order."""
+def figures(model, reference_gains, coarse_gains):
+    """The model's figures at its corner, in print order.
+
+    reference_gains holds the transistors' state 0 gain by code, and
+    coarse_gains theirs in states 1 and 2 by (state, code).
+    """
     gains = gains_db(model)
     gap, worst_code = gain_error_db(gains, reference_gains)
     errors = [error for _, error in step_errors_db(model)]
@@ -547,4 +591,11 @@ def figures(model, reference_gains):
     for code in CODES:
         result.append((f"gain_code{code:02d}_db", gains[code]))
         result.append((f"reference_code{code:02d}_db", reference_gains[code]))
+
+    # coarse states
+    result.append(("coarse_gain_error_db", coarse_gain_error_db(model, coarse_gains)))
+    for (state, code), gain in sorted(coarse_gains.items()):
+        result.append((f"reference_s{state}_code{code:02d}_db", gain))
+    for (state, code), gain in level_gains_db(model).items():
+        result.append((f"level_s{state}_code{code:02d}_db", gain))
     return result

@@ -13,10 +13,10 @@ from pathlib import Path
 import numpy as np
 
 from pga import MeasurementError
-from pga.enables import CELLS, check_enables, decoder_supply
+from pga.enables import CELLS, check_enable_levels, check_enables, decoder_supply
 from pga.fingers import finger_counts
-from pga.model import (CODES, acpr_dbc, figures, p1db, read_characterisation, stage_at_code,
-                       wiring_capacitance)
+from pga.model import (CODES, COARSE, COARSE_CODES, acpr_dbc, figures, p1db,
+                       read_characterisation, stage_at_code, wiring_capacitance)
 from pga.ngspice_data import log_records, read_log, read_wrdata
 from pga.post import compression_figures
 
@@ -98,15 +98,46 @@ def check_states(folder, supply):
                 raise MeasurementError(f"{path}: en{cell} = {value:.4g} V, not within 10 % of {level:.4g} V")
 
 
-def reference_gains(folder):
-    gains = {}
+def check_taps(path, state, supply, code=None):
+    """Fail unless the taps are one-hot on state, and the enables match code when it is given."""
+    names = [f"tap{tap}" for tap in COARSE]
+    if code is not None:
+        names += [f"en{cell}" for cell in range(CELLS)]
+    data = read_wrdata(path, columns=names)
+    for tap in COARSE:
+        value = float(data[f"tap{tap}"][0])
+        level = supply if tap == state else 0.0
+        if abs(value - level) > RAIL_MARGIN * supply:
+            raise MeasurementError(f"{path}: tap{tap} = {value:.4g} V, not within 10 % of {level:.4g} V")
+    if code is not None:
+        check_enable_levels([float(data[f"en{cell}"][0]) for cell in range(CELLS)], code, supply,
+                            str(path))
+
+
+def check_reference(folder, supply):
+    check_enables(folder, supply, required_codes=CODES)
     for code in CODES:
-        data = read_wrdata(folder / f"reference_code{code:02d}.txt", scale="frequency", columns=("s21",))
-        index = int(np.argmin(abs(data["frequency"] - 2e9)))
-        if abs(data["frequency"][index] - 2e9) > 1.0:
-            raise MeasurementError(f"reference_code{code:02d}.txt: no point at 2 GHz")
-        gains[code] = 20 * math.log10(abs(data["s21"][index]))
-    return gains
+        check_taps(folder / f"enables_code{code:02d}.txt", 0, supply)
+    for state in COARSE[1:]:
+        for code in COARSE_CODES:
+            check_taps(folder / f"enables_state{state}_code{code:02d}.txt", state, supply, code)
+
+
+def gain_at_centre(path):
+    data = read_wrdata(path, scale="frequency", columns=("s21",))
+    index = int(np.argmin(abs(data["frequency"] - 2e9)))
+    if abs(data["frequency"][index] - 2e9) > 1.0:
+        raise MeasurementError(f"{path.name}: no point at 2 GHz")
+    return 20 * math.log10(abs(data["s21"][index]))
+
+
+def reference_gains(folder):
+    return {code: gain_at_centre(folder / f"reference_code{code:02d}.txt") for code in CODES}
+
+
+def coarse_reference_gains(folder):
+    return {(state, code): gain_at_centre(folder / f"reference_state{state}_code{code:02d}.txt")
+            for state in COARSE[1:] for code in COARSE_CODES}
 
 
 # ------------------------------------------------------------------------------
@@ -144,7 +175,7 @@ def characterise(settings, compression):
     # transistor reference and its operating point
     reference = directory / "reference"
     lines = simulate(DECKS / "reference.sp", reference, header, netlist)
-    check_enables(reference, supply, required_codes=CODES)
+    check_reference(reference, supply)
     bias = operating_point(lines, reference / "run.log")
 
     # blocks at that operating point
@@ -155,10 +186,12 @@ def characterise(settings, compression):
         for path in (blocks / name).glob("*.txt"):
             path.replace(blocks / path.name)
     check_states(blocks, supply)
+    for state in COARSE:
+        check_taps(blocks / f"enables_input_tap{state}.txt", state, supply, CODES[-1])
 
     model = read_characterisation(
         blocks, finger_counts(), wiring_capacitance(Path(netlist).read_text()))
-    results = figures(model, reference_gains(reference))
+    results = figures(model, reference_gains(reference), coarse_reference_gains(reference))
 
     # transistor compression beside the model's. A P1dB that the transistors
     # or the model do not reach is no figure, so the rows on it read as not

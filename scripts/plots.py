@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pga import MeasurementError
 from pga.enables import HIGHEST_CODE
+from pga.model import LEVELS, nominal_level_db
 from pga.post import BAND_HZ, CODES, read_transient, two_port
 from pga.rf import rollet
 from pga.ngspice_data import log_windows, read_log
@@ -285,6 +286,36 @@ def plot_model(run, corners, rows):
 
 
 # ------------------------------------------------------------------------------
+# Gain map over the coarse states
+# ------------------------------------------------------------------------------
+
+def plot_gain_map(run, corners, rows):
+    nominal = [nominal_level_db(state, code) for state, code in LEVELS]
+    order = np.argsort(nominal)
+    nominal = np.array(nominal)[order]
+
+    figure, axes = plt.subplots(figsize=(6.0, 3.4))
+    for index, corner in enumerate(corners):
+        path = bench_folder(run, "model", corner) / "command.log"
+        figures = printed_figures(path)
+        try:
+            gains = [figures[f"level_s{state}_code{code:02d}_db"] for state, code in LEVELS]
+        except KeyError as missing:
+            raise MeasurementError(f"{path}: figure {missing} is missing") from None
+        axes.plot(nominal, np.array(gains)[order], marker=MARKERS[index % len(MARKERS)], ms=3,
+                  mfc="none", label=corner)
+    axes.plot(nominal, nominal, color="0.5", ls=":", label="Nominal")
+    for state in (1, 2):
+        junction = (nominal_level_db(state - 1, 9) + nominal_level_db(state, 17)) / 2
+        axes.axvline(junction, color="0.7", lw=0.6)
+    axes.set_xticks(np.arange(-40.5, 12.1, 7.5))
+    axes.set_xlabel("Level, nominal gain (dB)")
+    axes.set_ylabel("Model gain at 2 GHz (dB)")
+    axes.legend(loc="upper left")
+    return figure
+
+
+# ------------------------------------------------------------------------------
 # Plot list
 # ------------------------------------------------------------------------------
 # Each plot is a function of the run folder, the corners and the limit rows
@@ -297,6 +328,7 @@ PLOTS = {
     "compression":     plot_compression,
     "whole_transient": plot_whole,
     "model_gain":      plot_model,
+    "gain_map":        plot_gain_map,
 }
 
 

@@ -9,10 +9,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pga.model import (BOLTZMANN, CODES, ModelError, OddSurface, Stage, acpr_dbc, array_terms,
-                       fit_surface, stage_at_code,
-                       gain_error_db, gains_db, noise_figure_db, oip3_dbm, p1db,
-                       read_characterisation, s21, step_errors_db, wiring_capacitance)
+from pga import MeasurementError
+
+from pga.model import (BOLTZMANN, CODES, LEVELS, ModelError, OddSurface, Stage, acpr_dbc,
+                       array_terms, coarse_gain_error_db, figures, fit_surface, stage_at_code,
+                       gain_error_db, gains_db, level_gains_db, noise_figure_db,
+                       nominal_level_db, oip3_dbm, p1db, read_characterisation, s21,
+                       step_errors_db, wiring_capacitance)
+from pga.model_bench import check_taps
 
 KNOWN   = Path(__file__).resolve().parent / "cases" / "model" / "known"
 FINGERS = [10] * 18
@@ -84,6 +88,83 @@ def test_steps_of_equal_cells_follow_the_enabled_share():
     assert errors[1] == pytest.approx(gains[1] - gains[0] - 1.5)
     # more enabled cells and fewer disabled ones: every step is a gain
     assert all(gains[code] > gains[code - 1] for code in CODES[1:])
+
+
+# ------------------------------------------------------------------------------
+# Coarse states
+# ------------------------------------------------------------------------------
+
+def test_each_state_cascades_its_tap():
+    model = known()
+    for state in (1, 2):
+        for code in (0, 9, 17):
+            ratio = s21(model, code, state)[1] / s21(model, code)[1]
+            assert 20 * math.log10(abs(ratio)) == pytest.approx(-13.5 * state, abs=1e-9)
+
+
+def test_gain_map_holds_thirty_six_levels():
+    gains = level_gains_db(known())
+    assert len(gains) == len(LEVELS) == 36
+    assert min(gains) == (0, 9) and (1, 8) not in gains and (2, 0) in gains
+    assert nominal_level_db(0, 17) == 12.0
+    assert nominal_level_db(2, 0) == -40.5
+    # the junction from code 9 of state 0 down to code 17 of state 1 is a fine step
+    assert nominal_level_db(0, 9) - nominal_level_db(1, 17) == pytest.approx(1.5)
+    assert gains[(0, 17)] - gains[(2, 17)] == pytest.approx(27.0, abs=1e-9)
+
+
+def test_coarse_gain_error_takes_the_worst_level():
+    model = known()
+    reference = {(state, code): 20 * math.log10(abs(s21(model, code, state)[1]))
+                 for state in (1, 2) for code in (9, 17)}
+    assert coarse_gain_error_db(model, reference) == pytest.approx(0.0, abs=1e-9)
+    reference[(2, 9)] += 0.2
+    reference[(1, 17)] -= 0.35
+    assert coarse_gain_error_db(model, reference) == pytest.approx(0.35, abs=1e-9)
+    del reference[(2, 17)]
+    with pytest.raises(ModelError, match="reference gain missing"):
+        coarse_gain_error_db(model, reference)
+
+
+def test_figures_keep_the_old_names_and_add_the_levels():
+    model = known()
+    reference = gains_db(model)
+    coarse = {(state, code): 0.0 for state in (1, 2) for code in (9, 17)}
+    names = [name for name, _ in figures(model, reference, coarse)]
+    old = ["gain_error_db", "gain_error_code", "step_error_min_db", "step_error_max_db",
+           "phase_step_max_deg", "oip3_dbm", "nf_db"]
+    old += [f"{kind}_code{code:02d}_db" for code in CODES for kind in ("gain", "reference")]
+    assert names[:len(old)] == old
+    levels = [name for name in names if name.startswith("level_")]
+    assert len(levels) == 36 and "level_s0_code09_db" in levels and "level_s2_code00_db" in levels
+    assert "level_s1_code08_db" not in levels
+    assert "coarse_gain_error_db" in names and "reference_s2_code17_db" in names
+    assert len(names) == len(set(names))
+
+
+def write_taps(path, levels, enables=None):
+    names = ["tap0", "tap1", "tap2"] + ([f"en{cell}" for cell in range(18)] if enables else [])
+    values = list(levels) + (list(enables) if enables else [])
+    path.write_text("level " + " ".join(names) + "\n" + " ".join(["0"] + [f"{v:g}" for v in values]) + "\n")
+
+
+def test_tap_selects_must_be_one_hot_on_the_state(tmp_path):
+    path = tmp_path / "enables.txt"
+    write_taps(path, (0.0, 1.2, 0.0))
+    check_taps(path, 1, 1.2)
+    with pytest.raises(MeasurementError, match="tap1"):
+        check_taps(path, 2, 1.2)
+    write_taps(path, (0.0, 1.2, 0.6))
+    with pytest.raises(MeasurementError, match="tap2"):
+        check_taps(path, 1, 1.2)
+
+
+def test_tap_check_also_checks_the_code(tmp_path):
+    path = tmp_path / "enables.txt"
+    write_taps(path, (0.0, 0.0, 1.2), [1.2 if cell <= 9 else 0.0 for cell in range(18)])
+    check_taps(path, 2, 1.2, 9)
+    with pytest.raises(MeasurementError, match="en10"):
+        check_taps(path, 2, 1.2, 10)
 
 
 # ------------------------------------------------------------------------------
@@ -185,7 +266,8 @@ def test_netlist_without_the_array_fails():
         wiring_capacitance(".subckt load outp outn\n.ends\n")
 
 
-@pytest.mark.parametrize("name", ["input_transfer.txt", "array_output_state0.txt",
+@pytest.mark.parametrize("name", ["input_transfer_tap0.txt", "input_transfer_tap2.txt",
+                                  "array_output_state0.txt",
                                   "load_dc.txt", "array_dc_state0.txt", "array_noise_state1.txt"])
 def test_missing_characterisation_fails(tmp_path, name):
     shutil.copytree(KNOWN, tmp_path, dirs_exist_ok=True)
@@ -209,6 +291,14 @@ def test_frequency_grids_must_agree(tmp_path):
     path = tmp_path / "load_output.txt"
     path.write_text(path.read_text().replace("2.100000000000e+09", "2.200000000000e+09"))
     with pytest.raises(ModelError, match="load_output.txt"):
+        known(tmp_path)
+
+
+def test_tap_grids_must_agree(tmp_path):
+    shutil.copytree(KNOWN, tmp_path, dirs_exist_ok=True)
+    path = tmp_path / "input_transfer_tap1.txt"
+    path.write_text(path.read_text().replace("2.100000000000e+09", "2.200000000000e+09"))
+    with pytest.raises(ModelError, match="input_transfer_tap1.txt"):
         known(tmp_path)
 
 

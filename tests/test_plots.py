@@ -48,6 +48,32 @@ def test_sparam_plots(tmp_path):
         assert 0 < size < 150 * 1024
 
 
+def write_levels(run, corner, skip=None):
+    lines = []
+    for state, code in plots.LEVELS:
+        name = f"level_s{state}_code{code:02d}_db"
+        if name != skip:
+            lines.append(f"{name} = {plots.nominal_level_db(state, code) - 0.3:.6g}")
+    (bench(run, "model", corner) / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_gain_map_plot(tmp_path):
+    run = tmp_path / "run"
+    for corner in CORNERS:
+        write_levels(run, corner)
+    assert draw(run, tmp_path, "gain_map") == 0
+    assert 0 < (tmp_path / "gain_map.png").stat().st_size < 150 * 1024
+
+
+def test_gain_map_without_a_level_fails(tmp_path, capsys):
+    run = tmp_path / "run"
+    for corner in CORNERS:
+        write_levels(run, corner, skip="level_s1_code12_db" if corner == "ss_cold" else None)
+    assert draw(run, tmp_path, "gain_map") == 1
+    assert "level_s1_code12_db" in capsys.readouterr().err
+    assert not (tmp_path / "gain_map.png").exists()
+
+
 def test_compression_plot(tmp_path):
     run = tmp_path / "run"
     write_compression(bench(run, "compression"))

@@ -9,7 +9,7 @@
 * gate and output voltages wider than the swing at P1dB.
 
 .include $ROOT/benches/model/states.inc
-.param state = 1
+.param enable = 1
 .param acin = 1
 .param acout = 0
 
@@ -40,7 +40,7 @@ set wr_singlescale
 set wr_vecnames
 
 foreach ss 1 0
-  alterparam state = $ss
+  alterparam enable = $ss
   alterparam acin = 1
   alterparam acout = 0
   reset
@@ -72,7 +72,7 @@ end
 
 * DC surfaces
 foreach ss 1 0
-  alterparam state = $ss
+  alterparam enable = $ss
   reset
   dc vsi -0.3125 0.3125 0.03125 vso -1 1 0.0625
   let vi = v(gp) - v(gn)

@@ -1,10 +1,10 @@
 * ==============================================================================
 * states.inc -- every cell enable at one level through kit buffers
 * ==============================================================================
-* state 1 enables all eighteen cells and state 0 disables them all; the model
-* splits each state between the cells by their finger counts.
+* enable 1 turns all eighteen cells on and enable 0 turns them all off. The
+* model splits each between the cells by their finger counts.
 
-vlevel level 0 {state * vddd}
+vlevel level 0 {enable * vddd}
 
 xbuffer0  en0  level vddd 0 sg13g2_buf_1
 xbuffer1  en1  level vddd 0 sg13g2_buf_1

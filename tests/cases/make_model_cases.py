@@ -4,7 +4,8 @@
 """Writes model/known/*.txt in the wrdata layout that the model decks give.
 
 Every block is frequency-flat and lossless where a test does not need loss:
-the gates see half the source EMF, an enabled array has 50 mS and 1 mS of
+the gates see half the source EMF through tap 0 and exactly 13.5 dB and
+27 dB less through taps 1 and 2, an enabled array has 50 mS and 1 mS of
 output conductance, a disabled one none and 3 mS, and the load 5 mS. Each DC
 curve is an exact odd polynomial: i = 0.05 vi - 0.02 vi^3 + 0.001 vo vi^2 for
 the enabled array, i = 0.003 vo - 0.002 vo^3 for the disabled one and
@@ -20,6 +21,7 @@ CASES     = Path(__file__).resolve().parent / "model" / "known"
 FREQUENCY = (1.9e9, 2.0e9, 2.1e9)
 STATES    = {1: {"gm": 0.05, "y": 1e-3}, 0: {"gm": 0.0, "y": 3e-3}}
 LOAD_S    = 5e-3
+TAPS      = (0, 1, 2)
 
 
 def write(name, columns):
@@ -43,7 +45,9 @@ def main():
     frequency = np.array(FREQUENCY)
     ones, zeros = np.ones(3, dtype=complex), np.zeros(3, dtype=complex)
 
-    write("input_transfer.txt", [("frequency", frequency), ("vgate", 0.5 * ones), ("vpin", 0.5 * ones)])
+    for tap in TAPS:
+        gate = 0.5 * 10 ** (-13.5 * tap / 20) * ones
+        write(f"input_transfer_tap{tap}.txt", [("frequency", frequency), ("vgate", gate), ("vpin", 0.5 * ones)])
     for state, values in STATES.items():
         write(f"array_drive_state{state}.txt",
               [("frequency", frequency), ("vg", ones), ("vo", zeros), ("io", values["gm"] * ones)])
