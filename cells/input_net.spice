@@ -95,11 +95,13 @@ xdrvp drive shunt vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4    ; charges 2 pF of s
 xdrvn drive shunt vss vss sg13_lv_nmos w=8u  l=0.13u ng=4
 
 * Each series gate has its own feed. A gate shared by both series devices
-* of a path would carry the tap's signal past the shunt of an off path.
-xrg1p drive g1p vss rppd w=0.5u l=4u b=0       ; 2 kohm gate feeds
-xrg2p drive g2p vss rppd w=0.5u l=4u b=0
-xrg1n drive g1n vss rppd w=0.5u l=4u b=0
-xrg2n drive g2n vss rppd w=0.5u l=4u b=0
+* of a path would carry the tap's signal past the shunt of an off path. The
+* feeds are 1 um wide, because at 0.5 um the kit's rppd model drove every
+* operating point of the core into source stepping.
+xrg1p drive g1p vss rppd w=1u l=8u b=0         ; 2 kohm gate feeds
+xrg2p drive g2p vss rppd w=1u l=8u b=0
+xrg1n drive g1n vss rppd w=1u l=8u b=0
+xrg2n drive g2n vss rppd w=1u l=8u b=0
 
 * positive side
 xs1p ap   g1p   midp vss sg13_lv_nmos w=250u l=0.13u ng=25  ; 2.8 ohm at tt
