@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from pga import MeasurementError
-from pga.ngspice_data import log_edges, log_tone, log_windows, read_wrdata
+from pga.ngspice_data import log_coarse, log_edges, log_tone, log_windows, read_wrdata
 
 AC_FILE = """\
  frequency       v1              v1              i1              i1              v(b)           
@@ -120,3 +120,20 @@ def test_tone_missing_or_conflicting():
         log_tone(["window 0 0 1"])
     with pytest.raises(MeasurementError, match="conflicting"):
         log_tone(["tone 2e9", "tone 1.8e9"])
+
+
+def test_coarse_words():
+    lines = ["window 0 4 5e-09 8e-09", "coarse 1 3", "coarse 0 0", "coarse_db = 13.5", "coarses 2"]
+    assert log_coarse(lines) == {0: 0, 1: 3}
+    assert log_coarse(["window 0 4 5e-09 8e-09"]) == {}
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["coarse 0 0", "coarse 0 2"], "coarse word 0 is given twice"),
+    (["coarse 0 0", "coarse 1"], "'coarse 1' should hold 2 number"),
+    (["coarse 4 x"], "not a number"),
+    (["coarse 4 1.5"], "not a whole number"),
+])
+def test_bad_coarse_words_fail(lines, message):
+    with pytest.raises(MeasurementError, match=message):
+        log_coarse(lines)

@@ -47,10 +47,12 @@ def swap_files(first, second):
     second.write_text(text)
 
 
-def write_enables(directory, codes, supply=1.2):
+def write_enables(directory, codes, supply=1.2, state=0):
+    prefix = f"state{state}_" if state else ""
     for code in codes:
         levels = {f"en{j}": [supply if on else 0.0] for j, on in enumerate(thermometer(code))}
-        write_wrdata(directory / f"enables_code{code:02d}.txt", "vdd", [supply], levels)
+        levels.update({f"tap{n}": [supply if n == state else 0.0] for n in range(3)})
+        write_wrdata(directory / f"enables_{prefix}code{code:02d}.txt", "vdd", [supply], levels)
 
 
 def post(bench, directory):
@@ -84,17 +86,22 @@ def uneven_time(stop, seed=3):
 # Gains at 2 GHz step by 1.5 dB, except code 6, which sits 0.3 dB high. Every
 # magnitude in dB and phase is linear in log frequency, so the interpolation
 # between sweep points is exact. The phase wraps through 180 deg between codes.
+# Codes 9 and 17 in coarse states 1 and 2 take TAP_DB and TAP_DEG on top of
+# their state-0 gain and phase, and their S11 rises 0.5 dB a state.
 
-SWEEP    = np.logspace(8, 10, 35)
-GAIN_DB  = {code: -14 + 1.5 * code + (0.3 if code == 6 else 0.0) for code in range(18)}
+SWEEP     = np.logspace(8, 10, 35)
+GAIN_DB   = {code: -14 + 1.5 * code + (0.3 if code == 6 else 0.0) for code in range(18)}
 PHASE_DEG = {code: 178 + 0.4 * code - (3.0 if code >= 9 else 0.0) for code in range(18)}
+TAP_DB    = {(1, 9): -13.40, (1, 17): -13.70, (2, 9): -27.25, (2, 17): -26.85}
+TAP_DEG   = {(1, 9):   2.0,  (1, 17):  -1.5,  (2, 9):   4.0,  (2, 17):   1.0}
+LEVELS    = [(state, code) for state in (1, 2) for code in (9, 17)]
 
 
-def synthetic_s(code, freq=SWEEP):
+def synthetic_s(code, freq=SWEEP, state=0):
     decades = np.log10(freq / 2e9)
-    s21_db = GAIN_DB[code] - 2.0 * decades
-    s21_deg = PHASE_DEG[code] - 60.0 * decades
-    s11_db = -20 + 0.1 * code + 8.0 * decades
+    s21_db = GAIN_DB[code] + TAP_DB.get((state, code), 0.0) - 2.0 * decades
+    s21_deg = PHASE_DEG[code] + TAP_DEG.get((state, code), 0.0) - 60.0 * decades
+    s11_db = -20 + 0.1 * code + 0.5 * state + 8.0 * decades
     s = np.empty((len(freq), 2, 2), dtype=complex)
     s[:, 0, 0] = 10 ** (s11_db / 20) * np.exp(1j * np.radians(30 + 10 * decades))
     s[:, 0, 1] = 0.02 * np.exp(-1j * np.radians(100 * decades + 90))
@@ -103,19 +110,33 @@ def synthetic_s(code, freq=SWEEP):
     return s
 
 
-def write_sparam(directory):
-    write_enables(directory, range(18))
+def write_two_port(directory, name, s):
+    for port in range(2):
+        incident = np.zeros((len(SWEEP), 2))
+        incident[:, port] = 1
+        reflected = s[:, :, port]
+        voltage = math.sqrt(Z0) * (incident + reflected)
+        current = (incident - reflected) / math.sqrt(Z0)
+        write_wrdata(directory / f"sp_{name}_port{port + 1}.txt", "frequency", SWEEP,
+                     {"v1": voltage[:, 0], "i1": current[:, 0],
+                      "v2": voltage[:, 1], "i2": current[:, 1]})
+
+
+def write_sparam(directory, supply=1.2):
+    write_enables(directory, range(18), supply)
     for code in range(18):
-        s = synthetic_s(code)
-        for port in range(2):
-            incident = np.zeros((len(SWEEP), 2))
-            incident[:, port] = 1
-            reflected = s[:, :, port]
-            voltage = math.sqrt(Z0) * (incident + reflected)
-            current = (incident - reflected) / math.sqrt(Z0)
-            write_wrdata(directory / f"sp_code{code:02d}_port{port + 1}.txt", "frequency", SWEEP,
-                         {"v1": voltage[:, 0], "i1": current[:, 0],
-                          "v2": voltage[:, 1], "i2": current[:, 1]})
+        write_two_port(directory, f"code{code:02d}", synthetic_s(code))
+    for state, code in LEVELS:
+        write_enables(directory, [code], supply, state)
+        write_two_port(directory, f"state{state}_code{code:02d}", synthetic_s(code, state=state))
+
+
+def stability(s):
+    """Lowest K and highest |Delta| of one synthetic two-port, written out."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    return k.min(), abs(delta).max()
 
 
 def test_sparam_figures(tmp_path):
@@ -141,16 +162,59 @@ def test_sparam_figures(tmp_path):
     assert figures["zout_imag_ohm"] == pytest.approx(stage.imag, rel=2e-3)
 
     # Stability figures, with K and Delta written out from the synthetic S.
-    k_lows, delta_highs = [], []
-    for code in range(18):
-        s = synthetic_s(code)
-        s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
-        delta = s11 * s22 - s12 * s21
-        k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
-        k_lows.append(k.min())
-        delta_highs.append(abs(delta).max())
+    k_lows, delta_highs = zip(*(stability(synthetic_s(code)) for code in range(18)))
     assert figures["k_min"] == pytest.approx(min(k_lows), rel=1e-5)
     assert figures["delta_max"] == pytest.approx(max(delta_highs), rel=1e-5)
+
+
+def test_sparam_coarse_figures(tmp_path):
+    write_sparam(tmp_path)
+    result, figures = post("sparam", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    # taps against state 0, and their distance from 13.5 dB a state
+    assert figures["tap_state1_code09_db"] == pytest.approx(-13.40, abs=1e-4)
+    assert figures["tap_state1_code17_db"] == pytest.approx(-13.70, abs=1e-4)
+    assert figures["tap_state2_code09_db"] == pytest.approx(-27.25, abs=1e-4)
+    assert figures["tap_state2_code17_db"] == pytest.approx(-26.85, abs=1e-4)
+    assert figures["coarse_tap_error_db"] == pytest.approx(0.25, abs=1e-4)
+    assert figures["gain_state2_code17_db"] == pytest.approx(11.5 - 26.85, abs=1e-4)
+
+    # Code 17 of state 1 (-2.20 dB) up to code 9 of state 0 (-0.50 dB), and
+    # code 17 of state 2 (-15.35 dB) up to code 9 of state 1 (-13.90 dB).
+    assert figures["junction_step_min_db"] == pytest.approx(1.45, abs=1e-4)
+    assert figures["junction_step_max_db"] == pytest.approx(1.70, abs=1e-4)
+
+    # 178.6 deg against 180.3 deg, and 180.6 deg against 182.8 deg
+    assert figures["junction_phase_step_max_deg"] == pytest.approx(2.2, abs=1e-4)
+
+    # state 2 code 17 has the highest S11, at the band's top
+    assert figures["coarse_s11_max_db"] == pytest.approx(-17.3 + 8.0 * math.log10(1.2), abs=1e-4)
+    assert figures["s11_max_db"] == pytest.approx(-18.3 + 8.0 * math.log10(1.2), abs=1e-4)
+
+    k_lows, delta_highs = zip(*(stability(synthetic_s(code, state=state)) for state, code in LEVELS))
+    assert figures["coarse_k_min"] == pytest.approx(min(k_lows), rel=1e-5)
+    assert figures["coarse_delta_max"] == pytest.approx(max(delta_highs), rel=1e-5)
+    assert figures["coarse_k_min"] > figures["k_min"]
+
+
+def test_sparam_missing_state_sweep_fails(tmp_path):
+    write_sparam(tmp_path)
+    (tmp_path / "sp_state2_code17_port1.txt").unlink()
+    assert_fails(*post("sparam", tmp_path), "sp_state2_code17_port1.txt: file is missing")
+
+
+def test_sparam_missing_state_enables_fails(tmp_path):
+    write_sparam(tmp_path)
+    (tmp_path / "enables_state1_code09.txt").unlink()
+    assert_fails(*post("sparam", tmp_path), "no enables file for state 1 code 09")
+
+
+def test_sparam_wrong_tap_fails(tmp_path):
+    write_sparam(tmp_path)
+    write_enables(tmp_path, [17], state=1)
+    (tmp_path / "enables_state1_code17.txt").rename(tmp_path / "enables_state2_code17.txt")
+    assert_fails(*post("sparam", tmp_path), "tap1 is high but state 2 wants it low")
 
 
 def test_sparam_missing_sweep_fails(tmp_path):
@@ -171,7 +235,7 @@ def test_sparam_garbled_sweep_fails(tmp_path):
 def test_sparam_half_rail_enable_fails(tmp_path):
     write_sparam(tmp_path)
     levels = {f"en{j}": [1.2 if j <= 3 else 0.0] for j in range(18)}
-    levels["en2"] = [0.55]
+    levels.update(en2=[0.55], tap0=[1.2], tap1=[0.0], tap2=[0.0])
     write_wrdata(tmp_path / "enables_code03.txt", "vdd", [1.2], levels)
     assert_fails(*post("sparam", tmp_path), "en2 = 0.55 V is not within 10 %")
 
@@ -233,27 +297,39 @@ def test_compression_short_sweep_fails(tmp_path):
 # ------------------------------------------------------------------------------
 # Six windows of 5 ns. The transient gain of window i is its reference gain plus
 # ERROR_DB[i]. Gain, vcas and vocm change 0.2 ns after each edge, as behind the
-# decoder's delay, and vcas and vocm then relax with a 1 ns time constant.
+# decoder's delay, and vcas and vocm then relax with a 1 ns time constant. A
+# window's level is its coarse word, clamped to 2, with its code clamped to 17.
+# The references fall 13.2 dB a state, so a window measured against the wrong
+# state is off by at least 13 dB.
 
-WHOLE_CODES = [4, 17, 0, 31, 9, 13]
-ERROR_DB    = [0.10, -0.30, 0.20, 0.05, -0.60, 0.00]
-REF_DB      = {code: -12 + 1.5 * code for code in range(18)}
+WHOLE_CODES  = [4, 17, 0, 31, 9, 13]
+WHOLE_COARSE = [0, 1, 0, 2, 3, 0]
+WHOLE_LEVELS = [(min(word, 2), min(code, 17)) for word, code in zip(WHOLE_COARSE, WHOLE_CODES)]
+ERROR_DB     = [0.10, -0.30, 0.20, 0.05, -0.60, 0.00]
+
+
+def reference_db(state, code):
+    return -12 + 1.5 * code - 13.2 * state
+
+
+def write_reference(directory, state, code, offset_db=0.0):
+    prefix = f"state{state}_" if state else ""
+    freq = np.array([1.9e9, 2e9, 2.1e9])
+    vin = np.full(3, 0.1 + 0.02j)
+    gain = 10 ** ((reference_db(state, code) + offset_db) / 20) * np.exp(-1j * np.radians([50, 60, 70]))
+    write_wrdata(directory / f"whole_ref_{prefix}code{code:02d}.txt", "frequency", freq,
+                 {"vin": vin, "vout": vin * gain})
 
 
 def write_whole(directory, vocm_mv=(-30.0,) * 6, vcas_mv=(4.0,) * 6):
-    codes = sorted({min(code, 17) for code in WHOLE_CODES})
-    write_enables(directory, codes)
-    freq = np.array([1e9, 1.5e9, 2e9, 2.5e9])
-    for code in codes:
-        vin = np.full(4, 0.1 + 0.02j)
-        gain = 10 ** (REF_DB[code] / 20) * np.exp(-1j * np.radians([40, 50, 60, 70]))
-        write_wrdata(directory / f"whole_ref_code{code:02d}.txt", "frequency", freq,
-                     {"vin": vin, "vout": vin * gain})
+    for state, code in sorted(set(WHOLE_LEVELS)):
+        write_enables(directory, [code], state=state)
+        write_reference(directory, state, code)
 
     stop = 5e-9 * len(WHOLE_CODES) + 1e-9
     time = uneven_time(stop)
     delayed = np.clip(((time - 1.2e-9) // 5e-9).astype(int), 0, len(WHOLE_CODES) - 1)
-    gain_db = np.array([REF_DB[min(code, 17)] + error for code, error in zip(WHOLE_CODES, ERROR_DB)])
+    gain_db = np.array([reference_db(*level) + error for level, error in zip(WHOLE_LEVELS, ERROR_DB)])
     vin = 0.03 * np.sin(2 * math.pi * TONE * time)
     vout = 10 ** (gain_db[delayed] / 20) * 0.03 * np.sin(2 * math.pi * TONE * time + 1.0)
     relax = np.exp(-(time - 1.2e-9 - 5e-9 * delayed) / 1e-9)
@@ -269,6 +345,7 @@ def write_whole(directory, vocm_mv=(-30.0,) * 6, vcas_mv=(4.0,) * 6):
     for index, code in enumerate(WHOLE_CODES):
         start = 1e-9 + 5e-9 * index
         log += [f"edge {index} {start:g}", f"window {index} {code} {start + 2e-9:g} {start + 5e-9:g}"]
+    log += [f"coarse {index} {word}" for index, word in enumerate(WHOLE_COARSE)]
     (directory / "run.log").write_text("\n".join(log) + "\n")
 
 
@@ -307,8 +384,53 @@ def test_whole_settling_takes_the_largest_departure(tmp_path, worst):
 
 def test_whole_missing_reference_fails(tmp_path):
     write_whole(tmp_path)
-    (tmp_path / "whole_ref_code17.txt").unlink()
-    assert_fails(*post("whole", tmp_path), "whole_ref_code17.txt: file is missing")
+    (tmp_path / "whole_ref_code13.txt").unlink()
+    assert_fails(*post("whole", tmp_path), "whole_ref_code13.txt: file is missing")
+
+
+def test_whole_reference_is_the_level(tmp_path):
+    # State-0 references of codes 17 and 9 that no window has, 5 dB off, must
+    # be left alone by windows 1, 3 and 4, which are in states 1 and 2.
+    write_whole(tmp_path)
+    write_enables(tmp_path, [9, 17])
+    write_reference(tmp_path, 0, 17, offset_db=5.0)
+    write_reference(tmp_path, 0, 9, offset_db=5.0)
+    result, figures = post("whole", tmp_path)
+    assert result.returncode == 0, result.stderr
+    for index in (1, 3, 4):
+        assert figures[f"amp_error_w{index}_db"] == pytest.approx(ERROR_DB[index], abs=2e-3)
+
+
+def test_whole_word_3_is_state_2(tmp_path):
+    # Window 4 has word 3 and code 9, so it is measured against state 2 code 9.
+    write_whole(tmp_path)
+    write_reference(tmp_path, 2, 9, offset_db=1.0)
+    result, figures = post("whole", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["amp_error_w4_db"] == pytest.approx(ERROR_DB[4] - 1.0, abs=2e-3)
+    assert figures["amp_error_db"] == pytest.approx(1.60, abs=2e-3)
+
+    (tmp_path / "whole_ref_state2_code09.txt").unlink()
+    assert_fails(*post("whole", tmp_path), "whole_ref_state2_code09.txt: file is missing")
+
+
+def test_whole_missing_state_reference_fails(tmp_path):
+    write_whole(tmp_path)
+    (tmp_path / "whole_ref_state1_code17.txt").unlink()
+    assert_fails(*post("whole", tmp_path), "whole_ref_state1_code17.txt: file is missing")
+
+
+def test_whole_missing_state_enables_fails(tmp_path):
+    write_whole(tmp_path)
+    (tmp_path / "enables_state2_code17.txt").unlink()
+    assert_fails(*post("whole", tmp_path), "no enables file for state 2 code 17")
+
+
+def test_whole_missing_coarse_fails(tmp_path):
+    write_whole(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("coarse 2 ", "coarse_ 2 "))
+    assert_fails(*post("whole", tmp_path), "no 'coarse' line for window(s) [2]")
 
 
 def test_whole_missing_edge_fails(tmp_path):
@@ -451,6 +573,75 @@ def test_vcas_loop_garbled_sweep_fails(tmp_path):
 def test_vcas_loop_without_crossing_fails(tmp_path):
     write_vcas_runs(tmp_path, gain=1e9, pole=1e9)
     assert_fails(*post("vcas_loop", tmp_path), "vcas: |T| never crosses 1")
+
+
+# ------------------------------------------------------------------------------
+# ladder
+# ------------------------------------------------------------------------------
+# Nine points from 1.6 to 2.4 GHz, with x running from -1 to 1 across them.
+# State s sits 13.5 s dB plus its tap error below state 0 at the gates.
+# The summing node is 1e-4 S in parallel with SWITCH_FF[s], fed through 1 kohm
+# from 1 V, and the off path lets through 42 dB less than the on path.
+
+LADDER_FREQ = np.linspace(1.6e9, 2.4e9, 9)
+SWITCH_FF   = {0: 80.0, 1: 95.0, 2: 88.0}
+PATH_ON     = 0.45 - 0.1j
+
+
+def write_ladder(directory, path_hz=2.4e9):
+    x = (LADDER_FREQ - 2e9) / 0.4e9
+    error_db = {0: 0.0, 1: 0.12 + 0.05 * x ** 2, 2: -0.20 + 0.08 * x}
+    for state in (0, 1, 2):
+        gate_db = 6.0 - 0.3 * x - 13.5 * state - error_db[state]
+        vgate = 10 ** (gate_db / 20) * np.exp(-1j * (0.2 + 0.1 * state + 0.4 * x))
+        admittance = 1e-4 + 2j * math.pi * LADDER_FREQ * SWITCH_FF[state] * 1e-15
+        vdrive = np.full(len(LADDER_FREQ), 1.0 + 0.0j)
+        write_wrdata(directory / f"ladder_state{state}.txt", "frequency", LADDER_FREQ,
+                     {"vgate": vgate, "vsum": vdrive / (1 + 1e3 * admittance), "vdrive": vdrive})
+    off = PATH_ON * 10 ** (-42 / 20) * np.exp(0.7j)
+    for state, vload in ((0, PATH_ON), (1, off)):
+        write_wrdata(directory / f"ladder_path{state}.txt", "frequency", [path_hz], {"vload": [vload]})
+
+
+def test_ladder_figures(tmp_path):
+    write_ladder(tmp_path)
+    result, figures = post("ladder", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    # errors at 2 GHz, spreads over the nine points
+    assert figures["tap1_error_db"] == pytest.approx(0.12, abs=1e-6)
+    assert figures["tap2_error_db"] == pytest.approx(-0.20, abs=1e-6)
+    assert figures["tap_error_db"] == pytest.approx(0.20, abs=1e-6)
+    assert figures["tap1_flatness_db"] == pytest.approx(0.05, abs=1e-6)
+    assert figures["tap2_flatness_db"] == pytest.approx(0.16, abs=1e-6)
+    assert figures["flatness_db"] == pytest.approx(0.16, abs=1e-6)
+
+    assert figures["isolation_db"] == pytest.approx(42.0, abs=1e-6)
+
+    for state, farad in SWITCH_FF.items():
+        assert figures[f"switch_capacitance_state{state}_ff"] == pytest.approx(farad, rel=1e-6)
+    assert figures["switch_capacitance_ff"] == pytest.approx(95.0, rel=1e-6)
+    assert figures["switch_capacitance_spread_ff"] == pytest.approx(15.0, rel=1e-6)
+
+
+def test_ladder_path_at_wrong_frequency_fails(tmp_path):
+    write_ladder(tmp_path, path_hz=2.0e9)
+    assert_fails(*post("ladder", tmp_path), "ladder_path0.txt: expected one point at 2.4e+09 Hz")
+
+
+@pytest.mark.xfail(strict=True, reason="ladder_figures checks only the first frequency of a path "
+                                        "file, so a sweep that starts at 2.4 GHz passes as one point")
+def test_ladder_path_with_two_points_fails(tmp_path):
+    write_ladder(tmp_path)
+    write_wrdata(tmp_path / "ladder_path1.txt", "frequency", [2.4e9, 2.5e9], {"vload": [4e-3 + 1e-3j] * 2})
+    assert_fails(*post("ladder", tmp_path), "ladder_path1.txt: expected one point at 2.4e+09 Hz")
+
+
+def test_ladder_state_on_another_grid_fails(tmp_path):
+    write_ladder(tmp_path)
+    data = (tmp_path / "ladder_state2.txt").read_text().replace("2.40000000e+09", "2.50000000e+09")
+    (tmp_path / "ladder_state2.txt").write_text(data)
+    assert_fails(*post("ladder", tmp_path), "ladder_state2.txt: frequency points differ")
 
 
 # ------------------------------------------------------------------------------
