@@ -87,6 +87,8 @@ def check_enables(directory, supply, required_codes=(), required_coarse=()):
         if not match:
             raise MeasurementError(f"{path}: name does not read enables_[stateN_]codeKK.txt")
         state = int(match.group(1)) if match.group(1) else None
+        if state is not None and state >= TAPS:
+            raise MeasurementError(f"{path}: state {state} has no tap select")
         code = int(match.group(2))
         names = [f"en{j}" for j in range(CELLS)]
         data = read_wrdata(path)

@@ -372,7 +372,7 @@ def ladder_figures(directory):
     for state in (0, 1):
         path = directory / f"ladder_path{state}.txt"
         data = read_sweep(path, ("vload",))
-        if not np.isclose(data["frequency"][0], ISOLATION_HZ, rtol=1e-6):
+        if len(data["frequency"]) != 1 or not np.isclose(data["frequency"][0], ISOLATION_HZ, rtol=1e-6):
             raise MeasurementError(f"{path}: expected one point at {ISOLATION_HZ:g} Hz")
         paths[state] = abs(data["vload"][0])
     if paths[1] <= 0:

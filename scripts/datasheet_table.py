@@ -26,6 +26,7 @@ STRETCH     = re.compile(r"^stretch row (\w+), (met|missed|not measured|measured
 # extraction, while the other blocks stay on their schematics.
 NETLISTS = {
     "sparam":      "extracted core",
+    "ladder":      "extracted core",
     "compression": "extracted core",
     "noise":       "extracted core",
     "whole":       "extracted core",

@@ -130,3 +130,9 @@ def test_missing_coarse_file_fails(tmp_path):
     write_coarse(tmp_path, 1, 9, one_hot(1))
     with pytest.raises(MeasurementError, match="state 2 code 17"):
         check_enables(tmp_path, SUPPLY, required_coarse=((1, 9), (2, 17)))
+
+
+def test_state_beyond_the_taps_fails(tmp_path):
+    write_coarse(tmp_path, 3, 9, [0.03, 0.03, 0.03])
+    with pytest.raises(MeasurementError, match="state 3 has no tap select"):
+        check_enables(tmp_path, SUPPLY)

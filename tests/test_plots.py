@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from test_post import write_compression, write_enables, write_sparam
+from test_post import write_compression, write_sparam
 
 ROOT    = Path(__file__).resolve().parents[1]
 CORNERS = {"tt": 1.20, "ss_hot": 1.08, "ss_cold": 1.08, "ff_cold": 1.32}
@@ -25,8 +25,7 @@ def bench(run, name, corner="tt"):
 
 def corner_sparam(run, corner):
     folder = bench(run, "sparam", corner)
-    write_sparam(folder)
-    write_enables(folder, range(18), CORNERS[corner])
+    write_sparam(folder, CORNERS[corner])
     return folder
 
 

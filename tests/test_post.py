@@ -629,8 +629,6 @@ def test_ladder_path_at_wrong_frequency_fails(tmp_path):
     assert_fails(*post("ladder", tmp_path), "ladder_path0.txt: expected one point at 2.4e+09 Hz")
 
 
-@pytest.mark.xfail(strict=True, reason="ladder_figures checks only the first frequency of a path "
-                                        "file, so a sweep that starts at 2.4 GHz passes as one point")
 def test_ladder_path_with_two_points_fails(tmp_path):
     write_ladder(tmp_path)
     write_wrdata(tmp_path / "ladder_path1.txt", "frequency", [2.4e9, 2.5e9], {"vload": [4e-3 + 1e-3j] * 2})
