@@ -9,8 +9,10 @@ jewelstep_pga
 -------------
 
 jewelstep_pga is a dB-linear programmable-gain driver for the transmit chain
-of a GSM1800 and UMTS handset radio in IHP SG13G2. Eighteen gain codes step
-the gain in 1.5 dB steps over 25.5 dB from 1.6 to 2.4 GHz. The driver feeds the
+of a GSM1800 and UMTS handset radio in IHP SG13G2, for 1.6 to 2.4 GHz. Its
+gain spans 52.5 dB in 36 levels of 1.5 dB, from -40.5 dB to +12 dB nominal.
+Eighteen gain codes step the gain in 1.5 dB steps over 25.5 dB, and three
+coarse states move that range down in steps of 13.5 dB. The driver feeds the
 on-chip power amplifier, whose input is 100 ohm differential in parallel with
 200 fF. It runs from 1.08 to 1.32 V and from -40 to 85 C.
 
@@ -18,12 +20,17 @@ The gain is set by how many of eighteen pseudo-differential cascode
 transconductor cells steer their signal into a shunt-peaked resistive load.
 Every cell stays biased on every code. A disabled cell opens crossed cascodes
 that split its current equally between both outputs, so its signal cancels
-while the DC current and the input capacitance are the same on every code. The
-input is terminated in 100 ohm differential and coupled to the gates through
-cap_cmim, and a 9.4 nH coil across the gates resonates the input capacitance
-near 2 GHz. A constant-gm loop holds the transconductance of a unit finger near
-a constant over rppd, and common-mode feedback sets the PMOS load sources. A
-registered decoder turns the 5-bit gain word into the eighteen cell enables.
+while the DC current and the input capacitance are the same on every code.
+
+The input is terminated in 100 ohm differential by a ladder of rppd with taps
+at 0 dB, -13.5 dB and -27 dB, which is the coarse attenuator. A T switch a side
+feeds the selected tap to the coupling capacitor, so no switch is placed in
+series with the 100 ohm line and the termination is the same in every coarse
+state. A 6.8 nH coil across the gates resonates the input capacitance, the
+switches' included, near 2 GHz. A constant-gm loop holds the transconductance
+of a unit finger near a constant over rppd, and common-mode feedback sets the
+PMOS load sources. A registered decoder turns the 5-bit gain word into the
+eighteen cell enables and the 2-bit coarse word into three tap selects.
 
 The transconductor array is the drawn core. Two copies of every cell are placed
 point-symmetric about the array centre, as shown below. The drawn array is
@@ -47,7 +54,9 @@ outp, outn     output     vdd     RF output to the power amplifier, differential
 clk            input      vddd    Decoder clock, gain word taken on the rising
                                   edge
 rst_n          input      vddd    Asynchronous reset, active low, sets code 0
+                                  and coarse state 2
 gain0..gain4   input      vddd    Gain word, gain0 is the least significant bit
+att0, att1     input      vddd    Coarse word, att0 is the least significant bit
 vdd            supply             Analog supply, 1.08 to 1.32 V
 vddd           supply             Decoder supply, at the level of vdd
 vss            ground             Ground of both supplies
@@ -57,10 +66,46 @@ vss            ground             Ground of both supplies
 --------------
 
 Code k enables cells 0 to k, and each enabled cell raises the gain by 1.5 dB.
-Words above 17 are clamped to code 17. The decoder captures the decoded word in
-eighteen flip-flops on the rising edge of clk, so every enable changes on the
-same edge. While rst_n is low the driver is held at code 0, its lowest gain, so
-the power amplifier sees the least drive at power-up.
+Gain words above 17 are clamped to code 17. The coarse word att selects the
+coarse state, and state n feeds the gates from the tap at -13.5 n dB. Coarse
+word 3 is clamped to state 2.
+
+The decoder registers both words on the same rising edge of clk, in 21
+flip-flops (eighteen enables and three one-hot tap selects), so the enables and
+the tap selects change together. Every enable and tap select must settle
+within 1.5 ns of the edge.
+While rst_n is low the driver is held at code 0 in state 2, its lowest gain
+(-40.5 dB nominal), so the power amplifier sees the least drive at power-up.
+
+The gain map is given in the table below. States 0 and 1 are used from code 9
+up and state 2 on every code, so every junction between two states falls
+between code 17 of one state and code 9 of the state above, where the fine
+steps are most accurate. The nominal gain of code k in state n is
+12 - 13.5 n - 1.5 (17 - k) dB. Codes 0 to 8 of states 0 and 1 repeat nominal
+levels of the state below and are not part of the map.
+
+=====  ========  ===  ====  =====  ========  ===  ====
+Level  Nominal   att  gain  Level  Nominal   att  gain
+=====  ========  ===  ====  =====  ========  ===  ====
+0      -40.5 dB  2    0     18     -13.5 dB  1    9
+1      -39.0 dB  2    1     19     -12.0 dB  1    10
+2      -37.5 dB  2    2     20     -10.5 dB  1    11
+3      -36.0 dB  2    3     21     -9.0 dB   1    12
+4      -34.5 dB  2    4     22     -7.5 dB   1    13
+5      -33.0 dB  2    5     23     -6.0 dB   1    14
+6      -31.5 dB  2    6     24     -4.5 dB   1    15
+7      -30.0 dB  2    7     25     -3.0 dB   1    16
+8      -28.5 dB  2    8     26     -1.5 dB   1    17
+9      -27.0 dB  2    9     27     0.0 dB    0    9
+10     -25.5 dB  2    10    28     +1.5 dB   0    10
+11     -24.0 dB  2    11    29     +3.0 dB   0    11
+12     -22.5 dB  2    12    30     +4.5 dB   0    12
+13     -21.0 dB  2    13    31     +6.0 dB   0    13
+14     -19.5 dB  2    14    32     +7.5 dB   0    14
+15     -18.0 dB  2    15    33     +9.0 dB   0    15
+16     -16.5 dB  2    16    34     +10.5 dB  0    16
+17     -15.0 dB  2    17    35     +12.0 dB  0    17
+=====  ========  ===  ====  =====  ========  ===  ====
 
 4 Operating conditions
 ----------------------
@@ -124,10 +169,18 @@ The differential output of the whole circuit in transient at tt is shown below
 while the decoder steps through six codes, 5 ns apart, with a 2 GHz tone at the
 input (whole bench, pga with the decoder's gate-level netlist and the extracted
 core). Each shaded window is where the amplitude is measured, and its label
-gives the gap between that amplitude and the code's small-signal gain. Word 31
-is clamped to code 17.
+gives the gap between that amplitude and the code's small-signal gain. The
+coarse word moves through 0, 1, 0, 2, 3 and 0 on the same edges. Gain word 31
+is clamped to code 17, and coarse word 3 to state 2.
 
 .. image:: whole_transient.png
+
+The model's gain at 2 GHz of each of the 36 levels of the gain map is shown
+below against its nominal gain at every corner (model bench of the sign-off
+run, extracted core). The vertical lines mark the two junctions between
+coarse states.
+
+.. image:: gain_map.png
 
 7 Model
 -------
@@ -135,17 +188,18 @@ is clamped to code 17.
 The behavioural model (pga/model.py) gives the gain and phase of every code at
 the carrier, the step error, third-order compression, OIP3, ACPR and the output
 noise. At the output node the array, the load and the PA share one voltage, so
-the gain of code k is
+the gain of code k in coarse state n is
 
 .. code-block:: text
 
-   S21(k) = -2 Hg Gm(k) / (Yarray(k) + Yload + Ypa)
+   S21(n, k) = -2 Hg(n) Gm(k) / (Yarray(k) + Yload + Ypa)
 
-with Hg the input network's transfer into the gates and Gm(k) the enabled
-transconductance. Each cell carries its share of the unit fingers of the
-array's transconductance and output admittance in its own state, enabled or
-disabled, and the extracted wiring capacitance of the output nets is added once,
-so code 0 carries the loading of seventeen disabled cells.
+with Hg(n) the input network's transfer into the gates through the tap of
+state n and Gm(k) the enabled transconductance. Each cell carries its share of
+the unit fingers of the array's transconductance and output admittance in its
+own state, enabled or disabled, and the extracted wiring capacitance of the
+output nets is added once, so code 0 carries the loading of seventeen disabled
+cells.
 
 The model takes its parameters from block simulations that the model bench
 (benches/model/) runs at each corner with the drawn core extracted, all held at
@@ -155,9 +209,11 @@ code) reads at code 17. They are listed in the table below.
 ==============  ===============================================================
 Deck            Simulates
 ==============  ===============================================================
-reference.sp    pga_core with the PA on every code, .ac from 1.6 to 2.4 GHz,
-                and the operating point of code 17
-input.sp        input_net into the array's gates, transfer and noise
+reference.sp    pga_core with the PA on every code in state 0 and on codes 9
+                and 17 in states 1 and 2, .ac from 1.6 to 2.4 GHz, and the
+                operating point of code 17
+input.sp        input_net into the array's gates, transfer in every coarse
+                state and noise in state 0
 array.sp        gm_array with every cell enabled and with every cell disabled:
                 transconductance, output admittance, short-circuit noise, and
                 DC current against differential gate and output voltage
@@ -192,8 +248,7 @@ spectrum.
 ------------------------
 
 The decoder draws its supply current from vddd only when its clock or its
-word moves, since its eighteen flip-flops and their enable buffers are static
-CMOS. The table below gives the vddd current at tt for three ways of driving
+words move, since its flip-flops and their output buffers are static CMOS. The table below gives the vddd current at tt for three ways of driving
 it, each averaged over its window.
 
 ==========================================  ==========  ========================
