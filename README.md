@@ -1,45 +1,50 @@
 # jewelstep_pga
 
-jewelstep_pga is a dB-linear programmable-gain driver for the transmit chain of a GSM1800 and UMTS handset radio in IHP SG13G2. Eighteen codes step the gain in 1.5 dB steps over 25.5 dB, from 1.6 to 2.4 GHz, into the on-chip power amplifier (100 ohm differential in parallel with 200 fF). The supply is 1.08 to 1.32 V and the temperature -40 to 85 C.
+jewelstep_pga is a dB-linear programmable-gain driver for the transmit chain of a GSM1800 and UMTS handset radio in IHP SG13G2. It drives the on-chip power amplifier (100 ohm differential in parallel with 200 fF) from 1.6 to 2.4 GHz, and its gain spans 52.5 dB in 36 levels of 1.5 dB, from -40.5 dB to +12 dB nominal. Eighteen codes step the gain over 25.5 dB, and three coarse states move that range down in steps of 13.5 dB. The supply is 1.08 to 1.32 V and the temperature -40 to 85 C.
 
-The gain is set by how many of eighteen always-biased pseudo-differential cascode transconductor cells steer their signal into the load. A disabled cell opens crossed cascodes that split each half's current equally between both outputs, so its signal cancels while the DC current and the input capacitance stay the same on every code. Code k enables cells 0 to k, and the finger counts of the cells (pga/fingers.py) include the loading of the disabled cells. The array has 740 unit fingers a side at about 18 uA each, and a 9.4 nH coil across the gates resonates their capacitance near 2 GHz. In each cell a pair of cross-coupled NOR gates drives the cascode gates, so that on every code change the cascode that turns on conducts before the one that turns off lets go.
+The gain is set by how many of eighteen always-biased pseudo-differential cascode transconductor cells steer their signal into the load. A disabled cell opens crossed cascodes that split each half's current equally between both outputs, so its signal cancels while the DC current and the input capacitance stay the same on every code. Code k enables cells 0 to k, and the finger counts of the cells (pga/fingers.py) include the loading of the disabled cells. The array has 740 unit fingers a side at about 18 uA each, and a 6.8 nH coil across the gates resonates their capacitance and that of the tap switches near 2 GHz. In each cell a pair of cross-coupled NOR gates drives the cascode gates, so that on every code change the cascode that turns on conducts before the one that turns off lets go.
 
 The array's current comes from a cascoded constant-gm loop of nine against 144 of its own unit fingers, which holds a unit finger's transconductance near a constant over rppd rather than its current, so the gain holds at the slow, cold corner. An always-on sink of 0.4 uA starts the loop, which then has no off state. A servo sets vcas so that a replica of the cell's input device keeps its drain at a reference that tracks its saturation voltage, one loop finger's current through rppd.
+
+The termination at the pins is the coarse attenuator. Each 50 ohm half is a ladder of rppd from the pin to a centre tap on vss, with taps at 0 dB, -13.5 dB and -27 dB, and a T switch a side (series, shunt, series) feeds each tap to the coupling capacitor. One path a side is on in every state, so no switch is placed in series with the 100 ohm line, and the termination and the switch capacitance on the gate node are the same in every state. The decoder registers a 2-bit coarse word att[1:0] on the same edge as the gain word, and state n selects the tap at -13.5 n dB. States 0 and 1 are used from code 9 up and state 2 on every code, so each junction between states is taken from code 17 of one state to code 9 of the state above, where the fine steps are most accurate. The gain map is in doc/datasheet.rst, section 3.
 
 The transconductor array is the drawn core. scripts/draw_gm_array.py places two copies of every cell point-symmetric about the array centre, with each copy's halves stacked about its gate drivers, and every RF bench simulates its extraction.
 
 ## 1 Block diagram
 
 ```
-          rppd 2 x 50 ohm          gp,gn  +--------------------------+ outp,outn
- inp,inn --+--------||------------+------>| gm_array                 |----+------> to PA
-           | cap_cmim 15 pF   coil |       | 36 x gm_cell + drivers   |    |
-        centre tap   9.4 nH, rppd 10 kohm +--------------------------+    +- load: PMOS sources, R + L
-        to vss by cap             |            ^ vcas      ^ en[17:0]     |  peaking, R-C stabiliser
-                                 vgn           |           |              +- cmfb: sense R, divider,
-                             +--------+        |     +-------------+         PMOS-pair error amp -> vpg
-                             |  bias  |--------+     | gain_decoder|<- clk, rst_n, gain[4:0] (vddd)
-                             +--------+ vcm, nb      +-------------+
+           input_net                                             gm_array
+         +-----------------------------------------------+ gp,gn +------------------------+ outp,outn
+ inp,inn-+-> rppd ladder, 2 x 50 ohm, centre tap to vss  |------>| 36 x gm_cell + drivers |----+------> to PA
+         |   taps at 0, -13.5 and -27 dB                 |       +------------------------+    |
+         |   T switches a side, one on -> cap_cmim 15 pF |            ^ vcas      ^ en[17:0]   +- load: PMOS sources, R + L
+         |   6.8 nH coil, rppd 10 kohm from vgn          |            |           |            |  peaking, R-C stabiliser
+         +-----------------------------------------------+            |           |            +- cmfb: sense R, divider,
+               ^ vgn                       ^ tap[2:0]                 |           |               PMOS-pair error amp -> vpg
+               |                           |                          |    +--------------+
+          +--------+                       +--------------------------)----| gain_decoder |<- clk, rst_n, gain[4:0],
+          |  bias  |--------------------------------------------------+    +--------------+   att[1:0] (vddd)
+          +--------+ vcm, nb
 ```
 
 The blocks are listed in the table below, one hand-written SPICE subcircuit a file under cells/.
 
 | Block | Contents |
 |---|---|
-| input_net | 2 x 50 ohm rppd termination at the pins, 15 pF coupling with the bottom plates on the pins, 9.4 nH gate resonator, 10 kohm gate bias |
+| input_net | tapped rppd termination of 2 x 50 ohm at the pins (39.39, 8.37 and 2.24 ohm a side, centre tap on vss), three T switches a side with their local drivers (tap_paths, tap_switch), 15 pF coupling with the bottom plates on the summing nodes, 6.8 nH gate resonator, 10 kohm gate bias |
 | gm_array | eighteen cells of two gm_cell copies each, generated by pga/fingers.py; drawn and extracted |
 | gm_cell | one drawn copy: input pair, always-on, switched and crossed cascodes, drivers on vcas fed by a make-before-break NOR pair |
 | load | PMOS sources, 6.4 nH peaking branch, R-C stabiliser |
 | peaking_inductor | lumped inductor with a Q of 8 at 2 GHz and the substrate capacitance of a drawn winding, outside the drawn core |
 | cmfb | rppd sense and dividers, PMOS-input error amplifier |
 | bias | 1 um reference for nb and the loop's cascodes; constant-gm loop on unit fingers that sets the array current through a replica for vgn; vcas servo on the replica's drain (cascode_bias); vcm |
-| gain_decoder | rtl/gain_decoder.sv, synthesised by Yosys to sg13g2 cells |
+| gain_decoder | rtl/gain_decoder.sv, the clamped gain word as en[17:0] and the clamped coarse word as the one-hot tap[2:0] from 21 flip-flops, synthesised by Yosys to sg13g2 cells |
 
 ## 2 Results
 
 The figures are those of `signoff run signoff/pga.toml` and `signoff run signoff/gm_array.toml` in CI (`make test` on commit 4e8dee6), with the transconductor array drawn and extracted and every other block on its schematic with estimated wire loads. The rows marked "model" come from the behavioural model (pga/model.py), whose parameters the model bench takes from block simulations with the core extracted at each corner.
 
-The table gives each row at tt and at its worst corner or sample. "Extracted core" means the drawn array's joined extraction (pga/merge.py) with every other block on its schematic.
+The table gives each row at tt and at its worst corner or sample. "Extracted core" means the drawn array's joined extraction (pga/merge.py) with every other block on its schematic. The locked rows are measured in coarse state 0, and the coarse states have rows of the project's own, on the ladder bench (input_net driving the array at code 17) and on pga_core at codes 9 and 17 in states 1 and 2.
 
 | Row | Limit | tt | Worst | Netlist |
 |---|---|---|---|---|
@@ -66,12 +71,26 @@ The table gives each row at tt and at its worst corner or sample. "Extracted cor
 | vcas servo phase margin (own row) | at least 45 deg | 75.6 deg | 70.8 deg at ff_cold | schematic |
 | vcas pass device Vds above Vdsat (own row, unmet) | at least 0 mV | 101.5 mV | -62.0 mV at ss_hot | schematic |
 | Output common mode 1.5 ns after a code change (own row) | at most 30 mV | 19.9 mV | 25.2 mV at ff_cold | extracted core |
+| Tap gain to the gates less 13.5 n dB at 2 GHz (own row) | at most 0.15 dB | {{ladder.tap_error_db@tt}} dB | {{ladder.tap_error_db@worst}} dB | extracted core |
+| Spread of each tap's deviation, 1.6 to 2.4 GHz (own row) | at most 0.2 dB | {{ladder.flatness_db@tt}} dB | {{ladder.flatness_db@worst}} dB | extracted core |
+| Isolation of an off tap path at 2.4 GHz (own row) | at least 60 dB | {{ladder.isolation_db@tt}} dB | {{ladder.isolation_db@worst}} dB | schematic |
+| Tap switch capacitance on a summing node, every state (own row) | at most 500 fF | {{ladder.switch_capacitance_ff@tt}} fF | {{ladder.switch_capacitance_ff@worst}} fF | schematic |
+| Coarse tap, codes 9 and 17 of states 1 and 2 against state 0, less 13.5 n dB (own row) | at most 0.15 dB | {{sparam.coarse_tap_error_db@tt}} dB | {{sparam.coarse_tap_error_db@worst}} dB | extracted core |
+| Coarse tap in the 20-sample mismatch run (own row) | at most 0.2 dB | | {{sparam.coarse_tap_error_db@mismatch}} dB | extracted core |
+| Junction steps at 2 GHz, code 17 of state n to code 9 of state n - 1 (own rows) | 1.0 to 2.0 dB | {{sparam.junction_step_min_db@tt}} to {{sparam.junction_step_max_db@tt}} dB | {{sparam.junction_step_min_db@worst}} dB, {{sparam.junction_step_max_db@worst}} dB | extracted core |
+| Smallest junction step in the mismatch run (own row) | at least 1.0 dB | | {{sparam.junction_step_min_db@mismatch}} dB | extracted core |
+| Largest junction step in the mismatch run (own row) | at most 2.0 dB | | {{sparam.junction_step_max_db@mismatch}} dB | extracted core |
+| S11, codes 9 and 17 in states 1 and 2, in band (own row) | at most -10 dB | {{sparam.coarse_s11_max_db@tt}} dB | {{sparam.coarse_s11_max_db@worst}} dB | extracted core |
+| Rollet K, codes 9 and 17 in states 1 and 2, 0.1 to 10 GHz (own row) | above 1 | {{sparam.coarse_k_min@tt}} | {{sparam.coarse_k_min@worst}} | extracted core |
+| abs(Delta), codes 9 and 17 in states 1 and 2, 0.1 to 10 GHz (own row) | below 1 | {{sparam.coarse_delta_max@tt}} | {{sparam.coarse_delta_max@worst}} | extracted core |
+| Phase step at each junction, 2 GHz (own row, stretch) | at most 5 deg | {{sparam.junction_phase_step_max_deg@tt}} deg | {{sparam.junction_phase_step_max_deg@worst}} deg | extracted core |
 | Model gain less the transistors' at 2 GHz, 18 codes | at most 0.3 dB | 0.074 dB | 0.095 dB at ss_hot | model against extracted core |
 | OIP3, code 17, 2 GHz, tones 1 MHz apart | at least 6 dBm | 15.63 dBm | 13.41 dBm at ss_hot | model |
 | ACPR at 5 MHz, QPSK 3.84 Msym/s at -9 dBm (stretch, recorded) | no limit | -63.76 dBc | -59.11 dBc at ss_hot | model |
 | Model P1dB less the compression transient's (own row) | -1 to +1 dB | -0.08 dB | +0.28 dB at ss_cold | model against extracted core |
+| Model gain less the transistors' at 2 GHz, codes 9 and 17 in states 1 and 2 (own row) | at most 0.3 dB | {{model.coarse_gain_error_db@tt}} dB | {{model.coarse_gain_error_db@worst}} dB | model against extracted core |
 | Decoder testbench failures | 0 | 0 | | RTL |
-| Unknown enables through reset and release | 0 | 0 | | RTL and Yosys netlist |
+| Unknown enables and tap selects through reset and release | 0 | 0 | | RTL and Yosys netlist |
 | Detailed-route violations of the decoder | 0 | 0 | | routed decoder |
 | Decoder setup slack, 5 % derate | at least 0 ns | | 2.52 ns at slow, 3.39 ns at fast | routed decoder |
 | Decoder hold slack, 5 % derate | at least 0 ns | | 1.03 ns at slow, 1.00 ns at fast | routed decoder |
@@ -80,7 +99,7 @@ The output impedance of the stage without the PA at 2 GHz and code 17 is 243 + j
 
 Each block's shortest bench was also run at seven corner crossings outside CI (`make crossings`, doc/crossings.rst, runs on commit b80e5e0, core extracted in the RF benches). Every figure with a row met it, with the lowest band minimum 11.28 dB at ss_bcs_hot, except the vcas pass device's Vds margin, which is also unmet at ss_hot.
 
-The testbench checks every gain word in ascending, descending and fixed-seed random order, the clamp, and an asynchronous reset in the middle of a sequence. The reset test runs on the RTL and on the Yosys netlist with the kit's cell models. On the RTL, gain and clk stay unknown until after the release of rst_n. On the netlist, gain becomes known at 10 ns, inside the reset, and clk only after the release: the kit's flip-flop model turns a change of D under an unknown clock into an unknown state, which a real edge-triggered cell never does, so that run does not check an unknown gain word through reset. The flow starts from the same Yosys netlist that the SPICE benches simulate and adds port and fanout buffers. Each corner is timed alone on its own Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C), with the one set of parasitics that the flow extracts after routing. With 150 fF on every enable, the enables settle 1.48 ns after the clock edge at the slow corner, against the 1.5 ns that the architecture (jewelstep_pga architecture, section 6, Gain decoder and timing) allows. A planted fault that clamps on the top bit of the gain word (tests/faults/clamp_on_top_bit.patch) gives 10 testbench failures.
+The decoder registers the clamped gain and coarse words in 21 flip-flops, eighteen for the enables and three for the one-hot tap selects, and reset gives code 0 in state 2. The testbench checks all 128 words of {att, gain} in ascending, descending and fixed-seed random order, both clamps, and an asynchronous reset in the middle of a sequence. The reset test runs on the RTL and on the Yosys netlist with the kit's cell models. On the RTL, gain and clk stay unknown until after the release of rst_n. On the netlist, gain and att become known at 10 ns, inside the reset, and clk only after the release: the kit's flip-flop model turns a change of D under an unknown clock into an unknown state, which a real edge-triggered cell never does, so that run does not check an unknown word through reset. The flow starts from the same Yosys netlist that the SPICE benches simulate and adds port and fanout buffers. Each corner is timed alone on its own Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C), with the one set of parasitics that the flow extracts after routing. Every output gets 150 fF and an output delay of 3.5 ns of the 5 ns clock, which holds the enables and tap selects to the 1.5 ns after the clock edge that the architecture (jewelstep_pga architecture, section 6, Gain decoder and timing) allows. The enables settle 1.48 ns after the clock edge at the slow corner. A planted fault that clamps on the top bit of the gain word (tests/faults/clamp_on_top_bit.patch) gives 10 testbench failures.
 
 The decoder draws 202.2 uA from vddd at tt in the whole bench, whose clock runs at 5 ns with a new word on every edge (sign-off run). It draws 100.95 uA with the clock running and a new word on every fourth edge, and 58.14 uA with one clock pulse for each word and the clock stopped in between (decoder_idd design bench on commit 761e97d, Yosys netlist on the kit's transistors driving pga_core, core extracted).
 
