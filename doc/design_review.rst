@@ -271,3 +271,66 @@ pins with their capacitance to the substrate. The noise bench gives the
 standard noise figure with the source at 290 K (entry 18). The whole core is
 ramped from a supply of zero at every corner by `make ramp`, outside CI
 (doc/ramp.rst).
+
+5 Review of the coarse sub-range
+--------------------------------
+
+The plan for the coarse sub-range (jewelstep_pga architecture, section 11,
+Coarse gain sub-range) was reviewed apart from its design, from the
+specification, the plan and the design as built, by hand arithmetic with two
+device checks of sg13_lv_nmos at 0.13 um. Two findings concern the coarse
+sub-range. The table gives each with the fix that the design carries and the
+rows that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Series switches in two 12 dB sections break peak gain and S11. A
+       2 ohm switch at ss_hot needs about 500 um and puts about 1.05 pF on
+       each side, so two switched-T sections in the through state give S21
+       of -2.5 dB and S11 of -4.5 dB at 2.4 GHz with 50 ohm ends. Even the
+       best width loses 1.2 dB, which takes peak gain at ss_hot from
+       11.03 dB to about 9.8 dB.
+     - high
+     - The termination itself is a tapped rppd ladder (39.39, 8.37 and
+       2.24 ohm a side, centre tap on vss), and a T switch a side
+       (2 x 250 um in series, 80 um shunt) feeds the coupling capacitor
+       from one tap. No switch is placed in series with the 100 ohm line,
+       and the termination is the same in every state. The switches see the
+       resonant gate node instead of 50 ohm, and their capacitance, equal in
+       every state, is absorbed by the gate coil, retuned from 9.4 nH to
+       6.8 nH.
+     - sparam peak_gain and input_match in state 0 at every corner;
+       coarse_match, coarse_stability_k and coarse_stability_delta in
+       states 1 and 2; ladder_tap, ladder_flatness, ladder_isolation and
+       switch_capacitance at every corner, and the planted fault
+       ladder_segment_width on ladder_tap.
+   * - M2
+     - The junction step between coarse states does not fit
+       1.5 +- 0.5 dB. It carries the coarse state's error and the summed
+       error of the fine steps that it spans. With a 12.5 dB section and
+       code 0 about 0.28 dB high, the step from code 0 of state 0 to code 7
+       of state 1 is 2.28 dB.
+     - medium
+     - Taps at 13.5 dB, each held within 0.15 dB over the corners and
+       0.2 dB in the mismatch run. States 0 and 1 are used from code 9 up
+       and state 2 on every code, so every junction is taken from code 17
+       of one state to code 9 of the state above, where the fine steps are
+       most accurate. The range is 52.5 dB in 36 levels (jewelstep_pga
+       datasheet, section 3, Gain control).
+     - sparam junction_step_min and junction_step_max at every corner,
+       junction_step_min_mismatch and junction_step_max_mismatch in the
+       20-sample run; coarse_tap at every corner and coarse_tap_mismatch;
+       junction_phase_step (stretch).
+
+The alignment of the coarse and the fine word on one clock edge was not part
+of the review. The whole bench changes both words on the same edges (coarse
+words 0, 1, 0, 2, 3 and 0), and its amplitude row holds each window within
+1 dB of that level's small-signal gain.
