@@ -276,7 +276,7 @@ ramped from a supply of zero at every corner by `make ramp`, outside CI
 --------------------------------
 
 The plan for the coarse sub-range (jewelstep_pga architecture, section 11,
-Coarse gain sub-range) was reviewed apart from its design, from the
+Coarse gain sub-range) was reviewed independently, from the
 specification, the plan and the design as built, by hand arithmetic with two
 device checks of sg13_lv_nmos at 0.13 um. Two findings concern the coarse
 sub-range. The table gives each with the fix that the design carries and the

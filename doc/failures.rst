@@ -391,3 +391,43 @@ array_gm/schematic against the same 85 mS. The clean-clone run of 4fee7e0
 ended SIGNOFF OPEN with only that row open, and the item gave 110.67 mS at
 ss_hot, its worst corner, on the schematic. The row closes when the bias block
 is drawn.
+
+21 Shared series gate in the tap switches
+-----------------------------------------
+
+With one 2 kohm gate feed for both series devices of a path, the ladder bench
+gave 39.6 dB of isolation at 2.4 GHz for an off path, against the 60 dB row
+(design runs at tt, input_net on its schematic with the array extracted). The
+shared gate followed the tap through the first device's Cgs and drove the
+second device's channel, which carried the signal past the shunt.
+
+Fix: each series gate has its own 2 kohm feed, and the off path gives
+79.4 dB.
+
+22 Operating point in source stepping with narrow gate feeds
+------------------------------------------------------------
+
+With the 2 kohm gate feeds 0.5 um wide and 4 um long, every operating point
+of the core fell back to gmin and source stepping. An operating point of
+pga_core took 14.3 s, against 4.8 s with the input network before the taps,
+and the sparam bench took 187 s at tt (design runs, input_net on its
+schematic with the array extracted).
+
+Fix: the feeds are 1 um wide and 8 um long, of the same resistance. The
+operating point converges by dynamic gmin stepping, and the sparam bench takes
+106 s at tt.
+
+23 Ladder bench driven from one side
+------------------------------------
+
+The ladder bench first drove its 100 ohm source from one pin with the other
+end of the source at ground, as the noise and model benches do, which is
+exact for a balanced network. With the centre tap on vss, that drive fed only
+the positive half of the ladder. A planted fault in the negative half, its
+lowest segment 71.68 um wide instead of 267.1 um, then moved the tap error
+only from 0.040 dB to 0.090 dB, inside the 0.15 dB row (ladder bench design
+runs at tt, input_net on its schematic with the array extracted).
+
+Fix: the bench drives the source balanced about ground, and the same fault
+gives a tap error of 6.54 dB. It is kept as the planted fault of the row
+ladder_tap (tests/faults/ladder_segment_width.patch).
