@@ -1,20 +1,16 @@
 * ==============================================================================
 * input_net.spice -- tapped termination, tap switches, coupling and gate bias
 * ==============================================================================
-* Each 50 ohm half of the termination is a ladder from the pin to the centre
-* tap, which is tied to vss so that every switch channel sits at 0 V DC. The
-* taps are at 0, -13.5 and -27 dB. A T switch (series, shunt, series) feeds
-* each tap to a summing node under the coupling capacitor, and one path a side
-* is on in every state, so the gate node carries the same switch capacitance
-* whatever the state.
 
 .subckt input_net inp inn gp gn vgn tap0 tap1 tap2 vdd vss
 
 * ------------------------------------------------------------------------------
 * Tapped termination
 * ------------------------------------------------------------------------------
-* rppd with its contact heads, 39.39 + 8.37 + 2.24 ohm. The taps sit 0.04 dB
-* above 13.5 n dB at tt, because the on path loads them slightly.
+* Each half runs from the pin to the centre tap, which is tied to vss so that
+* every switch channel sits at 0 V DC. rppd with its contact heads gives
+* 39.39 + 8.37 + 2.24 ohm, with the taps at 0, -13.5 and -27 dB. The on path
+* loads the taps slightly, by 0.02 to 0.04 dB at tt (ladder bench).
 xr1p inp  t1p vss rppd w=15.24u l=2.2u b=0    ; 39.39 ohm, pin to tap 1
 xr2p t1p  t2p vss rppd w=71.68u l=2.2u b=0    ; 8.37 ohm, tap 1 to tap 2
 xr3p t2p  vss vss rppd w=267.1u l=2.2u b=0    ; 2.24 ohm, tap 2 to the centre tap
@@ -24,9 +20,9 @@ xr3n t2n  vss vss rppd w=267.1u l=2.2u b=0
 
 * Tap series resistors
 * The lower taps see a much lower source resistance than the pin (9 and 2 ohm
-* against 25 ohm), which would load the resonant gate node less and raise the
-* lower states by about 0.3 dB. A series resistor brings each back to about
-* 25 ohm.
+* against 25 ohm), which would load the resonant gate node less than state 0
+* and shift the gain and flatness of the lower states. A series resistor
+* brings each back to about 25 ohm.
 xs1p t1p  a1p vss rppd w=38.6u l=2.2u b=0     ; 16 ohm
 xs2p t2p  a2p vss rppd w=26.3u l=2.2u b=0     ; 23 ohm
 xs1n t1n  a1n vss rppd w=38.6u l=2.2u b=0
@@ -35,6 +31,9 @@ xs2n t2n  a2n vss rppd w=26.3u l=2.2u b=0
 * ------------------------------------------------------------------------------
 * T switches
 * ------------------------------------------------------------------------------
+* A T switch (series, shunt, series) feeds each tap to a summing node under
+* the coupling capacitor. One path a side is on in every state, so the gate
+* node carries the same switch capacitance whatever the state.
 * Series devices of 250 um keep an on path near 6 ohm at ss_hot, and the
 * shunt of 80 um holds the middle of an off path near 10 ohm, which keeps the
 * pin's feedthrough into state 2 low. The series gates are fed through 2 kohm,

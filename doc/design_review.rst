@@ -275,10 +275,11 @@ ramped from a supply of zero at every corner by `make ramp`, outside CI
 5 Review of the coarse sub-range
 --------------------------------
 
-The plan for the coarse sub-range (jewelstep_pga architecture, section 11,
-Coarse gain sub-range) was reviewed independently, from the
-specification, the plan and the design as built, by hand arithmetic with two
-device checks of sg13_lv_nmos at 0.13 um. Two findings concern the coarse
+The findings below come from the design review of the plan for the coarse
+sub-range (jewelstep_pga architecture, section 11, Coarse gain sub-range;
+jewelstep_pga design review, Modes and more drawn blocks), which worked from
+the specification, the plan and the design as built, by hand arithmetic with
+two device checks of sg13_lv_nmos at 0.13 um. Two findings concern the coarse
 sub-range. The table gives each with the fix that the design carries and the
 rows that cover it.
 
