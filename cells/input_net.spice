@@ -52,7 +52,14 @@ xccn gn sumn cap_cmim w=100u l=100u
 * ------------------------------------------------------------------------------
 * Gate resonator and bias
 * ------------------------------------------------------------------------------
-xres gp gn vss peaking_inductor inductance=6.8n  ; tunes out the array and the switches near 2 GHz
+* The coil is centre-tapped, and the tap is decoupled to vss. That is a
+* virtual ground for the signal, but it holds the gates' common mode when a
+* coarse change injects the tap switches' channel charge into the summing
+* nodes, which the coupling capacitors would otherwise pass to the gates. The
+* halves are modelled uncoupled, each with its own winding capacitance.
+xresp gp ctg vss peaking_inductor inductance=3.4n  ; 6.8 nH across the gates tunes out the array and the switches near 2 GHz
+xresn ctg gn vss peaking_inductor inductance=3.4n
+xctg  ctg vss cap_cmim w=163u l=163u             ; 40 pF, common mode only
 xrbp vgn gp vss rppd w=0.5u l=20u b=0         ; 10 kohm, far above the source
 xrbn vgn gn vss rppd w=0.5u l=20u b=0
 
