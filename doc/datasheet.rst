@@ -27,7 +27,8 @@ at 0 dB, -13.5 dB and -27 dB, which is the coarse attenuator. A T switch a side
 feeds the selected tap to the coupling capacitor, so no switch is placed in
 series with the 100 ohm line and the termination is the same in every coarse
 state. A 6.8 nH coil across the gates resonates the input capacitance, the
-switches' included, near 2 GHz. A constant-gm loop holds the transconductance
+switches' included, near 2 GHz, and its centre tap is decoupled by 40 pF,
+which holds the gates' common mode through a coarse change. A constant-gm loop holds the transconductance
 of a unit finger near a constant over rppd, and common-mode feedback sets the
 PMOS load sources. A registered decoder turns the 5-bit gain word into the
 eighteen cell enables and the 2-bit coarse word into three tap selects.

@@ -431,3 +431,38 @@ runs at tt, input_net on its schematic with the array extracted).
 Fix: the bench drives the source balanced about ground, and the same fault
 gives a tap error of 6.54 dB. It is kept as the planted fault of the row
 ladder_tap (tests/faults/ladder_segment_width.patch).
+
+24 Output common mode after a coarse change
+-------------------------------------------
+
+With the coarse word changing on the whole bench's edges, the output common
+mode stood 27.5 mV from its final value 1.5 ns after the first edge at tt,
+against the 30 mV row (whole bench design run, core extracted), and the same
+run without a tone gave the same departures, so the cause was not the
+signal. The same run with the coarse word held at 0 gave 7.4 mV and 2.2 mV in
+the windows where the coarse word had changed. A short transient of pga_core
+at code 4, with the tap selects stepping from state 2 to state 0 and no
+tone, showed why. While the series gates of the two paths charge and
+discharge through their 2 kohm feeds, the channels draw and release charge
+that does not cancel, because each device conducts only above its threshold.
+The summing nodes' common mode moves about 5 mV, and the coupling capacitors
+pass 92 % of it to the gates, which the array turns into 33 mV of output
+common mode 1.5 ns after the edge (design runs at tt, core extracted).
+
+Three changes were tried on that transient:
+
+1. Gate feeds of 1 kohm. The edges are faster, but the departure 1.5 ns
+   after the edge grew to 60 mV, and it was gone only after 3 ns.
+2. Gate feeds of 4 kohm. The departure is spread over a longer time, 1.8 mV
+   at 1.5 ns but 20 mV at 3 ns, so it only moves the peak past the instant
+   that the row reads, and it was not kept.
+3. A centre tap on the gate coil, decoupled to vss. The tap is a virtual
+   ground for the signal, and its capacitance holds the gates' common mode.
+   20 pF gave 16.7 mV 1.5 ns after the edge, 40 pF gave 8.4 mV and 60 pF
+   6.2 mV.
+
+Fix: the gate coil is centre-tapped onto 40 pF of cap_cmim (163 um square).
+The halves are modelled as two uncoupled 3.4 nH coils, each with its own
+winding capacitance, so the gate node carries 37 fF more winding than one
+6.8 nH coil. With it, peak gain and S11 at tt moved from 11.50 dB and
+-11.92 dB to 11.53 dB and -11.76 dB (sparam design runs, core extracted).
