@@ -19,7 +19,7 @@ from pga.enables import HIGHEST_CODE
 from pga.model import LEVELS, nominal_level_db
 from pga.post import BAND_HZ, CODES, read_transient, two_port
 from pga.rf import rollet
-from pga.ngspice_data import log_windows, read_log
+from pga.ngspice_data import log_coarse, log_windows, read_log
 from pga.runs import (LIMITS, bench_figures, bench_folder, bound, decoder_supply_at,
                       load_corners, load_rows, sample_folders)
 
@@ -218,8 +218,9 @@ def plot_compression(run, corners, rows):
 def plot_whole(run, corners, rows):
     folder = bench_folder(run, "whole", TYPICAL)
     figures = bench_figures("whole", folder, decoder_supply_at(TYPICAL, corners))
-    windows = log_windows(read_log(folder / "run.log"), with_code=True,
-                          path=folder / "run.log")
+    lines = read_log(folder / "run.log")
+    windows = log_windows(lines, with_code=True, path=folder / "run.log")
+    words = log_coarse(lines, folder / "run.log")
     data = read_transient(folder / "whole_tran.txt", ("vout",))
     time_ns = data["time"] * 1e9
     vout_mv = data["vout"] * 1e3
@@ -230,8 +231,9 @@ def plot_whole(run, corners, rows):
     for window in windows:
         start, stop = window["start"] * 1e9, window["stop"] * 1e9
         axes.axvspan(start, stop, color="0.85", alpha=0.6, lw=0)
-        code = window["code"]
+        code, word = window["code"], words[window["index"]]
         name = f"code {code}" if code <= HIGHEST_CODE else f"code {code} (17)"
+        name = (f"state {word}" if word <= 2 else f"state {word} (2)") + "\n" + name
         error = figures[f"amp_error_w{window['index']}_db"]
         axes.text((start + stop) / 2, 0.93 * top, f"{name}\nerror {error:+.2f} dB",
                   ha="center", va="top", fontsize=6.5)
