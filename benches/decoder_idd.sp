@@ -4,7 +4,8 @@
 * ==============================================================================
 * The decoder drives pga_core as in the whole bench, with the inputs at rest.
 * From 2 to 122 ns the clock runs at 5 ns and the words 4, 17, 0, 31, 9 and
-* 13 follow each other every fourth edge. From 122 to 242 ns the same words
+* 13, with coarse words 0, 1, 0, 2, 3 and 0, follow each other every fourth
+* edge. From 122 to 242 ns the same words
 * come again with one clock pulse each and the clock low in between. Each
 * current is the vddd average over its 120 ns window.
 
@@ -17,7 +18,7 @@
 vsupply vdd  0 {vdd}
 vlogic  vddd 0 {vddd}
 
-xdec  clk rst_n gain0 gain1 gain2 gain3 gain4 en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 vddd 0 gain_decoder
+xdec  clk rst_n gain0 gain1 gain2 gain3 gain4 att0 att1 en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 tap0 tap1 tap2 vddd 0 gain_decoder
 xcore inp inn outp outn en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 tap0 tap1 tap2 vdd 0 pga_core
 
 * PA and 100 ohm differential source at rest
@@ -41,6 +42,8 @@ vgain1 gain1d 0 pwl(0 0 61.95n 0 62n {vddd} 81.95n {vddd} 82n 0 186.95n 0 187n {
 vgain2 gain2d 0 pwl(0 {vddd} 21.95n {vddd} 22n 0 61.95n 0 62n {vddd} 81.95n {vddd} 82n 0 101.95n 0 102n {vddd} 146.95n {vddd} 147n 0 186.95n 0 187n {vddd} 206.95n {vddd} 207n 0 226.95n 0 227n {vddd})
 vgain3 gain3d 0 pwl(0 0 61.95n 0 62n {vddd} 126.95n {vddd} 127n 0 186.95n 0 187n {vddd})
 vgain4 gain4d 0 pwl(0 0 21.95n 0 22n {vddd} 41.95n {vddd} 42n 0 61.95n 0 62n {vddd} 81.95n {vddd} 82n 0 146.95n 0 147n {vddd} 166.95n {vddd} 167n 0 186.95n 0 187n {vddd} 206.95n {vddd} 207n 0)
+vatt0  att0d  0 pwl(0 0 21.95n 0 22n {vddd} 41.95n {vddd} 42n 0 81.95n 0 82n {vddd} 101.95n {vddd} 102n 0 146.95n 0 147n {vddd} 166.95n {vddd} 167n 0 206.95n 0 207n {vddd} 226.95n {vddd} 227n 0)
+vatt1  att1d  0 pwl(0 0 61.95n 0 62n {vddd} 101.95n {vddd} 102n 0 186.95n 0 187n {vddd} 226.95n {vddd} 227n 0)
 
 rclk   clkd   clk   100
 rrst   rstd   rst_n 100
@@ -49,9 +52,11 @@ rgain1 gain1d gain1 100
 rgain2 gain2d gain2 100
 rgain3 gain3d gain3 100
 rgain4 gain4d gain4 100
+ratt0  att0d  att0  100
+ratt1  att1d  att1  100
 
 .control
-save vddd i(vlogic) en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17
+save vddd i(vlogic) tap0 tap1 tap2 en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17
 tran 5p 242n 0 20p
 
 * ------------------------------------------------------------------------------
@@ -86,6 +91,26 @@ foreach node en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en
 end
 echo "enabled_clocked = $&high_clocked"
 echo "enabled_stopped = $&high_stopped"
+
+* Both windows end in coarse state 0, so only tap0 may be high.
+let taps_clocked = 0
+let taps_stopped = 0
+foreach node tap0 tap1 tap2
+  meas tran tap_clocked find v($node) at=121n
+  meas tran tap_stopped find v($node) at=241n
+  if tap_clocked > half
+    let taps_clocked = taps_clocked + 1
+  end
+  if tap_stopped > half
+    let taps_stopped = taps_stopped + 1
+  end
+end
+meas tran tap0_clocked find v(tap0) at=121n
+meas tran tap0_stopped find v(tap0) at=241n
+let state0_clocked = (taps_clocked eq 1) and (tap0_clocked gt half)
+let state0_stopped = (taps_stopped eq 1) and (tap0_stopped gt half)
+echo "state0_clocked = $&state0_clocked"
+echo "state0_stopped = $&state0_stopped"
 .endc
 
 .end

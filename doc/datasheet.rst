@@ -77,6 +77,11 @@ the tap selects change together. Every enable and tap select must settle
 within 1.5 ns of the edge.
 While rst_n is low the driver is held at code 0 in state 2, its lowest gain
 (-40.5 dB nominal), so the power amplifier sees the least drive at power-up.
+The gates' common mode is charged through the two 10 kohm bias resistors onto
+about 70 pF (the gate coil's centre tap and both coupling capacitors), a time
+constant of about 0.36 us by hand estimate, so the gain needs about 2 us after
+the supply comes up. This was not simulated: the start-up record of the core
+(make ramp, doc/ramp.rst) was made before the centre tap was added.
 
 The gain map is given in the table below. States 0 and 1 are used from code 9
 up and state 2 on every code, so every junction between two states falls
