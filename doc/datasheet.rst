@@ -35,7 +35,7 @@ eighteen cell enables and the 2-bit coarse word into three tap selects.
 
 The transconductor array is the drawn core. Two copies of every cell are placed
 point-symmetric about the array centre, as shown below. The drawn array is
-210.2 um by 111.6 um (`make layout`, drawn in the CI run of commit 4e8dee6).
+210.2 um by 111.6 um (`make layout`, drawn in the CI run of commit 492ddb2).
 
 .. image:: gm_array.png
    :width: 90 %
@@ -133,7 +133,7 @@ ff_cold  ff       1.32 V  -40 C        bcs
 ----------------------------
 
 The electrical characteristics come from the sign-off run
-(`signoff run signoff/pga.toml`, called by `make test`) of commit 4e8dee6 and
+(`signoff run signoff/pga.toml`, called by `make test`) of commit 492ddb2 and
 are given in the tables below.
 
 .. include:: datasheet_table.rst
@@ -141,7 +141,7 @@ are given in the tables below.
 6 Typical curves
 ----------------
 
-Every curve comes from the same sign-off run of commit 4e8dee6 and was drawn
+Every curve comes from the same sign-off run of commit 492ddb2 and was drawn
 by `make plots`. Each bench simulated the extracted core, which is the drawn
 transconductor array's extraction with every other block on its schematic.
 The shaded span marks the band from 1.6 to 2.4 GHz, and dashed red lines mark

@@ -466,3 +466,20 @@ The halves are modelled as two uncoupled 3.4 nH coils, each with its own
 winding capacitance, so the gate node carries 37 fF more winding than one
 6.8 nH coil. With it, peak gain and S11 at tt moved from 11.50 dB and
 -11.92 dB to 11.53 dB and -11.76 dB (sparam design runs, core extracted).
+
+25 CI over its CPU budget with the coarse states
+------------------------------------------------
+
+The clean-clone CI run of commit 492ddb2 ended SIGNOFF OPEN with only listed
+items open, but took 171 minutes of CPU time (user time of .ci/run, 42
+minutes of wall time on 8 cores), against the 150 minutes that CI allows. The
+coarse codes add four sp analyses a code run to the sparam bench, its mismatch
+samples included, the whole bench and the model bench grew with the tap
+switches, and the planted fault of the output coil in picohenry was caught on
+the OIP3 row, so it ran the whole model bench again at every corner, compression
+transient included (about 45 CPU minutes).
+
+Fix: the same fault is caught on the peak_gain row, which runs the sparam
+bench alone at each corner. The model keeps its rows on the product
+(model_gain, coarse_model_gain, oip3 and model_p1db_gap), but no planted
+fault is aimed at the model any longer.

@@ -42,23 +42,23 @@ The blocks are listed in the table below, one hand-written SPICE subcircuit a fi
 
 ## 2 Results
 
-The figures are those of `signoff run signoff/pga.toml` and `signoff run signoff/gm_array.toml` in CI (`make test` on commit 4e8dee6), with the transconductor array drawn and extracted and every other block on its schematic with estimated wire loads. The rows marked "model" come from the behavioural model (pga/model.py), whose parameters the model bench takes from block simulations with the core extracted at each corner.
+The figures are those of `signoff run signoff/pga.toml` and `signoff run signoff/gm_array.toml` in CI (`make test` on commit 492ddb2), with the transconductor array drawn and extracted and every other block on its schematic with estimated wire loads. The rows marked "model" come from the behavioural model (pga/model.py), whose parameters the model bench takes from block simulations with the core extracted at each corner.
 
 The table gives each row at tt and at its worst corner or sample. "Extracted core" means the drawn array's joined extraction (pga/merge.py) with every other block on its schematic. The locked rows are measured in coarse state 0, and the coarse states have rows of the project's own, on the ladder bench (input_net driving the array at code 17) and on pga_core at codes 9 and 17 in states 1 and 2.
 
 | Row | Limit | tt | Worst | Netlist |
 |---|---|---|---|---|
-| Peak gain, code 17, 1.6 to 2.4 GHz | at least 10 dB | 11.97 dB | 10.93 dB at ss_hot | extracted core |
+| Peak gain, code 17, 1.6 to 2.4 GHz | at least 10 dB | 11.53 dB | 10.38 dB at ss_hot | extracted core |
 | Steps at 2 GHz | 1.0 to 2.0 dB | 1.36 to 1.60 dB | 1.35 dB at ss_cold, 1.60 dB at ff_cold | extracted core |
-| Steps in the 20-sample mismatch run | 1.0 to 2.0 dB | | 1.27 to 1.76 dB | extracted core |
-| S11, every code, in band | at most -10 dB | -14.56 dB | -14.41 dB at ff_cold | extracted core |
-| Rollet K, 0.1 to 10 GHz | above 1 | 4.44 | 4.29 at ff_cold | extracted core |
-| abs(Delta), 0.1 to 10 GHz | below 1 | 0.827 | 0.837 at ss_cold | extracted core |
+| Steps in the 20-sample mismatch run | 1.0 to 2.0 dB | | 1.31 to 1.71 dB | extracted core |
+| S11, every code, in band | at most -10 dB | -11.76 dB | -11.25 dB at ff_cold | extracted core |
+| Rollet K, 0.1 to 10 GHz | above 1 | 7.69 | 7.38 at ff_cold | extracted core |
+| abs(Delta), 0.1 to 10 GHz | below 1 | 0.795 | 0.808 at ff_cold | extracted core |
 | Phase step at 2 GHz (stretch) | at most 5 deg | 0.87 deg | 0.99 deg at ss_cold | extracted core |
-| Output P1dB, code 17 | at least -3 dBm | +3.63 dBm | +1.90 dBm at ss_hot | extracted core |
-| Noise figure, code 17, source at 290 K (stretch) | at most 8 dB | 5.09 dB | 5.64 dB at ss_hot | extracted core |
-| Amplitude error, whole circuit in transient | at most 1 dB | 0.10 dB | 0.22 dB at ss_hot | extracted core |
-| Supply current | at most 30 mA | 28.10 mA | | extracted core |
+| Output P1dB, code 17 | at least -3 dBm | +3.63 dBm | +1.83 dBm at ss_hot | extracted core |
+| Noise figure, code 17, source at 290 K (stretch) | at most 8 dB | 5.91 dB | 6.67 dB at ss_hot | extracted core |
+| Amplitude error, whole circuit in transient | at most 1 dB | 0.09 dB | 0.29 dB at ss_cold | extracted core |
+| Supply current | at most 30 mA | 28.47 mA | | extracted core |
 | Common-mode loop phase margin | at least 45 deg | 80.1 deg | 78.6 deg at ff_cold | extracted core |
 | Start-up current ratio, both references | 0.95 to 1.05 | | 1.000 | schematic |
 | Disabled-cell leak, 28-finger gm_cell (own row) | at most 0.005 | | 5.5e-6 at ss_cold | schematic |
@@ -70,42 +70,42 @@ The table gives each row at tt and at its worst corner or sample. "Extracted cor
 | Enabled cell's input device Vds above Vdsat, own bias (own row) | at least 50 mV | 76.5 mV | 51.9 mV at ss_cold | schematic |
 | vcas servo phase margin (own row) | at least 45 deg | 75.6 deg | 70.8 deg at ff_cold | schematic |
 | vcas pass device Vds above Vdsat (own row, unmet) | at least 0 mV | 101.5 mV | -62.0 mV at ss_hot | schematic |
-| Output common mode 1.5 ns after a code change (own row) | at most 30 mV | 19.9 mV | 25.2 mV at ff_cold | extracted core |
-| Tap gain to the gates less 13.5 n dB at 2 GHz (own row) | at most 0.15 dB | {{ladder.tap_error_db@tt}} dB | {{ladder.tap_error_db@worst}} dB | extracted core |
-| Spread of each tap's deviation, 1.6 to 2.4 GHz (own row) | at most 0.2 dB | {{ladder.flatness_db@tt}} dB | {{ladder.flatness_db@worst}} dB | extracted core |
-| Isolation of an off tap path at 2.4 GHz (own row) | at least 60 dB | {{ladder.isolation_db@tt}} dB | {{ladder.isolation_db@worst}} dB | schematic |
-| Tap switch capacitance on a summing node, every state (own row) | at most 500 fF | {{ladder.switch_capacitance_ff@tt}} fF | {{ladder.switch_capacitance_ff@worst}} fF | schematic |
-| Coarse tap, codes 9 and 17 of states 1 and 2 against state 0, less 13.5 n dB (own row) | at most 0.15 dB | {{sparam.coarse_tap_error_db@tt}} dB | {{sparam.coarse_tap_error_db@worst}} dB | extracted core |
-| Coarse tap in the 20-sample mismatch run (own row) | at most 0.2 dB | | {{sparam.coarse_tap_error_db@mismatch}} dB | extracted core |
-| Junction steps at 2 GHz, code 17 of state n to code 9 of state n - 1 (own rows) | 1.0 to 2.0 dB | {{sparam.junction_step_min_db@tt}} to {{sparam.junction_step_max_db@tt}} dB | {{sparam.junction_step_min_db@worst}} dB, {{sparam.junction_step_max_db@worst}} dB | extracted core |
-| Smallest junction step in the mismatch run (own row) | at least 1.0 dB | | {{sparam.junction_step_min_db@mismatch}} dB | extracted core |
-| Largest junction step in the mismatch run (own row) | at most 2.0 dB | | {{sparam.junction_step_max_db@mismatch}} dB | extracted core |
-| S11, codes 9 and 17 in states 1 and 2, in band (own row) | at most -10 dB | {{sparam.coarse_s11_max_db@tt}} dB | {{sparam.coarse_s11_max_db@worst}} dB | extracted core |
-| Rollet K, codes 9 and 17 in states 1 and 2, 0.1 to 10 GHz (own row) | above 1 | {{sparam.coarse_k_min@tt}} | {{sparam.coarse_k_min@worst}} | extracted core |
-| abs(Delta), codes 9 and 17 in states 1 and 2, 0.1 to 10 GHz (own row) | below 1 | {{sparam.coarse_delta_max@tt}} | {{sparam.coarse_delta_max@worst}} | extracted core |
-| Phase step at each junction, 2 GHz (own row, stretch) | at most 5 deg | {{sparam.junction_phase_step_max_deg@tt}} deg | {{sparam.junction_phase_step_max_deg@worst}} deg | extracted core |
+| Output common mode 1.5 ns after a code or coarse change (own row) | at most 30 mV | 13.8 mV | 26.1 mV at ss_cold | extracted core |
+| Tap gain to the gates less 13.5 n dB at 2 GHz (own row) | at most 0.15 dB | 0.042 dB | 0.101 dB at ss_hot | extracted core |
+| Spread of each tap's deviation, 1.6 to 2.4 GHz (own row) | at most 0.2 dB | 0.064 dB | 0.109 dB at ss_hot | extracted core |
+| Isolation of an off tap path at 2.4 GHz (own row) | at least 60 dB | 79.40 dB | 77.00 dB at ss_hot | schematic |
+| Tap switch capacitance on a summing node, every state (own row) | at most 500 fF | 377 fF | 394 fF at ss_hot | schematic |
+| Coarse tap, codes 9 and 17 of states 1 and 2 against state 0, less 13.5 n dB (own row) | at most 0.15 dB | 0.042 dB | 0.101 dB at ss_hot | extracted core |
+| Coarse tap in the 20-sample mismatch run (own row) | at most 0.2 dB | | 0.029 to 0.087 dB | extracted core |
+| Junction steps at 2 GHz, code 17 of state n to code 9 of state n - 1 (own rows) | 1.0 to 2.0 dB | 1.31 dB, both | 1.31 dB at tt, 1.73 dB at ss_cold | extracted core |
+| Smallest junction step in the mismatch run (own row) | at least 1.0 dB | | 1.07 to 1.46 dB | extracted core |
+| Largest junction step in the mismatch run (own row) | at most 2.0 dB | | 1.11 to 1.50 dB | extracted core |
+| S11, codes 9 and 17 in states 1 and 2, in band (own row) | at most -10 dB | -21.93 dB | -19.28 dB at ss_hot | extracted core |
+| Rollet K, codes 9 and 17 in states 1 and 2, 0.1 to 10 GHz (own row) | above 1 | 240 | 240 at ff_cold | extracted core |
+| abs(Delta), codes 9 and 17 in states 1 and 2, 0.1 to 10 GHz (own row) | below 1 | 0.278 | 0.310 at ss_hot | extracted core |
+| Phase step at each junction, 2 GHz (own row, stretch) | at most 5 deg | 5.86 deg | 6.69 deg at ss_hot | extracted core |
 | Model gain less the transistors' at 2 GHz, 18 codes | at most 0.3 dB | 0.074 dB | 0.095 dB at ss_hot | model against extracted core |
 | OIP3, code 17, 2 GHz, tones 1 MHz apart | at least 6 dBm | 15.63 dBm | 13.41 dBm at ss_hot | model |
 | ACPR at 5 MHz, QPSK 3.84 Msym/s at -9 dBm (stretch, recorded) | no limit | -63.76 dBc | -59.11 dBc at ss_hot | model |
-| Model P1dB less the compression transient's (own row) | -1 to +1 dB | -0.08 dB | +0.28 dB at ss_cold | model against extracted core |
-| Model gain less the transistors' at 2 GHz, codes 9 and 17 in states 1 and 2 (own row) | at most 0.3 dB | {{model.coarse_gain_error_db@tt}} dB | {{model.coarse_gain_error_db@worst}} dB | model against extracted core |
+| Model P1dB less the compression transient's (own row) | -1 to +1 dB | -0.09 dB | +0.30 dB at ss_cold | model against extracted core |
+| Model gain less the transistors' at 2 GHz, codes 9 and 17 in states 1 and 2 (own row) | at most 0.3 dB | 0.060 dB | 0.078 dB at ss_hot | model against extracted core |
 | Decoder testbench failures | 0 | 0 | | RTL |
 | Unknown enables and tap selects through reset and release | 0 | 0 | | RTL and Yosys netlist |
 | Detailed-route violations of the decoder | 0 | 0 | | routed decoder |
-| Decoder setup slack, 5 % derate | at least 0 ns | | 2.52 ns at slow, 3.39 ns at fast | routed decoder |
-| Decoder hold slack, 5 % derate | at least 0 ns | | 1.03 ns at slow, 1.00 ns at fast | routed decoder |
+| Decoder setup slack, 5 % derate, 3.5 ns output delay | at least 0 ns | | 0.446 ns at slow, 1.058 ns at fast | routed decoder |
+| Decoder hold slack, 5 % derate | at least 0 ns | | 0.844 ns at slow, 0.937 ns at fast | routed decoder |
 
-The output impedance of the stage without the PA at 2 GHz and code 17 is 243 + j25 ohm at tt and 236 + j2 ohm at ss_hot (sparam bench of the sign-off run above, extracted core). The drawn core is 210.2 um by 111.6 um (23,459 um2) with 5,835 fF of extracted wiring capacitance over all its nets, and passes DRC and LVS with 864 devices (`signoff run signoff/gm_array.toml` in the same CI run). doc/gm_array.png shows it. The array's bench takes its gate, cascode and output bias from the bias block in the same deck, and because the bias block is not drawn, signoff holds the array_gm row on the schematic: 127.1 mS of transconductance at code 17 at tt, 110.7 mS at ss_hot and 143.9 mS at ff_cold, against at least 85 mS. With the drawn array extracted and the bias block on its schematic the same bench gave 127.4, 109.7 and 143.3 mS (gm_array_gm design runs on commit 7d4be1d).
+The output impedance of the stage without the PA at 2 GHz and code 17 is 244 + j22 ohm at tt and 236 - j2 ohm at ss_hot (sparam bench of the sign-off run above, extracted core). The drawn core is 210.2 um by 111.6 um (23,459 um2) with 5,835 fF of extracted wiring capacitance over all its nets, and passes DRC and LVS with 864 devices (`signoff run signoff/gm_array.toml` in the same CI run). doc/gm_array.png shows it. The array's bench takes its gate, cascode and output bias from the bias block in the same deck, and because the bias block is not drawn, signoff holds the array_gm row on the schematic: 127.1 mS of transconductance at code 17 at tt, 110.7 mS at ss_hot and 143.9 mS at ff_cold, against at least 85 mS. With the drawn array extracted and the bias block on its schematic the same bench gave 127.4, 109.7 and 143.3 mS (gm_array_gm design runs on commit 7d4be1d).
 
-Each block's shortest bench was also run at seven corner crossings outside CI (`make crossings`, doc/crossings.rst, runs on commit b80e5e0, core extracted in the RF benches). Every figure with a row met it, with the lowest band minimum 11.28 dB at ss_bcs_hot, except the vcas pass device's Vds margin, which is also unmet at ss_hot.
+Each block's shortest bench was also run at seven corner crossings outside CI (`make crossings`, doc/crossings.rst, runs on commit b80e5e0, core extracted in the RF benches). Those runs predate the coarse sub-range and were not made again. Every figure with a row met it, with the lowest band minimum 11.28 dB at ss_bcs_hot, except the vcas pass device's Vds margin, which is also unmet at ss_hot.
 
-The decoder registers the clamped gain and coarse words in 21 flip-flops, eighteen for the enables and three for the one-hot tap selects, and reset gives code 0 in state 2. The testbench checks all 128 words of {att, gain} in ascending, descending and fixed-seed random order, both clamps, and an asynchronous reset in the middle of a sequence. The reset test runs on the RTL and on the Yosys netlist with the kit's cell models. On the RTL, gain and clk stay unknown until after the release of rst_n. On the netlist, gain and att become known at 10 ns, inside the reset, and clk only after the release: the kit's flip-flop model turns a change of D under an unknown clock into an unknown state, which a real edge-triggered cell never does, so that run does not check an unknown word through reset. The flow starts from the same Yosys netlist that the SPICE benches simulate and adds port and fanout buffers. Each corner is timed alone on its own Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C), with the one set of parasitics that the flow extracts after routing. Every output gets 150 fF and an output delay of 3.5 ns of the 5 ns clock, which holds the enables and tap selects to the 1.5 ns after the clock edge that the architecture (jewelstep_pga architecture, section 6, Gain decoder and timing) allows. The enables settle 1.48 ns after the clock edge at the slow corner. A planted fault that clamps on the top bit of the gain word (tests/faults/clamp_on_top_bit.patch) gives 10 testbench failures.
+The decoder registers the clamped gain and coarse words in 21 flip-flops, eighteen for the enables and three for the one-hot tap selects, and reset gives code 0 in state 2. The testbench checks all 128 words of {att, gain} in ascending, descending and fixed-seed random order, both clamps, and an asynchronous reset in the middle of a sequence. The reset test runs on the RTL and on the Yosys netlist with the kit's cell models. On the RTL, gain and clk stay unknown until after the release of rst_n. On the netlist, gain and att become known at 10 ns, inside the reset, and clk only after the release: the kit's flip-flop model turns a change of D under an unknown clock into an unknown state, which a real edge-triggered cell never does, so that run does not check an unknown word through reset. The flow starts from the same Yosys netlist that the SPICE benches simulate and adds port and fanout buffers. Each corner is timed alone on its own Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C), with the one set of parasitics that the flow extracts after routing. Every output gets 150 fF and an output delay of 3.5 ns of the 5 ns clock, which holds the enables and tap selects to the 1.5 ns after the clock edge that the architecture (jewelstep_pga architecture, section 6, Gain decoder and timing) allows. The latest output, an enable, settles 1.05 ns after the clock edge at the slow corner (1.5 ns less the setup slack). A planted fault that clamps on the top bit of the gain word (tests/faults/clamp_on_top_bit.patch) gives 48 testbench failures in the sign-off run.
 
-The decoder draws 202.2 uA from vddd at tt in the whole bench, whose clock runs at 5 ns with a new word on every edge (sign-off run). It draws 100.95 uA with the clock running and a new word on every fourth edge, and 58.14 uA with one clock pulse for each word and the clock stopped in between (decoder_idd design bench on commit 761e97d, Yosys netlist on the kit's transistors driving pga_core, core extracted).
+The decoder draws 220.95 uA from vddd at tt in the whole bench, whose clock runs at 5 ns with a new gain word on every edge and a new coarse word on five of them (sign-off run). It draws 111.6 uA with the clock running and a new pair of words on every fourth edge, and 60.62 uA with one clock pulse for each pair and the clock stopped in between (decoder_idd design bench at tt on commit 6aa6af8, Yosys netlist on the kit's transistors driving pga_core, core extracted); both windows end on code 13 in state 0 with fourteen enables and tap0 high.
 
 The model's P1dB at code 17 lies within 0.3 dB of the compression transient's at every corner. A model of the array's input transfer curve alone, without the output curves, read 4.86 dBm against 1.54 dBm at ss_cold (a design deck of the model bench, core extracted, not kept). The model holds the output common mode at its operating point, so it is not meant for a circuit whose PMOS sources sit at the edge of saturation (doc/failures.rst, entry 11). `make model-records` writes a power sweep of every code and a long ACPR spectrum into doc/model_records.rst.
 
-Four items stand in signoff/pending with their reasons, and CI prints that list. vcas is 17.3 mV from its final value 1.5 ns after the jump from code 17 to code 0 at tt, and 24.7 mV at ff_cold, against 2 mV (whole bench design runs, core extracted), while the amplitude error and the output common mode stay within their rows; three buffers were tried and the cause lies in the array's drivers (doc/failures.rst, entries 5, 7 and 12). The vcas pass device keeps -62.0 mV of Vds above its saturation voltage at ss_hot, out of reach with a PMOS pass device from vdd after three attempts (entry 16). The array's cascode keeps 16.3 mV at tt and -52.4 mV at ss_hot of the 50 mV that the architecture budgets under a 0.18 V output swing (bias_op, schematic), while the P1dB row holds at every corner. The array_gm row of the gm_array configuration is held on the schematic until the bias block is drawn.
+Seven items stand in signoff/pending with their reasons, and CI prints that list. vcas is 17.4 mV from its final value 1.5 ns after a change of the words at tt, and 24.9 mV at ff_cold, against 2 mV (whole bench of the sign-off run, core extracted), while the amplitude error and the output common mode stay within their rows; three buffers were tried and the cause lies in the array's drivers (doc/failures.rst, entries 5, 7 and 12). The vcas pass device keeps -62.0 mV of Vds above its saturation voltage at ss_hot, out of reach with a PMOS pass device from vdd after three attempts (entry 16). The array's cascode keeps 16.3 mV at tt and -52.4 mV at ss_hot of the 50 mV that the architecture budgets under a 0.18 V output swing (bias_op, schematic), while the P1dB row holds at every corner. The array_gm row of the gm_array configuration is held on the schematic until the bias block is drawn. Three budgets of the coarse sub-range (jewelstep_pga architecture, section 11) are open: peak gain in state 0 is 10.38 dB at ss_hot against the 10.5 dB budget, though above the 10 dB row; the through loss of the state-0 path is not measured, because no bench holds the input network without its switches; and the phase step at a junction is 5.06 to 6.69 deg against 5 deg, printed by its stretch row.
 
 ## 3 Use
 
