@@ -254,28 +254,29 @@ spectrum.
 ------------------------
 
 The decoder draws its supply current from vddd only when its clock or its
-words move, since its flip-flops and their output buffers are static CMOS. The table below gives the vddd current at tt for three ways of driving
+words move, since its flip-flops and their output buffers are static CMOS. The table
+below gives the vddd current at tt for three ways of driving
 it, each averaged over its window.
 
 ==========================================  ==========  ========================
-Clock and gain word                         vddd        Run
+Clock and words                             vddd        Run
 ==========================================  ==========  ========================
-Clock running at 5 ns, a new word on every  202.2 uA    whole bench of the
+Clock running at 5 ns, a new word on every  220.95 uA   whole bench of the
 edge (the whole bench's sequence)                       sign-off run, 33 ns
-Clock running at 5 ns, a new word on every  100.95 uA   decoder_idd design
+Clock running at 5 ns, a new word on every  111.6 uA    decoder_idd design
 fourth edge                                             bench, 120 ns
-One clock pulse for each new word, clock    58.14 uA    decoder_idd design
+One clock pulse for each new word, clock    60.62 uA    decoder_idd design
 held low in between, a word every 20 ns                 bench, 120 ns
 ==========================================  ==========  ========================
 
 The whole bench is that of the sign-off run named in section 5 (pga with the
 decoder's Yosys netlist on the kit's cell models and the extracted core). The
 decoder_idd bench (benches/decoder_idd.sp, `signoff sim signoff/pga.toml
-decoder_idd --corner tt` on commit 761e97d) drives pga_core with the same
-netlist and the core extracted, with the words 4, 17, 0, 31, 9 and 13 in each
-window. With the clock stopped the remaining current is that of one clock pulse,
+decoder_idd --corner tt` on commit 6aa6af8) drives pga_core with the same
+netlist and the core extracted, with the gain words 4, 17, 0, 31, 9 and 13 and
+the coarse words 0, 1, 0, 2, 3 and 0 in each window. With the clock stopped the remaining current is that of one clock pulse,
 the word's edges and the enables' loads at each change, so stopping the clock
-between gain changes saves about 43 uA at tt against a clock that runs on with
+between gain changes saves about 51 uA at tt against a clock that runs on with
 a new word every fourth edge.
 
 9 Views
