@@ -483,3 +483,16 @@ Fix: the same fault is caught on the peak_gain row, which runs the sparam
 bench alone at each corner. The model keeps its rows on the product
 (model_gain, coarse_model_gain, oip3 and model_p1db_gap), but no planted
 fault is aimed at the model any longer.
+
+26 Whole bench timed out at ss_cold
+-----------------------------------
+
+The CI runs of commit 493f12d with and without ../shared beside, run side by
+side on one 8-core machine, both ended SIGNOFF FAIL: the whole bench at
+ss_cold had not finished after its 20 minutes, so the function and
+vocm_settling rows had no value there. Run alone, the same bench took about
+14.7 minutes at ss_cold and 7 to 9 minutes at the other corners (CI run of
+492ddb2), and the tap switches' edges lengthen its transient at ss_cold. The
+cause of the slow ss_cold run was not found.
+
+Fix: the whole bench is given 30 minutes, the most that signoff allows a run.
