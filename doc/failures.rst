@@ -492,7 +492,6 @@ side on one 8-core machine, both ended SIGNOFF FAIL: the whole bench at
 ss_cold had not finished after its 20 minutes, so the function and
 vocm_settling rows had no value there. Run alone, the same bench took about
 14.7 minutes at ss_cold and 7 to 9 minutes at the other corners (CI run of
-492ddb2), and the tap switches' edges lengthen its transient at ss_cold. The
-cause of the slow ss_cold run was not found.
+492ddb2). Why the ss_cold run takes twice as long was not looked into.
 
 Fix: the whole bench is given 30 minutes, the most that signoff allows a run.
