@@ -94,6 +94,7 @@ end
 * whole circuit
 alterparam mode = 1
 reset
+save inp inn outp outn vsupply#branch vlogic#branch xdut.xcore.vcas xdut.tap0 xdut.tap1 xdut.tap2
 tran 2p 33n 0 5p
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
@@ -101,7 +102,10 @@ let ivdd = -i(vsupply)
 let ivddd = -i(vlogic)
 let vcas = v(xdut.xcore.vcas)
 let vocm = (v(outp) + v(outn)) / 2
-wrdata whole_tran.txt vin vout ivdd ivddd vcas vocm
+let tap0 = v(xdut.tap0)
+let tap1 = v(xdut.tap1)
+let tap2 = v(xdut.tap2)
+wrdata whole_tran.txt vin vout ivdd ivddd vcas vocm tap0 tap1 tap2
 echo "tone 2e+09"
 echo "edge 0 3e-09"
 echo "edge 1 8e-09"

@@ -152,33 +152,29 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def run():
+def run(part):
     settings = environment()
+    if part == "model":
+        return model_figures(settings)
 
     # The transistor compression needs nothing of the rest, so it runs beside
-    # them: two ngspice runs of one thread each.
+    # the blocks: two ngspice runs of one thread each.
     compression = start(COMPRESSION, Path(settings["SIGNOFF_DIR"]) / "compression",
                         settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
     try:
-        return characterise(settings, compression)
+        return compression_gap(settings, compression)
     finally:
         if compression.process.poll() is None:
             compression.process.kill()
             compression.process.wait()
 
 
-def characterise(settings, compression):
+def characterise(settings, bias):
+    """The model from the block decks at the operating point bias."""
     directory = Path(settings["SIGNOFF_DIR"])
     header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
     supply = decoder_supply()
 
-    # transistor reference and its operating point
-    reference = directory / "reference"
-    lines = simulate(DECKS / "reference.sp", reference, header, netlist)
-    check_reference(reference, supply)
-    bias = operating_point(lines, reference / "run.log")
-
-    # blocks at that operating point
     blocks = directory / "blocks"
     for name in ("array", "input", "load"):
         simulate(DECKS / f"{name}.sp", blocks / name, header, netlist, bias)
@@ -189,41 +185,82 @@ def characterise(settings, compression):
     for state in COARSE:
         check_taps(blocks / f"enables_input_tap{state}.txt", state, supply, CODES[-1])
 
-    model = read_characterisation(
+    return read_characterisation(
         blocks, finger_counts(), wiring_capacitance(Path(netlist).read_text()))
-    results = figures(model, reference_gains(reference), coarse_reference_gains(reference))
 
-    # transistor compression beside the model's. A P1dB that the transistors
-    # or the model do not reach is no figure, so the rows on it read as not
-    # measured, which fails them.
-    finish(compression)
-    try:
-        transistor = dict(compression_figures(compression.log.parent))["p1db_dbm"]
-        results.append(("p1db_transistor_dbm", transistor))
-    except MeasurementError as error:
-        transistor = None
-        print(f"model: no transistor P1dB: {error}", file=sys.stderr)
 
-    # the model's P1dB and ACPR, where its curves reach them
-    stage = stage_at_code(model)
+def model_p1db(model):
+    """The model's P1dB at code 17, or None where its curves do not reach it."""
     try:
-        model_p1db, _ = p1db(stage)
-        results.append(("p1db_dbm", model_p1db))
-        if transistor is not None:
-            results.append(("p1db_gap_db", model_p1db - transistor))
+        value, _ = p1db(stage_at_code(model))
+        return value
     except MeasurementError as error:
         print(f"model: no P1dB: {error}", file=sys.stderr)
+        return None
+
+
+def model_figures(settings):
+    directory = Path(settings["SIGNOFF_DIR"])
+    header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
+    supply = decoder_supply()
+
+    # The transistor reference gives the operating point of the blocks as
+    # well as the gains that the model is held to.
+    reference = directory / "reference"
+    lines = simulate(DECKS / "reference.sp", reference, header, netlist)
+    check_reference(reference, supply)
+    bias = operating_point(lines, reference / "run.log")
+
+    model = characterise(settings, bias)
+    results = figures(model, reference_gains(reference), coarse_reference_gains(reference))
+    value = model_p1db(model)
+    if value is not None:
+        results.append(("p1db_dbm", value))
     try:
-        results.append(("acpr_dbc", acpr_dbc(stage)))
+        results.append(("acpr_dbc", acpr_dbc(stage_at_code(model))))
     except MeasurementError as error:
         print(f"model: no ACPR: {error}", file=sys.stderr)
     results += [(f"op_{name}_v", value) for name, value in bias.items()]
     return results
 
 
-def main():
+def compression_gap(settings, compression):
+    directory = Path(settings["SIGNOFF_DIR"])
+    header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
+
+    operating = directory / "operating"
+    lines = simulate(DECKS / "operating.sp", operating, header, netlist)
+    check_taps(operating / "enables_code17.txt", 0, decoder_supply(), CODES[-1])
+    model = characterise(settings, operating_point(lines, operating / "run.log"))
+
+    # A P1dB that the transistors or the model do not reach is no figure, so
+    # the row on it reads as not measured, which fails it.
+    results = []
+    value = model_p1db(model)
+    if value is not None:
+        results.append(("p1db_dbm", value))
+    finish(compression)
     try:
-        results = run()
+        transistor = dict(compression_figures(compression.log.parent))["p1db_dbm"]
+        results.append(("p1db_transistor_dbm", transistor))
+        if value is not None:
+            results.append(("p1db_gap_db", value - transistor))
+    except MeasurementError as error:
+        print(f"model: no transistor P1dB: {error}", file=sys.stderr)
+    return results
+
+
+PARTS = ("model", "compression")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    part = argv[0] if argv else "model"
+    if len(argv) > 1 or part not in PARTS:
+        print(f"usage: python3 -m pga.model_bench [{'|'.join(PARTS)}]", file=sys.stderr)
+        return 2
+    try:
+        results = run(part)
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -11,6 +11,7 @@ import numpy as np
 
 from pga import MeasurementError
 from pga.enables import HIGHEST_CODE, check_enables, decoder_supply
+from pga.envelope import change_figures, read_change
 from pga.loop import tian_loop_gain, unity_gain
 from pga.ngspice_data import log_coarse, log_edges, log_tone, log_windows, read_log, read_wrdata
 from pga.rf import (adjacent_steps, band_values, complex_at, dbm_from_amplitude,
@@ -124,6 +125,28 @@ def sparam_figures(directory):
     return figures + coarse_figures(directory, gains, phases)
 
 
+def junction_steps(levels):
+    """Code 17 of state n up to code 9 of state n - 1, for each n, from a level -> value map."""
+    return [levels[state - 1, JUNCTION_CODE] - levels[state, HIGHEST_CODE]
+            for state in COARSE_STATES[1:]]
+
+
+def junction_figures(directory):
+    """Junction steps at 2 GHz from the four levels that join the states."""
+    levels = [(state - 1, JUNCTION_CODE) for state in COARSE_STATES[1:]]
+    levels += [(state, HIGHEST_CODE) for state in COARSE_STATES[1:]]
+    check_enables(directory, decoder_supply(), required_codes=[JUNCTION_CODE],
+                  required_coarse=[level for level in levels if level[0] > 0])
+    gains = {}
+    for state, code in levels:
+        freq, s = two_port(directory, code, state)
+        gains[state, code], _ = complex_at(freq, s[:, 1, 0], CENTRE_HZ, f"state {state} code {code:02d}")
+    junctions = junction_steps(gains)
+    figures = [("junction_step_min_db", min(junctions)), ("junction_step_max_db", max(junctions))]
+    figures += [(f"junction_state{state}_db", step) for state, step in zip(COARSE_STATES[1:], junctions)]
+    return figures
+
+
 def coarse_figures(directory, gains, phases):
     """Codes 9 and 17 in the lower coarse states against the same codes in state 0."""
     level_gain = {(0, code): gains[code] for code in CODES}
@@ -147,15 +170,23 @@ def coarse_figures(directory, gains, phases):
             taps.append((f"tap_state{state}_code{code:02d}_db", tap))
             errors.append(abs(tap + COARSE_STEP_DB * state))
 
-    # code 17 of state n up to code 9 of state n - 1
-    junctions, junction_phases = [], []
+    # a tap's error against the one above it, and the span of each state
+    tap_error = {0: {code: 0.0 for code in COARSE_CODES}}
     for state in COARSE_STATES[1:]:
-        low, high = (state, HIGHEST_CODE), (state - 1, JUNCTION_CODE)
-        junctions.append(level_gain[high] - level_gain[low])
-        junction_phases.append(abs(wrap_degrees(level_phase[high] - level_phase[low])))
+        tap_error[state] = {code: level_gain[state, code] - level_gain[0, code] + COARSE_STEP_DB * state
+                            for code in COARSE_CODES}
+    differences = [abs(tap_error[state][code] - tap_error[state - 1][code])
+                   for state in COARSE_STATES[1:] for code in COARSE_CODES]
+    spans = [level_gain[state, HIGHEST_CODE] - level_gain[state, JUNCTION_CODE] for state in COARSE_STATES]
+
+    junctions = junction_steps(level_gain)
+    junction_phases = [abs(wrap_degrees(phase)) for phase in junction_steps(level_phase)]
 
     figures = [
         ("coarse_tap_error_db",          max(errors)),
+        ("tap_difference_max_db",        max(differences)),
+        ("span_min_db",                  min(spans)),
+        ("span_max_db",                  max(spans)),
         ("junction_step_min_db",         min(junctions)),
         ("junction_step_max_db",         max(junctions)),
         ("coarse_s11_max_db",            max(s11_peaks)),
@@ -238,9 +269,11 @@ def whole_figures(directory):
         prefix = f"state{state}_" if state else ""
         reference[state, code] = reference_gain_db(directory / f"whole_ref_{prefix}code{code:02d}.txt", tone)
 
-    columns = ("vin", "vout", "ivdd", "ivddd", "vcas", "vocm")
+    columns = ("vin", "vout", "ivdd", "ivddd", "vcas", "vocm", "tap0", "tap1", "tap2")
     data = read_transient(directory / "whole_tran.txt", columns)
     time = data["time"]
+    check_taps_settled(data, windows, edges, words, decoder_supply(), log_path)
+    changes = read_changes(data, tone, windows, edges)
 
     errors, settling = [], []
     for window in windows:
@@ -265,7 +298,63 @@ def whole_figures(directory):
         figures += [(f"amp_error_w{index}_db", error),
                     (f"vcas_settle_w{index}_mv", vcas),
                     (f"vocm_settle_w{index}_mv", vocm)]
+
+    # The envelope rows read the coarse changes; the fine ones are printed.
+    # Reset leaves state 2 before the first edge.
+    previous, coarse = COARSE_STATES[-1], {}
+    for window in windows:
+        state = window["level"][0]
+        if state != previous:
+            coarse[window["index"]] = changes[window["index"]]
+        previous = state
+    if not coarse:
+        raise MeasurementError(f"{log_path}: no coarse change among the windows")
+    figures += [(f"coarse_{name}", value) for name, value in change_figures(coarse)[:4]]
+    figures += change_figures(changes, prefix="w")[4:]
     return figures
+
+
+# ------------------------------------------------------------------------------
+# changes
+# ------------------------------------------------------------------------------
+
+def read_changes(data, tone, windows, edges):
+    """Envelope figures of every window's change, as index -> Change."""
+    return {window["index"]: read_change(data["time"], data["vin"], data["vout"], tone,
+                                         edges[window["index"]], window["stop"])
+            for window in windows}
+
+
+def changes_figures(directory):
+    log_path = directory / "run.log"
+    lines = read_log(log_path)
+    tone = log_tone(lines, log_path)
+    windows = log_windows(lines, with_code=True, path=log_path)
+    edges = log_edges(lines, log_path)
+    words = log_coarse(lines, log_path)
+    missing = [window["index"] for window in windows
+               if window["index"] not in edges or window["index"] not in words]
+    if missing:
+        raise MeasurementError(f"{log_path}: no 'edge' or 'coarse' line for window(s) {missing}")
+
+    columns = ("vin", "vout", "tap0", "tap1", "tap2")
+    data = read_transient(directory / "changes_tran.txt", columns)
+    check_taps_settled(data, windows, edges, words, decoder_supply(), log_path)
+    return change_figures(read_changes(data, tone, windows, edges))
+
+
+def check_taps_settled(data, windows, edges, words, supply, path):
+    """Each window's tap selects one-hot on its coarse word, 2 ns after its edge."""
+    for window in windows:
+        state = min(words[window["index"]], COARSE_STATES[-1])
+        instant = edges[window["index"]] + 2e-9
+        for tap in COARSE_STATES:
+            value = sample_at(data["time"], data[f"tap{tap}"], instant)
+            level = supply if tap == state else 0.0
+            if abs(value - level) > 0.1 * supply:
+                raise MeasurementError(
+                    f"{path}: tap{tap} = {value:.4g} V 2 ns after edge {window['index']}, "
+                    f"not within 10 % of {level:.4g} V")
 
 
 # ------------------------------------------------------------------------------
@@ -405,11 +494,13 @@ BENCHES = {
     "sparam":      sparam_figures,
     "compression": compression_figures,
     "whole":       whole_figures,
+    "changes":     changes_figures,
     "cmfb_loop":   cmfb_loop_figures,
     "noise":       noise_figures,
     "vcas_loop":   vcas_loop_figures,
     "enables":     enables_figures,
     "ladder":      ladder_figures,
+    "junction":    junction_figures,
 }
 
 

@@ -17,6 +17,7 @@ from pga.model import (BOLTZMANN, CODES, LEVELS, ModelError, OddSurface, Stage, 
                        nominal_level_db, oip3_dbm, p1db, read_characterisation, s21,
                        step_errors_db, wiring_capacitance)
 from pga.model_bench import check_taps
+from pga.model_bench import main as model_bench_main
 
 KNOWN   = Path(__file__).resolve().parent / "cases" / "model" / "known"
 FINGERS = [10] * 18
@@ -305,3 +306,8 @@ def test_tap_grids_must_agree(tmp_path):
 def test_finger_counts_must_cover_every_cell():
     with pytest.raises(ModelError, match="finger"):
         read_characterisation(KNOWN, [10] * 17, 0.0)
+
+
+def test_model_bench_unknown_part_is_refused():
+    assert model_bench_main(["noise"]) == 2
+    assert model_bench_main(["model", "compression"]) == 2

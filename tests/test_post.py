@@ -188,6 +188,12 @@ def test_sparam_coarse_figures(tmp_path):
     # 178.6 deg against 180.3 deg, and 180.6 deg against 182.8 deg
     assert figures["junction_phase_step_max_deg"] == pytest.approx(2.2, abs=1e-4)
 
+    # spans from code 9 to 17 of 12.0, 11.7 and 12.4 dB in states 0 to 2;
+    # tap errors +0.10 and -0.20 dB in state 1, -0.25 and +0.15 dB in state 2
+    assert figures["span_min_db"] == pytest.approx(11.7, abs=1e-4)
+    assert figures["span_max_db"] == pytest.approx(12.4, abs=1e-4)
+    assert figures["tap_difference_max_db"] == pytest.approx(0.35, abs=1e-4)
+
     # state 2 code 17 has the highest S11, at the band's top
     assert figures["coarse_s11_max_db"] == pytest.approx(-17.3 + 8.0 * math.log10(1.2), abs=1e-4)
     assert figures["s11_max_db"] == pytest.approx(-18.3 + 8.0 * math.log10(1.2), abs=1e-4)
@@ -238,6 +244,62 @@ def test_sparam_half_rail_enable_fails(tmp_path):
     levels.update(en2=[0.55], tap0=[1.2], tap1=[0.0], tap2=[0.0])
     write_wrdata(tmp_path / "enables_code03.txt", "vdd", [1.2], levels)
     assert_fails(*post("sparam", tmp_path), "en2 = 0.55 V is not within 10 %")
+
+
+# ------------------------------------------------------------------------------
+# junction
+# ------------------------------------------------------------------------------
+# The four levels either side of the junctions, from the synthetic two-ports
+# above: code 17 of state 1 (-2.20 dB) up to code 9 of state 0 (-0.50 dB), and
+# code 17 of state 2 (-15.35 dB) up to code 9 of state 1 (-13.90 dB).
+
+JUNCTION_LEVELS = [(0, 9), (1, 9), (1, 17), (2, 17)]
+
+
+def write_junction(directory, swap=False):
+    for state, code in JUNCTION_LEVELS:
+        write_enables(directory, [code], state=state)
+        write_two_port(directory, f"state{state}_code{code:02d}" if state else f"code{code:02d}",
+                       synthetic_s(code, state=state))
+    if swap:
+        for port in (1, 2):
+            swap_files(directory / f"sp_code09_port{port}.txt", directory / f"sp_state1_code09_port{port}.txt")
+
+
+def test_junction_figures(tmp_path):
+    write_junction(tmp_path)
+    result, figures = post("junction", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["junction_step_min_db"] == pytest.approx(1.45, abs=1e-4)
+    assert figures["junction_step_max_db"] == pytest.approx(1.70, abs=1e-4)
+    assert figures["junction_state1_db"] == pytest.approx(1.70, abs=1e-4)
+    assert figures["junction_state2_db"] == pytest.approx(1.45, abs=1e-4)
+
+
+def test_junction_levels_in_the_other_order(tmp_path):
+    # state 0 and state 1 code 9 written into each other's files
+    write_junction(tmp_path, swap=True)
+    result, figures = post("junction", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["junction_state1_db"] == pytest.approx(-13.90 + 2.20, abs=1e-4)
+    assert figures["junction_state2_db"] == pytest.approx(-0.50 + 15.35, abs=1e-4)
+    assert figures["junction_step_min_db"] == pytest.approx(-11.70, abs=1e-4)
+    assert figures["junction_step_max_db"] == pytest.approx(14.85, abs=1e-4)
+
+
+def test_junction_missing_level_fails(tmp_path):
+    write_junction(tmp_path)
+    (tmp_path / "sp_state2_code17_port2.txt").unlink()
+    assert_fails(*post("junction", tmp_path), "sp_state2_code17_port2.txt: file is missing")
+
+
+def test_junction_garbled_sweep_fails(tmp_path):
+    write_junction(tmp_path)
+    path = tmp_path / "sp_state1_code09_port1.txt"
+    lines = path.read_text().splitlines()
+    lines[4] = lines[4].replace("e", "q", 1)
+    path.write_text("\n".join(lines))
+    assert_fails(*post("junction", tmp_path), "sp_state1_code09_port1.txt: line 5 column 1")
 
 
 # ------------------------------------------------------------------------------
@@ -321,7 +383,8 @@ def write_reference(directory, state, code, offset_db=0.0):
                  {"vin": vin, "vout": vin * gain})
 
 
-def write_whole(directory, vocm_mv=(-30.0,) * 6, vcas_mv=(4.0,) * 6):
+def write_whole(directory, vocm_mv=(-30.0,) * 6, vcas_mv=(4.0,) * 6, bumps_db=(0.0,) * 6):
+    """bumps_db[i] lifts the output for 0.5 ns from 0.5 ns after edge i."""
     for state, code in sorted(set(WHOLE_LEVELS)):
         write_enables(directory, [code], state=state)
         write_reference(directory, state, code)
@@ -330,15 +393,20 @@ def write_whole(directory, vocm_mv=(-30.0,) * 6, vcas_mv=(4.0,) * 6):
     time = uneven_time(stop)
     delayed = np.clip(((time - 1.2e-9) // 5e-9).astype(int), 0, len(WHOLE_CODES) - 1)
     gain_db = np.array([reference_db(*level) + error for level, error in zip(WHOLE_LEVELS, ERROR_DB)])
+    since = time - 1e-9 - 5e-9 * delayed
+    bump = np.where((since >= 0.5e-9) & (since < 1e-9), np.asarray(bumps_db)[delayed], 0.0)
     vin = 0.03 * np.sin(2 * math.pi * TONE * time)
-    vout = 10 ** (gain_db[delayed] / 20) * 0.03 * np.sin(2 * math.pi * TONE * time + 1.0)
+    vout = 10 ** ((gain_db[delayed] + bump) / 20) * 0.03 * np.sin(2 * math.pi * TONE * time + 1.0)
     relax = np.exp(-(time - 1.2e-9 - 5e-9 * delayed) / 1e-9)
+    states = np.array([min(word, 2) for word in WHOLE_COARSE])[delayed]
+    states[time < 1.2e-9] = 2
     write_wrdata(directory / "whole_tran.txt", "time", time, {
         "vin": vin, "vout": vout,
         "ivdd": 0.020 + 0.002 * np.sin(2 * math.pi * TONE * time),
         "ivddd": 0.002 * time / stop,
         "vcas": 0.62 + 1e-3 * np.asarray(vcas_mv)[delayed] * relax,
         "vocm": 0.55 + 1e-3 * np.asarray(vocm_mv)[delayed] * relax,
+        **{f"tap{tap}": np.where(states == tap, 1.2, 0.0) for tap in range(3)},
     })
 
     log = ["tone 2e+09"]
@@ -380,6 +448,40 @@ def test_whole_settling_takes_the_largest_departure(tmp_path, worst):
     assert figures["vocm_settle_max_mv"] == pytest.approx(70.0 * settle, abs=1e-3)
     assert figures["vcas_settle_max_mv"] == pytest.approx(9.0 * settle, abs=1e-3)
     assert figures[f"vocm_settle_w{worst}_mv"] == pytest.approx(-70.0 * settle, abs=1e-3)
+
+
+@pytest.mark.parametrize("coarse_bump", [1, 5])
+def test_whole_envelope_rows_read_coarse_changes(tmp_path, coarse_bump):
+    # A 3 dB bump after a coarse change that raises the gain reaches the
+    # coarse rows. The data's own steps blur the bump's 0.5 ns by a few
+    # picoseconds, hence the 0.2 dB tolerance. A 10 dB hole
+    # after window 4's change, which only moves the word from 2 to its clamp
+    # 3, is printed for its window alone.
+    bumps = [0.0] * 6
+    bumps[coarse_bump], bumps[4] = 3.0, -10.0
+    write_whole(tmp_path, bumps_db=bumps)
+    result, figures = post("whole", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["coarse_overshoot_max_db"] == pytest.approx(3.0, abs=0.2)
+    assert figures[f"w{coarse_bump}_overshoot_db"] == pytest.approx(3.0, abs=0.2)
+    assert figures["w4_dip_db"] == pytest.approx(10.0, abs=0.2)
+    assert figures["coarse_dip_max_db"] < 0.05
+    assert figures["coarse_settle_max_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["coarse_pin_departure_max_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_whole_tap_select_not_settled_fails(tmp_path):
+    write_whole(tmp_path)
+    path = tmp_path / "whole_tran.txt"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    column = names.index("tap1")
+    for row in rows:
+        if 12.5e-9 <= float(row[0]) <= 14.5e-9:
+            row[column] = "6.0e-01"
+    path.write_text("\n".join([lines[0]] + [" " + " ".join(row) for row in rows]) + "\n")
+    assert_fails(*post("whole", tmp_path), "tap1 = 0.6 V 2 ns after edge 2")
 
 
 def test_whole_missing_reference_fails(tmp_path):
@@ -449,6 +551,88 @@ def test_whole_nan_current_fails(tmp_path):
     lines[100] = " " + " ".join(fields)
     path.write_text("\n".join(lines))
     assert_fails(*post("whole", tmp_path), "line 101 column 4 (ivdd) is nan")
+
+
+# ------------------------------------------------------------------------------
+# changes
+# ------------------------------------------------------------------------------
+# Edges at 1, 4, 9 and 14 ns load state 1 code 17, state 0 code 9, state 1
+# code 17 and state 0 code 0 from reset's state 2 code 0. Each level holds
+# from 0.2 ns after its edge; overshoot_db[i] lifts the output for 0.5 ns from
+# 0.3 ns after edge i, and pin_db[i] lowers the pin for the same time.
+
+CHANGE_EDGES = [1e-9, 4e-9, 9e-9, 14e-9]
+CHANGE_WORDS = [(1, 17), (0, 9), (1, 17), (0, 0)]
+
+
+def write_changes(directory, overshoot_db=(0.0,) * 4, pin_db=(0.0,) * 4):
+    stop = 19e-9
+    time = uneven_time(stop)
+    levels = [reference_db(2, 0)] + [reference_db(*word) for word in CHANGE_WORDS]
+    index = np.searchsorted(np.array(CHANGE_EDGES) + 0.2e-9, time, side="right")
+    since = time - np.array([0.0] + CHANGE_EDGES)[index]
+    pulse = (index > 0) & (since >= 0.5e-9) & (since < 1e-9)
+    lift = np.where(pulse, np.array([0.0, *overshoot_db])[index], 0.0)
+    drop = np.where(pulse, np.array([0.0, *pin_db])[index], 0.0)
+    states = np.array([2] + [state for state, _ in CHANGE_WORDS])[index]
+    vin = 10 ** (-drop / 20) * 0.03 * np.sin(2 * math.pi * TONE * time)
+    vout = 10 ** ((np.array(levels)[index] + lift) / 20) * 0.03 * np.sin(2 * math.pi * TONE * time + 0.5)
+    write_wrdata(directory / "changes_tran.txt", "time", time, {
+        "vin": vin, "vout": vout,
+        **{f"tap{tap}": np.where(states == tap, 1.2, 0.0) for tap in range(3)},
+    })
+    stops = CHANGE_EDGES[1:] + [stop]
+    log = ["tone 2e+09"]
+    for number, (edge, end, (state, code)) in enumerate(zip(CHANGE_EDGES, stops, CHANGE_WORDS)):
+        log += [f"edge {number} {edge:g}", f"window {number} {code} {edge:g} {end:g}",
+                f"coarse {number} {state}"]
+    (directory / "run.log").write_text("\n".join(log) + "\n")
+
+
+def test_changes_clean(tmp_path):
+    write_changes(tmp_path)
+    result, figures = post("changes", tmp_path)
+    assert result.returncode == 0, result.stderr
+    for name in ("overshoot_max_db", "pin_departure_max_db", "settle_max_db", "dip_max_db"):
+        assert figures[name] == pytest.approx(0.0, abs=0.02)
+
+
+@pytest.mark.parametrize("worst", [0, 1])
+def test_changes_take_the_worst_change(tmp_path, worst):
+    # overshoot of 4 dB and pin drop of 2 dB on one change that raises the
+    # gain, smaller elsewhere
+    overshoot, pin = [0.5, 1.0, 0.8, 0.5], [0.3, 0.4, 0.2, 0.1]
+    overshoot[worst], pin[worst] = 4.0, 2.0
+    write_changes(tmp_path, overshoot, pin)
+    result, figures = post("changes", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["overshoot_max_db"] == pytest.approx(4.0, abs=0.2)
+    assert figures["pin_departure_max_db"] == pytest.approx(2.0, abs=0.2)
+    assert figures[f"change{worst}_overshoot_db"] == pytest.approx(4.0, abs=0.2)
+
+
+def test_changes_garbled_transient_fails(tmp_path):
+    write_changes(tmp_path)
+    path = tmp_path / "changes_tran.txt"
+    lines = path.read_text().splitlines()
+    lines[200] = lines[200].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines))
+    assert_fails(*post("changes", tmp_path), "line 201 column 1 (time): cannot parse")
+
+
+def test_changes_missing_coarse_fails(tmp_path):
+    write_changes(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("coarse 2 ", "coarse_ 2 "))
+    assert_fails(*post("changes", tmp_path), "no 'edge' or 'coarse' line for window(s) [2]")
+
+
+def test_changes_wrong_tap_fails(tmp_path):
+    # The log says state 0 after edge 1 while the taps stay on state 1.
+    write_changes(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("coarse 1 0", "coarse 1 1"))
+    assert_fails(*post("changes", tmp_path), "2 ns after edge 1")
 
 
 # ------------------------------------------------------------------------------
