@@ -17,7 +17,7 @@ LOGIC_FLAGS  := -g2012
 logic-bench: $(LOGIC_BUILD)/bench.vvp
 	$(VVP) -n $<
 
-$(LOGIC_BUILD)/bench.vvp: rtl/gain_decoder.sv tb/gain_decoder_tb.sv
+$(LOGIC_BUILD)/bench.vvp: rtl/gain_decoder.sv tb/kit_cell_models.sv tb/gain_decoder_tb.sv
 	mkdir -p $(@D)
 	$(IVERILOG) $(LOGIC_FLAGS) -Wall -Wno-timescale -o $@ $^
 
@@ -38,7 +38,7 @@ logic-reset: $(LOGIC_BUILD)/reset_rtl.vvp $(LOGIC_BUILD)/reset_gates.vvp
 	@echo "view gates"
 	$(VVP) -n $(LOGIC_BUILD)/reset_gates.vvp
 
-$(LOGIC_BUILD)/reset_rtl.vvp: rtl/gain_decoder.sv tb/gain_decoder_reset_tb.sv
+$(LOGIC_BUILD)/reset_rtl.vvp: rtl/gain_decoder.sv tb/kit_cell_models.sv tb/gain_decoder_reset_tb.sv
 	mkdir -p $(@D)
 	$(IVERILOG) $(LOGIC_FLAGS) -Wall -Wno-timescale -o $@ $^
 

@@ -58,6 +58,9 @@ opt_clean -purge
 # ------------------------------------------------------------------------------
 
 select -assert-count 21 t:sg13g2_dfrbp_1
+select -assert-count 21 t:sg13g2_dlygate4sd1_1
+select -assert-count 21 t:sg13g2_and2_2
+select -assert-count 21 t:sg13g2_buf_8
 select -assert-none t:\$*
 check -assert
 stat -liberty $liberty

@@ -12,6 +12,10 @@ module gain_decoder_tb;
   localparam int  RANDOM_WORDS = 256;
   localparam int  REPORT_LIMIT = 20;
 
+  // Inside and well past the delay cell's time after an edge
+  localparam real EARLY_NS  = 0.05;
+  localparam real SETTLE_NS = 0.5;
+
   logic        clk = 1'b0;
   logic        rst_n;
   logic [4:0]  gain;
@@ -139,7 +143,7 @@ module gain_decoder_tb;
     @(posedge clk);
     #1.3;
     rst_n = 1'b0;
-    #0.1;
+    #(SETTLE_NS);
     checks++;
     if (en !== RESET_ENABLES || tap !== RESET_TAPS) begin
       failures++;
@@ -152,6 +156,80 @@ module gain_decoder_tb;
     #1.2;
     rst_n = 1'b1;
   endtask
+
+  // ----------------------------------------------------------------------------
+  // Order of one change
+  // ----------------------------------------------------------------------------
+  // Shortly after the edge every output that turns off has left and every
+  // output that turns on still waits for its delay cell. The outputs then
+  // read the AND of the old and the new word: the lowering part holds its new
+  // value, the raising part its old one, and no tap is on.
+
+  int order_checks = 0;
+
+  function automatic int fine_of(input logic [4:0] word);
+    return (word > 5'd17) ? 17 : int'(word);
+  endfunction
+
+  function automatic int coarse_of(input logic [1:0] word);
+    return (word > 2'd2) ? 2 : int'(word);
+  endfunction
+
+  function automatic int pick(input int low, input int high);
+    return low + int'($unsigned($random(seed)) % (high - low + 1));
+  endfunction
+
+  task automatic check_order(input logic [6:0] source, input logic [6:0] target);
+    logic [17:0] old_en, new_en;
+    logic [2:0]  old_tap, new_tap;
+    string       kind;
+    old_en  = enables_for(source[4:0]);
+    new_en  = enables_for(target[4:0]);
+    old_tap = taps_for(source[6:5]);
+    new_tap = taps_for(target[6:5]);
+    kind    = (fine_of(target[4:0]) > fine_of(source[4:0])) ? "fine up, coarse down"
+                                                            : "fine down, coarse up";
+
+    apply(source);
+    apply(target);
+    @(posedge clk);
+
+    #(EARLY_NS);
+    order_checks++;
+    if (en !== (old_en & new_en) || tap !== (old_tap & new_tap)) begin
+      failures++;
+      if (failures <= REPORT_LIMIT)
+        $display("order at %0.2f ns (%s, word %0d to %0d): en %b tap %b, expected %b %b",
+                 $realtime, kind, source, target, en, tap, old_en & new_en, old_tap & new_tap);
+    end
+
+    #(SETTLE_NS - EARLY_NS);
+    order_checks++;
+    if (en !== new_en || tap !== new_tap) begin
+      failures++;
+      if (failures <= REPORT_LIMIT)
+        $display("not settled at %0.2f ns (%s, word %0d to %0d): en %b tap %b, expected %b %b",
+                 $realtime, kind, source, target, en, tap, new_en, new_tap);
+    end
+  endtask
+
+  // Each word from a word that raises the fine part and lowers the coarse
+  // part, and from one that does the opposite, where such words exist
+  task automatic order_sweep();
+    int fine, coarse;
+    for (int word = 0; word < WORDS; word++) begin
+      fine   = fine_of(5'(word % 32));
+      coarse = coarse_of(2'(word / 32));
+      if (fine > 0 && coarse > 0)
+        check_order({2'(pick(0, coarse - 1)), 5'(pick(0, fine - 1))}, 7'(word));
+      if (fine < 17 && coarse < 2)
+        check_order({2'(pick(coarse + 1, 3)), 5'(pick(fine + 1, 31))}, 7'(word));
+    end
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Sequence
+  // ----------------------------------------------------------------------------
 
   initial begin
     rst_n = 1'b0;
@@ -187,6 +265,9 @@ module gain_decoder_tb;
     apply({2'd0, 5'd9});
     apply({2'd2, 5'd0});
 
+    // Lowering part first on every mixed change
+    order_sweep();
+
     repeat (2) @(posedge clk);
     #2;
 
@@ -196,7 +277,13 @@ module gain_decoder_tb;
         $display("word att %0d gain %0d was never captured", word / 32, word % 32);
       end
 
-    $display("gain_decoder_tb: %0d checks", checks);
+    if (order_checks == 0) begin
+      failures++;
+      $display("no order was checked");
+    end
+
+    $display("gain_decoder_tb: %0d checks, %0d of them on the order", checks + order_checks,
+             order_checks);
     $display("failures = %0d", failures);
     $finish;
   end
