@@ -19,6 +19,7 @@ export VERILOG_FILES       = $(DECODER_NETLIST)
 export SYNTH_NETLIST_FILES = $(DECODER_NETLIST)
 export SDC_FILE            = $(FLOW_DESIGN)/gain_decoder.sdc
 export DECODER_SDC         = $(SDC_FILE)
+export POST_SYNTH_TCL      = $(FLOW_DESIGN)/keep_order.tcl
 
 # ------------------------------------------------------------------------------
 # Corners

@@ -6,7 +6,8 @@ FLOW_BUILD   := build/flow
 FLOW_CONFIG  := flow/config.mk
 FLOW_RESULTS := $(FLOW_BUILD)/results/ihp-sg13g2/gain_decoder/base
 FLOW_INPUTS  := $(FLOW_CONFIG) flow/gain_decoder.sdc flow/make_tracks.tcl \
-                flow/fastroute.tcl flow/post_cts.tcl flow/pre_route.tcl
+                flow/fastroute.tcl flow/post_cts.tcl flow/pre_route.tcl \
+                flow/keep_order.tcl
 FLOW_JOBS    ?= 2
 
 .PHONY: routed logic-flow
@@ -33,6 +34,7 @@ $(FLOW_RESULTS)/6_final.odb: $(DECODER_BUILD)/gain_decoder.v $(FLOW_INPUTS)
 		$(abspath $(FLOW_RESULTS))/6_final.v > $(FLOW_BUILD)/flow.log 2>&1 \
 		|| { tail -n 40 $(FLOW_BUILD)/flow.log >&2; echo "flow: failed, see $(FLOW_BUILD)/flow.log" >&2; exit 1; }
 	test -s $@
+	DECODER_ODB=$@ openroad -no_init -no_splash -exit flow/order_cells.tcl
 
 # ------------------------------------------------------------------------------
 # Violations and slack
@@ -45,8 +47,9 @@ FLOW_REPORT   = DECODER_ODB=$(FLOW_RESULTS)/6_final.odb \
                 DECODER_SDC=flow/gain_decoder.sdc \
                 openroad -no_init -no_splash -exit
 
-logic-flow: routed flow/violations.tcl flow/slack.tcl
+logic-flow: routed flow/violations.tcl flow/slack.tcl flow/order_cells.tcl
 	@$(FLOW_REPORT) flow/violations.tcl
+	@$(FLOW_REPORT) flow/order_cells.tcl
 	@DECODER_CORNER=slow DECODER_LIBERTY=$(FLOW_LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib \
 		$(FLOW_REPORT) flow/slack.tcl
 	@DECODER_CORNER=fast DECODER_LIBERTY=$(FLOW_LIBERTY)/sg13g2_stdcell_fast_1p32V_m40C.lib \
