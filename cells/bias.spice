@@ -112,8 +112,8 @@ xwlp  lp   vss cparasitic c=20f
 * ------------------------------------------------------------------------------
 xpr  vgn  lp   vdd  vdd  sg13_lv_pmos w=64u   l=2u    ng=4    $ four fingers of xlp1, 72 uA
 xri  rsrc vgn  vss  vss  sg13_lv_nmos w=4u    l=0.13u ng=4    $ four input fingers of 1u
-xrc1 vgn  vcas rsrc vss  sg13_lv_nmos w=1.68u l=0.13u ng=4    $ four cascode fingers of 0.42u
-xrc2 vgn  vcas rsrc vss  sg13_lv_nmos w=1.68u l=0.13u ng=4    $ second cascode of each finger
+xrc1 vgn  vcas rsrc vss  sg13_lv_nmos w=1.68u l=0.2u  ng=4    $ four cascode fingers of the cell, 0.42u by 0.2u
+xrc2 vgn  vcas rsrc vss  sg13_lv_nmos w=1.68u l=0.2u  ng=4    $ second cascode of each finger
 xcgn vgn  vss  cap_cmim w=45u l=45u                           $ 3 pF, vgn only supplies leakage through the gate resistors
 
 * ------------------------------------------------------------------------------

@@ -6,7 +6,8 @@
 * splits the cell's driver fingers between them (drivers). One unit finger per
 * half is a 1 um input device under three 0.42 um cascodes, two of which
 * conduct in either state, so the source node, the output DC current and the
-* input capacitance do not depend on en.
+* input capacitance do not depend on en. The three cascodes of a half are
+* alike, so a disabled half still splits its current evenly.
 
 .subckt gm_cell gp gn outp outn vcas en vdd vss fingers=1 drivers=1
 
@@ -15,16 +16,20 @@ xinp sp gp vss vss sg13_lv_nmos w={1u*fingers} l=0.13u ng={fingers}   ; 18 uA a 
 xinn sn gn vss vss sg13_lv_nmos w={1u*fingers} l=0.13u ng={fingers}
 
 * always-on straight cascodes
-xonp outp gon sp vss sg13_lv_nmos w={0.42u*fingers} l=0.13u ng={fingers} ; minimum length keeps drain capacitance low
-xonn outn gon sn vss sg13_lv_nmos w={0.42u*fingers} l=0.13u ng={fingers}
+* A disabled half loads both outputs with the cascodes' output conductance,
+* which follows the bias current over the corners and so moves the span from
+* code 9 to code 17. At 0.2 um it is about 20 % lower and spreads less. A
+* longer cascode costs peak gain at ss_hot, which sets the length.
+xonp outp gon sp vss sg13_lv_nmos w={0.42u*fingers} l=0.2u ng={fingers}
+xonn outn gon sn vss sg13_lv_nmos w={0.42u*fingers} l=0.2u ng={fingers}
 
 * switched straight cascodes, on when enabled
-xswp outp gsw sp vss sg13_lv_nmos w={0.42u*fingers} l=0.13u ng={fingers}
-xswn outn gsw sn vss sg13_lv_nmos w={0.42u*fingers} l=0.13u ng={fingers}
+xswp outp gsw sp vss sg13_lv_nmos w={0.42u*fingers} l=0.2u ng={fingers}
+xswn outn gsw sn vss sg13_lv_nmos w={0.42u*fingers} l=0.2u ng={fingers}
 
 * crossed cascodes, on when disabled
-xcrp outn gcr sp vss sg13_lv_nmos w={0.42u*fingers} l=0.13u ng={fingers}
-xcrn outp gcr sn vss sg13_lv_nmos w={0.42u*fingers} l=0.13u ng={fingers}
+xcrp outn gcr sp vss sg13_lv_nmos w={0.42u*fingers} l=0.2u ng={fingers}
+xcrn outp gcr sn vss sg13_lv_nmos w={0.42u*fingers} l=0.2u ng={fingers}
 
 * enable inverter
 xenbp enb en vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=2 ; two fingers, so enb keeps pace with en into the NOR and its line

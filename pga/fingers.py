@@ -28,8 +28,12 @@ ARRAY_FINGERS = 740
 QUANTUM = 2
 
 # extra output conductance of a disabled finger, one side, at 2 GHz
-# (gm_cell bench at tt: gout_state0_us - gout_state1_us)
-DISABLED_CONDUCTANCE = 11.5e-6
+# (gm_cell bench: gout_state0_us - gout_state1_us)
+# It follows the cell current, from 7.8 uS at ss_cold to 10.6 uS at ss_hot
+# with 0.2 um cascodes. The value is the one that centres the junction steps
+# between the corners on the sparam bench with the core extracted, so the
+# span from code 9 to code 17 is not exact at any single corner.
+DISABLED_CONDUCTANCE = 9.5e-6
 
 # conductance one output sees from everything but the disabled fingers, at
 # 2 GHz (sparam bench at tt, from the excess of the step from code 16 to 17)

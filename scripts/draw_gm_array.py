@@ -224,13 +224,20 @@ def draw_half(pen, layout, parts, half):
             gate_bar(pen, device, x, y, pads)
             strip_vias(pen, [x + s for s in device.even()], Y_VSS_IN)
             odds = [x + s for s in device.odd()]
+            joint = source_joint(device)
             for sx in odds:
-                pen.box("m1", sx - 0.08, y, sx + 0.08, Y_CASCODE["gcr"] + CASCODE_MAX)
+                pen.box("m1", sx - 0.08, y, sx + 0.08, joint[1])
             strip_vias(pen, odds, Y_SOURCE)
             m2_track(pen, odds, Y_SOURCE)
             continue
 
-        # cascode: gate to its channel track, drains on a Metal2 track
+        # cascode: sources down to the joint, gate to its channel track,
+        # drains on a Metal2 track
+        if role == "gon":
+            for sx in device.odd():
+                pen.box("m1", x + sx - 0.08, joint[0], x + sx + 0.08, Y_CASCODE["gcr"] + CASCODE_MAX)
+            sources = odds + [x + s for s in device.odd()]
+            pen.box("m1", min(sources) - 0.08, joint[0], max(sources) + 0.08, joint[1])
         gate_bar(pen, device, x, y, [0.29])
         track = TRACKS[role]
         pen.box("m1", 0.16, y + PAD_Y - 0.13, track + 0.15, y + PAD_Y + 0.13)
@@ -258,8 +265,19 @@ def draw_half(pen, layout, parts, half):
             pen.centred("via3", sx, OUT_BUS["other"], VIA, VIA)
 
 
+def source_joint(device):
+    """Metal1 bar that joins the input's sources to the cascodes' between the rows.
+
+    The cascodes are longer than the input device, so their strips do not line
+    up with the input's, and each row's sources come down to this bar.
+    """
+    bottom = Y_IN + max(top for _, _, top in device.strips) + 0.2
+    return bottom, bottom + 0.3
+
+
 def half_width(parts):
-    return max(width_of(parts[f"xin{half}"]) for half in "pn")
+    return max(width_of(parts[CORE_NAMES[role] + half], pitch_of(CORE_NAMES[role] + half))
+               for role, _ in CORE for half in "pn")
 
 
 # ------------------------------------------------------------------------------
@@ -434,6 +452,12 @@ def drivers_width(layout, parts):
     return max(width, *[-x + 0.7 for x, *_ in place_nors(layout, parts)])
 
 
+def pitch_of(name):
+    """Finger pitch of a core device: the kit's contacted gate pitch."""
+    length = {device.name: device for device in read_devices_cached()}[name].length_um
+    return length + 0.38
+
+
 def width_of(part, pitch=0.51):
     return part.count * pitch + 0.3
 
@@ -500,7 +524,7 @@ def draw_dummy(pen, layout, x):
     pen.centred("via2", strap, Y_VSS_IN, VIA, VIA)
 
 
-DUMMY = 2 * 0.51 + 0.3 + 0.6 + 0.6
+DUMMY = 2 * 0.58 + 0.3 + 0.6 + 0.6
 
 
 def tie_strip(pen, left, right, band):

@@ -21,6 +21,16 @@ def test_cell_devices():
     assert {"xinp", "xinn", "xcrp", "xcrn", "xenbp", "xdonp"} <= names
 
 
+def test_cascodes_of_a_half_are_alike():
+    # A disabled half splits its current evenly only if its always-on and
+    # crossed cascodes match, and the switched one stands in for the crossed.
+    devices = {device.name: device for device in read_devices()}
+    for half in "pn":
+        sizes = {(devices[name + half].width, devices[name + half].length, devices[name + half].fingers)
+                 for name in ("xon", "xsw", "xcr")}
+        assert len(sizes) == 1
+
+
 def test_copies_share_fingers():
     assert copies(10) == [(5, 3), (5, 2)]
     assert copies(96) == [(48, 24), (48, 24)]
