@@ -33,7 +33,7 @@ xsi  pg   st   nb   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ pulls pg toward nb 
 * corners (bias_op). The loop runs beside the 1 um reference and takes only
 * vlc from it.
 xm1  dm   lg   vss  vss  sg13_lv_nmos w=9u     l=0.13u ng=9   $ nine unit fingers, 18 uA each
-xc1a lg   vlc  dm   vss  sg13_lv_nmos w=3.78u  l=0.13u ng=9   $ the cell's always-on cascode, 0.42u a finger
+xc1a lg   vlc  dm   vss  sg13_lv_nmos w=3.78u  l=0.13u ng=9   $ 0.42u a finger like the cell's cascodes, at 0.13u
 xc1b lg   vlc  dm   vss  sg13_lv_nmos w=3.78u  l=0.13u ng=9   $ the cell's switched cascode
 xm2  dr   lg   rs   vss  sg13_lv_nmos w=144u   l=0.13u ng=144 $ sixteen times xm1, about 160 mV across xlr at tt
 xc2a lp   vlc  dr   vss  sg13_lv_nmos w=60.48u l=0.13u ng=144 $ sixteen times xc1a, like xm2

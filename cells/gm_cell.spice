@@ -4,9 +4,9 @@
 * One drawn copy of a weighted cell. The array places two copies of every
 * cell point-symmetric about its centre, each with half the unit fingers, and
 * splits the cell's driver fingers between them (drivers). One unit finger per
-* half is a 1 um input device under three 0.42 um cascodes, two of which
-* conduct in either state, so the source node, the output DC current and the
-* input capacitance do not depend on en. The three cascodes of a half are
+* half is a 1 um input device under three 0.42 um cascodes 0.2 um long, two of
+* which conduct in either state, so the source node, the output DC current and
+* the input capacitance do not depend on en. The three cascodes of a half are
 * alike, so a disabled half still splits its current evenly.
 
 .subckt gm_cell gp gn outp outn vcas en vdd vss fingers=1 drivers=1
@@ -17,9 +17,10 @@ xinn sn gn vss vss sg13_lv_nmos w={1u*fingers} l=0.13u ng={fingers}
 
 * always-on straight cascodes
 * A disabled half loads both outputs with the cascodes' output conductance,
-* which follows the bias current over the corners and so moves the span from
-* code 9 to code 17. At 0.2 um it is about 20 % lower and spreads less. A
-* longer cascode costs peak gain at ss_hot, which sets the length.
+* which follows the cell current over the corners and so moves the span from
+* code 9 to code 17. At 0.2 um it is about a sixth lower at every corner, and
+* so is its spread. A longer cascode costs peak gain at ss_hot (0.25 um takes
+* it below 10 dB), which sets the length.
 xonp outp gon sp vss sg13_lv_nmos w={0.42u*fingers} l=0.2u ng={fingers}
 xonn outn gon sn vss sg13_lv_nmos w={0.42u*fingers} l=0.2u ng={fingers}
 
