@@ -36,9 +36,9 @@ xs2n t2n  a2n vss rppd w=26.3u l=2.2u b=0
 * node carries the same switch capacitance whatever the state.
 * Series devices of 250 um keep an on path near 6 ohm at ss_hot, and the
 * shunt of 80 um holds the middle of an off path near 10 ohm, which keeps the
-* pin's feedthrough into state 2 low. The series gates are fed through 6 kohm,
-* so a gate follows its channel at 2 GHz and the on resistance does not swing
-* with the signal.
+* pin's feedthrough into state 2 low. The series gates are held through 2 to
+* 5 kohm, so a gate follows its channel at 2 GHz and the on resistance does
+* not swing with the signal.
 * A change breaks the outgoing path before the incoming one makes, so the
 * ladder alone terminates the pins in the gap. Two paths on at once would
 * bridge the ladder.
@@ -88,7 +88,12 @@ xwiresn sumn vss cparasitic c=40f
 * and makes only while the other two are idle. One sense a path serves both
 * sides, because the four series gates of a path share one driver chain and
 * cross threshold together.
-xpath0 a0p sump a0n sumn tap0 idle0 idle1 idle2 vdd vss tap_switch
+* Path 0 joins the pin itself, and a make into state 0 that takes the gates
+* through threshold much faster than about 0.5 ns pulls the pin's envelope
+* down by up to 1.7 dB while the gate resonator fills from the pin. Path 0 is
+* therefore pre-charged weakly and made through 5 kohm feeds. Paths 1 and 2
+* sit behind the ladder and are charged fully by a long pulse.
+xpath0 a0p sump a0n sumn tap0 idle0 idle1 idle2 vdd vss tap_switch feed=20u charge=2u lag=0.13u
 xpath1 a1p sump a1n sumn tap1 idle1 idle0 idle2 vdd vss tap_switch
 xpath2 a2p sump a2n sumn tap2 idle2 idle0 idle1 vdd vss tap_switch
 .ends tap_paths
@@ -97,7 +102,7 @@ xpath2 a2p sump a2n sumn tap2 idle2 idle0 idle1 vdd vss tap_switch
 * tap_switch -- one T switch a side and its local drivers
 * ==============================================================================
 
-.subckt tap_switch ap sump an sumn sel idle other1 other2 vdd vss
+.subckt tap_switch ap sump an sumn sel idle other1 other2 vdd vss feed=8u charge=8u lag=0.6u
 
 * ------------------------------------------------------------------------------
 * Break
@@ -116,20 +121,21 @@ xdisap disa selbuf vdd  vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xdisbp dis  shunt  disa vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xdisan dis  selbuf vss  vss sg13_lv_nmos w=2u l=0.13u
 xdisbn dis  shunt  vss  vss sg13_lv_nmos w=2u l=0.13u
-xdis1p g1p  dis    vss  vss sg13_lv_nmos w=6u l=0.13u ng=2    ; 525 fF of gate below threshold in about 0.1 ns
-xdis2p g2p  dis    vss  vss sg13_lv_nmos w=6u l=0.13u ng=2
-xdis1n g1n  dis    vss  vss sg13_lv_nmos w=6u l=0.13u ng=2
-xdis2n g2n  dis    vss  vss sg13_lv_nmos w=6u l=0.13u ng=2
+xdis1p g1p  dis    vss  vss sg13_lv_nmos w=10u l=0.13u ng=2    ; 525 fF of gate below threshold in about 0.1 ns at tt
+xdis2p g2p  dis    vss  vss sg13_lv_nmos w=10u l=0.13u ng=2
+xdis1n g1n  dis    vss  vss sg13_lv_nmos w=10u l=0.13u ng=2
+xdis2n g2n  dis    vss  vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
 * Gate sense
 * ------------------------------------------------------------------------------
 * The sum-side gates of both sides are sensed. The tap-side gates have the
 * same feed, discharge and pull-up devices, so they cross with them.
-* idle is high while both are below 0.46 to 0.54 V, within 0.15 V of the
-* switch threshold at every corner.
-xidpa ida  g2p vdd vdd sg13_lv_pmos w=2u l=0.13u
-xidpb idle g2n ida vdd sg13_lv_pmos w=2u l=0.13u
+* idle is high while both are below 0.49 to 0.58 V, which is 0.02 to 0.19 V
+* above the switch threshold over the corners. The make that idle permits
+* takes longer than the rest of the fall.
+xidpa ida  g2p vdd vdd sg13_lv_pmos w=4u l=0.13u
+xidpb idle g2n ida vdd sg13_lv_pmos w=4u l=0.13u
 xidna idle g2p vss vss sg13_lv_nmos w=2u l=0.13u
 xidnb idle g2n vss vss sg13_lv_nmos w=2u l=0.13u
 xbusyp busy idle vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -151,41 +157,39 @@ xshbn shunt  busy   vss    vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmkpa make selbuf vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmkpb make other1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmkpc make other2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmkna make selbuf mka vss sg13_lv_nmos w=6u l=0.13u ng=2
-xmknb mka  other1 mkb vss sg13_lv_nmos w=6u l=0.13u ng=2
-xmknc mkb  other2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-xdrvp drive make vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4    ; holds 2 pF of series gates through 6 kohm
+xmkna make selbuf mka vss sg13_lv_nmos w=10u l=0.13u ng=2
+xmknb mka  other1 mkb vss sg13_lv_nmos w=10u l=0.13u ng=2
+xmknc mkb  other2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+xdrvp drive make vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4    ; holds 2 pF of series gates through the feeds
 xdrvn drive make vss vss sg13_lv_nmos w=8u  l=0.13u ng=4
 
-* A short pulse from drive pre-charges the series gates to about 0.3 V, just
-* below threshold, so the make starts soon after the break. The feeds then
-* take the gates through threshold. A make much faster than about 0.5 ns
-* into state 0 pulls the pin's envelope down by up to 1.7 dB while the gate
-* resonator fills, so the pulse stops short of threshold.
-xd1p delay1 drive  vdd vdd sg13_lv_pmos w=1u l=0.13u
-xd1n delay1 drive  vss vss sg13_lv_nmos w=0.5u l=0.13u
-xd2p delay2 delay1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xd2n delay2 delay1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xd3p delay3 delay2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xd3n delay3 delay2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* A pulse from drive charges the series gates, and the feeds then hold them
+* alone, because a steady low-impedance pull-up would stop the gates
+* following their channels. lag sets the pulse's length and charge its
+* strength.
+xd1p delay1 drive  vdd vdd sg13_lv_pmos w=1u l={lag}
+xd1n delay1 drive  vss vss sg13_lv_nmos w=0.5u l={lag}
+xd2p delay2 delay1 vdd vdd sg13_lv_pmos w=1u l={lag}
+xd2n delay2 delay1 vss vss sg13_lv_nmos w=0.5u l={lag}
+xd3p delay3 delay2 vdd vdd sg13_lv_pmos w=1u l={lag}
+xd3n delay3 delay2 vss vss sg13_lv_nmos w=0.5u l={lag}
 xpupa pulse drive  vdd vdd sg13_lv_pmos w=2u l=0.13u
 xpupb pulse delay3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xpuna pulse drive  pua vss sg13_lv_nmos w=4u l=0.13u ng=2
 xpunb pua   delay3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xup1p g1p pulse vdd vdd sg13_lv_pmos w=2u l=0.13u    ; 150 ps of pulse adds about 0.3 V
-xup2p g2p pulse vdd vdd sg13_lv_pmos w=2u l=0.13u
-xup1n g1n pulse vdd vdd sg13_lv_pmos w=2u l=0.13u
-xup2n g2n pulse vdd vdd sg13_lv_pmos w=2u l=0.13u
+xup1p g1p pulse vdd vdd sg13_lv_pmos w={charge} l=0.13u ng=2
+xup2p g2p pulse vdd vdd sg13_lv_pmos w={charge} l=0.13u ng=2
+xup1n g1n pulse vdd vdd sg13_lv_pmos w={charge} l=0.13u ng=2
+xup2n g2n pulse vdd vdd sg13_lv_pmos w={charge} l=0.13u ng=2
 
 * Each series gate has its own feed. A gate shared by both series devices
 * of a path would carry the tap's signal past the shunt of an off path. The
 * feeds are 1 um wide, because at 0.5 um the kit's rppd model drove every
-* operating point of the core into source stepping. At 6 kohm they take the
-* gates through threshold in about 0.5 ns, slowly enough for the pin.
-xrg1p drive g1p vss rppd w=1u l=24u b=0        ; 6 kohm gate feeds
-xrg2p drive g2p vss rppd w=1u l=24u b=0
-xrg1n drive g1n vss rppd w=1u l=24u b=0
-xrg2n drive g2n vss rppd w=1u l=24u b=0
+* operating point of the core into source stepping.
+xrg1p drive g1p vss rppd w=1u l={feed} b=0     ; 2 kohm, 5 kohm on path 0
+xrg2p drive g2p vss rppd w=1u l={feed} b=0
+xrg1n drive g1n vss rppd w=1u l={feed} b=0
+xrg2n drive g2n vss rppd w=1u l={feed} b=0
 
 * ------------------------------------------------------------------------------
 * Switches
