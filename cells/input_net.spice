@@ -36,7 +36,7 @@ xs2n t2n  a2n vss rppd w=26.3u l=2.2u b=0
 * node carries the same switch capacitance whatever the state.
 * Series devices of 250 um keep an on path near 6 ohm at ss_hot, and the
 * shunt of 80 um holds the middle of an off path near 10 ohm, which keeps the
-* pin's feedthrough into state 2 low. The series gates are held through 2 to
+* pin's feedthrough into state 2 low. The series gates are held through
 * 5 kohm, so a gate follows its channel at 2 GHz and the on resistance does
 * not swing with the signal.
 * A change breaks the outgoing path before the incoming one makes, so the
@@ -91,9 +91,11 @@ xwiresn sumn vss cparasitic c=40f
 * Path 0 joins the pin itself, and a make into state 0 that takes the gates
 * through threshold much faster than about 0.5 ns pulls the pin's envelope
 * down by up to 1.7 dB while the gate resonator fills from the pin. Path 0 is
-* therefore pre-charged weakly and made through 5 kohm feeds. Paths 1 and 2
-* sit behind the ladder and are charged fully by a long pulse.
-xpath0 a0p sump a0n sumn tap0 idle0 idle1 idle2 vdd vss tap_switch feed=20u charge=2u lag=0.13u
+* therefore pre-charged weakly and made through its 5 kohm feeds. Paths 1
+* and 2 sit behind the ladder and are charged fully by a long pulse. The
+* feeds are alike in every path, because a path held through 2 kohm puts
+* about 0.1 dB more loss on its tap than one held through 5 kohm.
+xpath0 a0p sump a0n sumn tap0 idle0 idle1 idle2 vdd vss tap_switch charge=2u lag=0.13u
 xpath1 a1p sump a1n sumn tap1 idle1 idle0 idle2 vdd vss tap_switch
 xpath2 a2p sump a2n sumn tap2 idle2 idle0 idle1 vdd vss tap_switch
 .ends tap_paths
@@ -102,7 +104,7 @@ xpath2 a2p sump a2n sumn tap2 idle2 idle0 idle1 vdd vss tap_switch
 * tap_switch -- one T switch a side and its local drivers
 * ==============================================================================
 
-.subckt tap_switch ap sump an sumn sel idle other1 other2 vdd vss feed=8u charge=8u lag=0.6u
+.subckt tap_switch ap sump an sumn sel idle other1 other2 vdd vss charge=8u lag=0.6u
 
 * ------------------------------------------------------------------------------
 * Break
@@ -186,10 +188,10 @@ xup2n g2n pulse vdd vdd sg13_lv_pmos w={charge} l=0.13u ng=2
 * of a path would carry the tap's signal past the shunt of an off path. The
 * feeds are 1 um wide, because at 0.5 um the kit's rppd model drove every
 * operating point of the core into source stepping.
-xrg1p drive g1p vss rppd w=1u l={feed} b=0     ; 2 kohm, 5 kohm on path 0
-xrg2p drive g2p vss rppd w=1u l={feed} b=0
-xrg1n drive g1n vss rppd w=1u l={feed} b=0
-xrg2n drive g2n vss rppd w=1u l={feed} b=0
+xrg1p drive g1p vss rppd w=1u l=20u b=0      ; 5 kohm gate feeds
+xrg2p drive g2p vss rppd w=1u l=20u b=0
+xrg1n drive g1n vss rppd w=1u l=20u b=0
+xrg2n drive g2n vss rppd w=1u l=20u b=0
 
 * ------------------------------------------------------------------------------
 * Switches
