@@ -27,10 +27,10 @@ vclk   clkd   0 pwl(0 0 0.975n 0 1.025n {vddd} 2.475n {vddd} 2.525n 0
 +                   13.975n 0 14.025n {vddd} 15.475n {vddd} 15.525n 0)
 vrst   rstd   0 pwl(0 0 0.3n 0 0.35n {vddd})
 * gain words 17, 9, 17, 0 and coarse words 1, 0, 1, 0, each set 0.5 ns or
-* more before its edge
+* more before its edge, with word 4 through reset as in the whole bench
 vgain0 gain0d 0 pwl(0 0 0.45n 0 0.5n {vddd} 13.45n {vddd} 13.5n 0)
 vgain1 gain1d 0 pwl(0 0)
-vgain2 gain2d 0 pwl(0 0)
+vgain2 gain2d 0 pwl(0 {vddd} 0.45n {vddd} 0.5n 0)
 vgain3 gain3d 0 pwl(0 0 2.95n 0 3n {vddd} 7.95n {vddd} 8n 0)
 vgain4 gain4d 0 pwl(0 0 0.45n 0 0.5n {vddd} 2.95n {vddd} 3n 0 7.95n 0 8n {vddd} 12.95n {vddd} 13n 0)
 vatt0  att0d  0 pwl(0 0 0.45n 0 0.5n {vddd} 2.95n {vddd} 3n 0 7.95n 0 8n {vddd} 12.95n {vddd} 13n 0)
@@ -50,6 +50,12 @@ cpa   outp outn 200f
 rpa   outp outn 100
 rsrcp s1p inp 50
 rsrcn s1n inn 50
+
+* With the decoder's flip-flops and delay stages in the circuit, the
+* operating point at ss_cold fails by gmin stepping, source stepping and the
+* transient fallback alike. A 1 Tohm shunt on every node, far below any
+* device's leakage, lets dynamic gmin stepping converge.
+.option rshunt=1e12
 
 .control
 set wr_singlescale

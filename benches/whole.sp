@@ -59,6 +59,12 @@ rpa   outp outn 100
 rsrcp s1p inp 50
 rsrcn s1n inn 50
 
+* With the decoder's flip-flops and delay stages in the circuit, the
+* operating point at ss_cold fails by gmin stepping, source stepping and the
+* transient fallback alike. A 1 Tohm shunt on every node, far below any
+* device's leakage, lets dynamic gmin stepping converge.
+.option rshunt=1e12
+
 * Each ac keeps its own operating point as a plot of its own, so the enables
 * are read from it and no separate op is run. The transient is not affected.
 .option keepopinfo

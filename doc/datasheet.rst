@@ -72,16 +72,22 @@ coarse state, and state n feeds the gates from the tap at -13.5 n dB. Coarse
 word 3 is clamped to state 2.
 
 The decoder registers both words on the same rising edge of clk, in 21
-flip-flops (eighteen enables and three one-hot tap selects), so the enables and
-the tap selects change together. Every enable and tap select must settle
-within 1.5 ns of the edge.
-While rst_n is low the driver is held at code 0 in state 2, its lowest gain
-(-40.5 dB nominal), so the power amplifier sees the least drive at power-up.
-The gates' common mode is charged through the two 10 kohm bias resistors onto
-about 70 pF (the gate coil's centre tap and both coupling capacitors), a time
-constant of about 0.36 us by hand estimate, so the gain needs about 2 us after
-the supply comes up. This was not simulated: the start-up record of the core
-(make ramp, doc/ramp.rst) was made before the centre tap was added.
+flip-flops (eighteen enables and three one-hot tap selects). Each output is
+its register ANDed with the same register through one kit delay cell, so an
+output that falls leaves at once and one that rises follows about one delay
+cell later (0.10 to 0.15 ns at tt and at most 0.25 ns at ss_cold, decoder_order
+design bench on commit 7ec6fd1, the decoder on the kit's transistors). A change
+therefore lowers the gain before it raises it, whichever of its fine and
+coarse parts lowers. Every enable and tap select must settle within 1.5 ns of
+the edge.
+
+A coarse change is not yet glitch-safe. For about 1 ns after the tap selects
+change, the outgoing path shorts its tap, so the pins' envelope falls by up
+to about 10 dB, and a change whose coarse part lowers the gain while its fine
+part raises it overshoots the higher of its two levels by up to about 11 dB
+(section 5, rows on the changes and whole benches, listed as unmet). A
+transmitter that changes the coarse word should do so while its output is
+muted or the power amplifier is off.
 
 The gain map is given in the table below. States 0 and 1 are used from code 9
 up and state 2 on every code, so every junction between two states falls

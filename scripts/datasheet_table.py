@@ -25,20 +25,23 @@ STRETCH     = re.compile(r"^stretch row (\w+), (met|missed|not measured|measured
 # figure, but the RF benches reach gm_array, which pga.toml gives its
 # extraction, while the other blocks stay on their schematics.
 NETLISTS = {
-    "sparam":      "extracted core",
-    "ladder":      "extracted core",
-    "compression": "extracted core",
-    "noise":       "extracted core",
-    "whole":       "extracted core",
-    "cmfb_loop":   "extracted core",
-    "model":       "model",
-    "gm_cell":     "schematic",
-    "bias_op":     "schematic",
-    "startup":     "schematic",
-    "vcas_loop":   "schematic",
-    "logic_bench": "RTL",
-    "logic_reset": "RTL and gates",
-    "logic_flow":  "routed",
+    "sparam":           "extracted core",
+    "ladder":           "extracted core",
+    "compression":      "extracted core",
+    "noise":            "extracted core",
+    "whole":            "extracted core",
+    "changes":          "extracted core",
+    "junction":         "extracted core",
+    "cmfb_loop":        "extracted core",
+    "model":            "model",
+    "model_compression":"model",
+    "gm_cell":          "schematic",
+    "bias_op":          "schematic",
+    "startup":          "schematic",
+    "vcas_loop":        "schematic",
+    "logic_bench":      "RTL",
+    "logic_reset":      "RTL and gates",
+    "logic_flow":       "routed",
 }
 
 # column title, wrap width

@@ -2,11 +2,13 @@
 
 jewelstep_pga is a dB-linear programmable-gain driver for the transmit chain of a GSM1800 and UMTS handset radio in IHP SG13G2. It drives the on-chip power amplifier (100 ohm differential in parallel with 200 fF) from 1.6 to 2.4 GHz, and its gain spans 52.5 dB in 36 levels of 1.5 dB, from -40.5 dB to +12 dB nominal. Eighteen codes step the gain over 25.5 dB, and three coarse states move that range down in steps of 13.5 dB. The supply is 1.08 to 1.32 V and the temperature -40 to 85 C.
 
-The gain is set by how many of eighteen always-biased pseudo-differential cascode transconductor cells steer their signal into the load. A disabled cell opens crossed cascodes that split each half's current equally between both outputs, so its signal cancels while the DC current and the input capacitance stay the same on every code. Code k enables cells 0 to k, and the finger counts of the cells (pga/fingers.py) include the loading of the disabled cells. The array has 740 unit fingers a side at about 18 uA each, and a 6.8 nH coil across the gates resonates their capacitance and that of the tap switches near 2 GHz. The coil's centre tap is decoupled by 40 pF, which holds the gates' common mode when a coarse change injects the tap switches' channel charge. In each cell a pair of cross-coupled NOR gates drives the cascode gates, so that on every code change the cascode that turns on conducts before the one that turns off lets go.
+The gain is set by how many of eighteen always-biased pseudo-differential cascode transconductor cells steer their signal into the load. A disabled cell opens crossed cascodes that split each half's current equally between both outputs, so its signal cancels while the DC current and the input capacitance stay the same on every code. Code k enables cells 0 to k, and the finger counts of the cells (pga/fingers.py) include the loading of the disabled cells. The cascodes are 0.2 um long, which lowers that loading and its spread over the corners, and the counts are solved for the disabled finger's conductance that centres the junctions between coarse states over the corners. The array has 740 unit fingers a side at about 18 uA each, and a 6.8 nH coil across the gates resonates their capacitance and that of the tap switches near 2 GHz. The coil's centre tap is decoupled by 40 pF, which holds the gates' common mode when a coarse change injects the tap switches' channel charge. In each cell a pair of cross-coupled NOR gates drives the cascode gates, so that on every code change the cascode that turns on conducts before the one that turns off lets go.
 
 The array's current comes from a cascoded constant-gm loop of nine against 144 of its own unit fingers, which holds a unit finger's transconductance near a constant over rppd rather than its current, so the gain holds at the slow, cold corner. An always-on sink of 0.4 uA starts the loop, which then has no off state. A servo sets vcas so that a replica of the cell's input device keeps its drain at a reference that tracks its saturation voltage, one loop finger's current through rppd.
 
 The termination at the pins is the coarse attenuator. Each 50 ohm half is a ladder of rppd from the pin to a centre tap on vss, with taps at 0 dB, -13.5 dB and -27 dB, and a T switch a side (series, shunt, series) feeds each tap to the coupling capacitor. One path a side is on in every state, so no switch is placed in series with the 100 ohm line, and the termination and the switch capacitance on the gate node are the same in every state. The decoder registers a 2-bit coarse word att[1:0] on the same edge as the gain word, and state n selects the tap at -13.5 n dB. States 0 and 1 are used from code 9 up and state 2 on every code, so each junction between states is taken from code 17 of one state to code 9 of the state above, where the fine steps are most accurate. The gain map is in doc/datasheet.rst, section 3.
+
+In the decoder every enable and tap select is its register ANDed with the same register through one kit delay cell, so an output that turns a cell or a tap path off leaves at once and one that turns it on follows one delay cell later, and a change lowers the gain before it raises it. The tap switches themselves are not yet glitch-safe. A path's shunt turns on about 0.3 ns after its select falls while its series gates discharge through their 2 kohm feeds, so for about 1 ns the outgoing path shorts its tap, and the input network's gate resonator holds its signal after a path breaks, so a change whose coarse part lowers the gain while its fine part raises it overshoots. Switches that break before they make were built and measured, but they moved the output common mode and the amplitude of the changes into state 0 at the slow corners beyond their rows, so they did not land (doc/failures.rst, entries 27 to 33, and signoff/pending).
 
 The transconductor array is the drawn core. scripts/draw_gm_array.py places two copies of every cell point-symmetric about the array centre, with each copy's halves stacked about its gate drivers, and every RF bench simulates its extraction.
 
@@ -33,12 +35,12 @@ The blocks are listed in the table below, one hand-written SPICE subcircuit a fi
 |---|---|
 | input_net | tapped rppd termination of 2 x 50 ohm at the pins (39.39, 8.37 and 2.24 ohm a side, centre tap on vss), three T switches a side with their local drivers (tap_paths, tap_switch), 15 pF coupling with the bottom plates on the summing nodes, 6.8 nH gate resonator with its centre tap on 40 pF, 10 kohm gate bias |
 | gm_array | eighteen cells of two gm_cell copies each, generated by pga/fingers.py; drawn and extracted |
-| gm_cell | one drawn copy: input pair, always-on, switched and crossed cascodes, drivers on vcas fed by a make-before-break NOR pair |
+| gm_cell | one drawn copy: input pair, always-on, switched and crossed cascodes 0.2 um long, drivers on vcas fed by a make-before-break NOR pair |
 | load | PMOS sources, 6.4 nH peaking branch, R-C stabiliser |
 | peaking_inductor | lumped inductor with a Q of 8 at 2 GHz and the substrate capacitance of a drawn winding, outside the drawn core |
 | cmfb | rppd sense and dividers, PMOS-input error amplifier |
 | bias | 1 um reference for nb and the loop's cascodes; constant-gm loop on unit fingers that sets the array current through a replica for vgn; vcas servo on the replica's drain (cascode_bias); vcm |
-| gain_decoder | rtl/gain_decoder.sv, the clamped gain word as en[17:0] and the clamped coarse word as the one-hot tap[2:0] from 21 flip-flops, synthesised by Yosys to sg13g2 cells |
+| gain_decoder | rtl/gain_decoder.sv, the clamped gain word as en[17:0] and the clamped coarse word as the one-hot tap[2:0] from 21 flip-flops, each output through a delay cell, an AND gate and a buffer so that it rises one delay cell after it would fall, synthesised by Yosys to sg13g2 cells |
 
 ## 2 Results
 
