@@ -35,7 +35,7 @@ eighteen cell enables and the 2-bit coarse word into three tap selects.
 
 The transconductor array is the drawn core. Two copies of every cell are placed
 point-symmetric about the array centre, as shown below. The drawn array is
-210.2 um by 111.6 um (`make layout`, drawn in the CI run of commit 492ddb2).
+214.5 um by 111.6 um (`make layout`, drawn in the CI run of commit 9f632a3).
 
 .. image:: gm_array.png
    :width: 90 %
@@ -83,8 +83,8 @@ the edge.
 
 A coarse change is not yet glitch-safe. For about 1 ns after the tap selects
 change, the outgoing path shorts its tap, so the pins' envelope falls by up
-to about 10 dB, and a change whose coarse part lowers the gain while its fine
-part raises it overshoots the higher of its two levels by up to about 11 dB
+to 10.96 dB, and a change whose coarse part lowers the gain while its fine
+part raises it overshoots the higher of its two levels by up to 9.15 dB
 (section 5, rows on the changes and whole benches, listed as unmet). A
 transmitter that changes the coarse word should do so while its output is
 muted or the power amplifier is off.
@@ -139,7 +139,7 @@ ff_cold  ff       1.32 V  -40 C        bcs
 ----------------------------
 
 The electrical characteristics come from the sign-off run
-(`signoff run signoff/pga.toml`, called by `make test`) of commit 492ddb2 and
+(`signoff run signoff/pga.toml`, called by `make test`) of commit 9f632a3 and
 are given in the tables below.
 
 .. include:: datasheet_table.rst
@@ -147,7 +147,7 @@ are given in the tables below.
 6 Typical curves
 ----------------
 
-Every curve comes from the same sign-off run of commit 492ddb2 and was drawn
+Every curve comes from the same sign-off run of commit 9f632a3 and was drawn
 by `make plots`. Each bench simulated the extracted core, which is the drawn
 transconductor array's extraction with every other block on its schematic.
 The shaded span marks the band from 1.6 to 2.4 GHz, and dashed red lines mark
@@ -216,7 +216,10 @@ cells.
 The model takes its parameters from block simulations that the model bench
 (benches/model/) runs at each corner with the drawn core extracted, all held at
 the operating point that its transistor reference (pga_core in .ac on every
-code) reads at code 17. They are listed in the table below.
+code) reads at code 17. They are listed in the table below. The compression
+bench runs the same block decks at the operating point of operating.sp beside
+its own transient, and holds the model's P1dB to the transistors' there, so a
+fault aimed at a figure of the model reruns only the model bench.
 
 ==============  ===============================================================
 Deck            Simulates
@@ -231,7 +234,9 @@ array.sp        gm_array with every cell enabled and with every cell disabled:
                 DC current against differential gate and output voltage
 load.sp         load and cmfb: output admittance, noise, and DC current against
                 differential output voltage
-compression.sp  the compression bench's own deck, for the transistors' P1dB
+operating.sp    pga_core at code 17, the operating point alone, on the
+                compression bench
+compression.sp  the compression bench's transient, for the transistors' P1dB
 ==============  ===============================================================
 
 The large-signal part of each DC curve is an odd polynomial of order 11 with its
@@ -267,22 +272,22 @@ it, each averaged over its window.
 ==========================================  ==========  ========================
 Clock and words                             vddd        Run
 ==========================================  ==========  ========================
-Clock running at 5 ns, a new word on every  220.95 uA   whole bench of the
+Clock running at 5 ns, a new word on every  340.15 uA   whole bench of the
 edge (the whole bench's sequence)                       sign-off run, 33 ns
-Clock running at 5 ns, a new word on every  111.6 uA    decoder_idd design
+Clock running at 5 ns, a new word on every  144.2 uA    decoder_idd design
 fourth edge                                             bench, 120 ns
-One clock pulse for each new word, clock    60.62 uA    decoder_idd design
+One clock pulse for each new word, clock    94.5 uA     decoder_idd design
 held low in between, a word every 20 ns                 bench, 120 ns
 ==========================================  ==========  ========================
 
 The whole bench is that of the sign-off run named in section 5 (pga with the
 decoder's Yosys netlist on the kit's cell models and the extracted core). The
 decoder_idd bench (benches/decoder_idd.sp, `signoff sim signoff/pga.toml
-decoder_idd --corner tt` on commit 6aa6af8) drives pga_core with the same
+decoder_idd --corner tt` on commit 7ec6fd1) drives pga_core with the same
 netlist and the core extracted, with the gain words 4, 17, 0, 31, 9 and 13 and
 the coarse words 0, 1, 0, 2, 3 and 0 in each window. With the clock stopped the remaining current is that of one clock pulse,
 the word's edges and the enables' loads at each change, so stopping the clock
-between gain changes saves about 51 uA at tt against a clock that runs on with
+between gain changes saves about 50 uA at tt against a clock that runs on with
 a new word every fourth edge.
 
 9 Views

@@ -335,3 +335,133 @@ The alignment of the coarse and the fine word on one clock edge was not part
 of the review. The whole bench changes both words on the same edges (coarse
 words 0, 1, 0, 2, 3 and 0), and its amplitude row holds each window within
 1 dB of that level's small-signal gain.
+
+6 Review of the coarse sub-range as built
+-----------------------------------------
+
+The design with the coarse sub-range was reviewed from its netlists, benches,
+pending list and the outputs of its sign-off run, with one junction deck on
+the extracted core at tt. Five findings came back (jewelstep_pga design
+review, Review of the coarse sub-range as built). Three of them are taken
+here; the pin's DC path (G3) and the records (G5) are open and stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A coarse change shorts the outgoing tap for about 1.2 ns, while its
+       series gates discharge through 2 kohm after its shunt is on. The
+       pin's envelope falls 9.4 to 10.8 dB on every change out of state 0,
+       and the fine part of a change arrives first, so the output rises up
+       to 7.8 dB above both levels.
+     - high
+     - A decoder whose outputs lower before they raise (N2 below). Tap
+       switches that break before they make were built and measured, but
+       broke the function row at ss_cold and the output common mode after
+       a change (jewelstep_pga design failures, entries 27 to 36), so the
+       switches of the coarse sub-range remain, and the envelope rows stand
+       in signoff/pending.
+     - changes bench: change_overshoot, change_pin_envelope,
+       change_settling and change_dip (stretch) at every corner; whole
+       bench: coarse_change_overshoot, coarse_change_pin_envelope,
+       coarse_change_settling and coarse_change_dip (stretch).
+   * - G2
+     - The junction step moves from 1.31 dB (tt) to 1.73 dB (ss_cold), the
+       20 samples at tt reach 1.07 dB, and no mismatch row runs at
+       ss_cold, where 1.73 dB plus three sigma passes 2.0 dB.
+     - high
+     - Cascodes 0.2 um long, which cut a disabled finger's
+       cross-conductance and its spread by about a sixth, and the finger
+       counts solved for the conductance that centres the junction over
+       the corners (9.5 uS). The span's window is not met and stands in
+       signoff/pending.
+     - sparam span_min, span_max, tap_difference, junction_window_min and
+       junction_window_max at every corner; junction bench
+       junction_step_min_mismatch_cold and junction_step_max_mismatch_cold
+       in 20 samples at ss_cold.
+   * - G4
+     - No planted circuit fault moves a figure of the model, while the
+       specification asks for one.
+     - high
+     - The model bench gives the model's own figures from the transistor
+       reference and block decks alone, and the compression transient and
+       the P1dB agreement run on the compression bench, beside the model's
+       block decks. The output coil in picohenry is aimed at the model's OIP3 again.
+     - [[fault]] peaking_coil_in_picohenry.patch on oip3.
+
+7 Review of the glitch-safe changes
+-----------------------------------
+
+The plan for glitch-safe changes and centred junctions (jewelstep_pga
+architecture, section 14) was reviewed by hand arithmetic before design
+(jewelstep_pga design review, Review of section 14). The table gives each
+finding with the fix as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Make before break bridges the ladder: between states 0 and 2 each
+       pin sees 22.2 ohm and the pin's envelope falls 4.2 dB.
+     - high
+     - Break before make, each path sensing its own sum-side series gates
+       and making only while the other two are idle, was built (commit
+       518ece9, tap_timing design bench: a positive gap at every corner,
+       the pin within 0.91 dB). It did not land (N2 and G1), so the fix is
+       open.
+     - change_pin_envelope and coarse_change_pin_envelope at every corner,
+       unmet and listed in signoff/pending.
+   * - N2
+     - Lower before raise cannot be timed while a make is an RC edge
+       through 2 kohm, and the decoder's setup slack (0.446 ns at slow)
+       cannot give the 1.0 to 1.3 ns that the enables would need to lag.
+     - high
+     - In the decoder every output is its register ANDed with the same
+       register through one sg13g2_dlygate4sd1_1, so every rising output
+       follows the falling ones by one delay cell (0.10 to 0.25 ns). This
+       replaces the registered direction bit of the plan, which would
+       change on the same clock edge as the outputs that it steers and
+       race them. One delay cell is not enough where the coarse part
+       lowers the gain by 27 dB, because the gate resonator holds its
+       signal after the break (design failures, entry 36), and the fast
+       makes of the tap switches did not land, so the overshoot rows are
+       unmet.
+     - logic_bench (order on all 128 words), logic_order in the routed
+       netlist, logic_setup_slow and the other slack rows; decoder_order
+       design bench; change_overshoot and coarse_change_overshoot at every
+       corner, unmet and listed in signoff/pending.
+   * - N3
+     - A decoupled centre tap leaves the switch channels at the source's
+       DC level, which takes path 0 near cut-off.
+     - medium
+     - The centre tap stays on vss. The allowed DC level at the pins and a
+       bench at that level are not built yet.
+     - signoff/pending (pin_dc_level).
+   * - N4
+     - The coarse_tap row allows 0.15 dB for each tap, so the taps alone
+       can move a junction by 0.3 dB, beyond the 1.3 to 1.7 dB window.
+     - medium
+     - The span centred and the tap difference between adjacent states
+       held by rows of their own.
+     - sparam span_min, span_max and tap_difference at every corner.
+   * - N5
+     - Two more windows on the whole bench would take it past 30 minutes
+       a run at ss_cold under CI's load.
+     - medium
+     - The junctions and a mixed change have a deck of their own, pga with
+       its decoder over 19 ns (changes bench); the whole bench keeps its
+       six windows.
+     - changes bench at every corner; whole bench run time in CI.

@@ -495,3 +495,203 @@ vocm_settling rows had no value there. Run alone, the same bench took about
 492ddb2). Why the ss_cold run takes twice as long was not looked into.
 
 Fix: the whole bench is given 30 minutes, the most that signoff allows a run.
+
+27 Coarse changes that shorted the outgoing tap
+-----------------------------------------------
+
+In the first tap switches a path's shunt turned on from the select's first
+inverter, about 0.3 ns after the select fell, while its series gates
+discharged through their 2 kohm feeds and stayed above threshold until about
+1.5 ns (tt). For about 1.2 ns the outgoing path shorted its tap and the
+summing node to vss. On every change out of state 0 the pin's envelope fell
+9.5 dB, and on the whole bench's change from code 0 of state 0 to code 17 of
+state 2 the fine part arrived first and the output rose 7.8 dB above both
+levels (whole bench design run at tt on commit dcd19a7, core extracted). No
+row read the envelope inside the first 2 ns of a window.
+
+Fix, in part: the decoder lowers before it raises (entry 34), and rows of
+the project's own read the output and pin envelopes through every change on
+the changes bench and through the whole bench's coarse changes. Tap switches
+that break before they make were built (entries 28 to 33), but they did not
+land (entry 36), so the switches are still those described here and the
+envelope rows stand in signoff/pending.
+
+28 Discharge devices held on in the off state
+---------------------------------------------
+
+In the break-before-make switches (entries 28 to 33, on commit 518ece9), with
+the NMOS that discharge an outgoing path's series gates left on while
+the path is off, the switch capacitance on a summing node rose from 377 fF to
+469 fF (ladder bench, tt), because each off gate was then held at vss instead
+of following its channel through the feed.
+
+Fix: the discharge devices conduct from the select's fall until the shunts
+are on, and the gate feeds then hold the gates low. The switch capacitance
+is 393 fF at tt.
+
+29 Slow idle sense
+------------------
+
+A four-input NOR on all four series gates of a path, with its four PMOS in
+series, raised the path's idle line about 0.45 ns late, and the gap between
+break and make was 0.80 ns at tt.
+
+Fix: a two-input NOR on the sum-side gates of both sides. The tap-side gates
+share the same driver chain and cross threshold with them.
+
+30 Fast make into state 0
+-------------------------
+
+A make that charged path 0's series gates fully by an 8 um PMOS pulse, with
+2 kohm feeds, pulled the pin's envelope 1.7 to 2.0 dB below its steady level
+on every change into state 0 (tap_timing design bench, tt), because the gate
+resonator fills from the pin itself. 2 kohm feeds without the pulse gave
+1.0 dB and 4 kohm feeds 0.77 dB.
+
+Fix: path 0 is only pre-charged weakly and made through its feeds, while
+paths 1 and 2, behind the ladder, are charged fully by a long pulse. This
+leaves the changes into state 0 slow at the slow corners (entry 33).
+
+31 Slow makes of the lower paths
+--------------------------------
+
+With 6 kohm feeds and a short pre-charge on every path, the output was still
+5 to 7 dB from its final level 2 ns after a change at ss_cold (tap_timing
+design bench). On the changes bench at tt, with the decoder's delay cell on
+every rising output, the junction downward (code 9 of state 0 to code 17 of
+state 1) rose 2.53 dB above both levels, and 4.17 dB at ff_cold (design runs
+on a trial merge of the decoder and those switches, core extracted). After
+the outgoing path breaks, the gate resonator keeps its signal, because no
+source loads it, so the coarse part lowers the gain only once the incoming
+path conducts, and the fine part's raise came first. A trial with the
+longer delay cell sg13g2_dlygate4sd3_1 on the enables brought the overshoot
+to 0.47 dB at tt but left 2.31 dB at ff_cold, and it would cost about
+0.35 ns of the decoder's setup slack at the slow corner, which has 0.17 ns.
+
+Fix: paths 1 and 2 are charged fully by a long pulse, so a change into
+state 1 or 2 makes soon after it breaks. The same junction then rose 0.25 dB
+at tt and 0.93 dB at ff_cold above the higher level.
+
+32 Unequal feeds on the taps
+----------------------------
+
+2 kohm feeds on paths 1 and 2 with 5 kohm on path 0 raised the ladder
+bench's tap error from 0.017 dB to 0.124 dB at tt, because a gate held
+through 2 kohm follows its channel less and puts more loss on its tap.
+
+Fix: 5 kohm feeds on every path.
+
+33 Changes into state 0 at the slow corners
+-------------------------------------------
+
+With path 0 pre-charged weakly and made through 5 kohm feeds (entry 30), the
+output was still 1.84 dB (ss_hot) and 2.96 dB (ss_cold) below its final level
+2 ns after a change into state 0, against 0.5 dB, while the pin stayed within
+0.91 dB (tap_timing design bench on commit 518ece9). The feed takes the gates
+through threshold at only about 0.2 V/ns at ss_cold. Five two-speed makes
+were tried, each adding a PMOS that takes the gates to vdd once they are
+sensed above threshold, with a NAND sense of four strengths or the path's own
+idle sense as the trigger. Every sense fired after 2 ns at ss_cold, and its
+gate load slowed the feed, so the settling grew to 3.08 to 3.72 dB. A 4 kohm
+feed with a 3 um pre-charge gave 1.1 dB at ss_cold but put the pin 1.03 dB
+down at ff_cold.
+
+No fix was found. A pre-charge bounded by a threshold replica, and a finish
+triggered by a sense that tracks the threshold without loading the gate, are
+not built.
+
+34 Decoder output gate on a long line
+-------------------------------------
+
+Each decoder output is its register ANDed with the same register through
+one delay cell. With the AND gate driving the 150 fF of a line alone, its
+edge took 0.49 ns, and the setup slack at the slow corner fell to 0.037 ns
+(routed decoder). A buffer sg13g2_buf_4 after the gate gave 0.074 ns.
+
+Fix: a buffer sg13g2_buf_8 after each gate, 0.172 ns of setup slack. The
+flow keeps the delay cells, gates and buffers untouched from synthesis on,
+because its repair steps read a delay cell or a plain buffer as removable,
+and a row checks all 21 output stages in the routed netlist.
+
+35 Longer cascodes and peak gain
+--------------------------------
+
+Cascodes 0.25 um long narrowed the spread of the span from code 9 to
+code 17 over the corners to 0.255 dB, but took peak gain to 9.93 dB at
+ss_hot, below its row (sparam design runs on the extracted core with the
+lengths changed in its netlist). The cell's transconductance at 2 GHz fell
+0.33 dB there and its output capacitance rose about 8 %. 0.22 um gave a
+spread of 0.286 dB and 10.05 dB, and 0.18 um 0.316 dB and 10.22 dB.
+
+Fix: cascodes 0.2 um long, redrawn, with the disabled-finger correction of
+pga/fingers.py taken at 9.5 uS, the value that centres the junction steps
+over the corners. The span's spread is 0.299 dB, which the 0.15 dB window
+about 12.0 dB cannot hold (signoff/pending).
+
+36 Break-before-make switches in the whole circuit
+--------------------------------------------------
+
+With the break-before-make switches of entries 28 to 33 (commit 518ece9) and
+the decoder of entry 34, the changes bench met its overshoot and pin rows at
+tt and ff_cold. The sign-off run of the merged design (commit 0ab439d, core
+extracted) failed the locked function row at ss_cold (1.40 dB) and the
+output common mode after a change at every corner (51.6 mV at tt, 216 mV at
+ss_cold, against 30 mV), both on the changes into state 0 and, for the
+common mode, on every coarse change at ss_cold. Its whole bench's change from
+code 0 of state 0 to code 17 of state 2 rose 8.4 to 11.4 dB above both
+levels. That change lowers the coarse level by 27 dB, and after the outgoing
+path breaks the gate resonator keeps its signal until the next path
+conducts, which takes longer than the decoder's one delay cell holds the fine
+part back.
+
+Fix: none found in the time. The tap switches are those of commit a16f2a3
+again, and the envelope rows stand in signoff/pending. A change whose coarse
+part lowers the gain needs the gate resonator emptied before the fine part
+raises it, for example by the incoming path's sum-side device with its shunt
+still on, and the common-mode charge of the faster gate edges must be
+balanced.
+
+37 Operating points with the decoder at ss_cold
+----------------------------------------------
+
+With the decoder's delay cells, AND gates and output buffers in the circuit,
+the operating point of pga with its decoder at ss_cold failed by gmin
+stepping, source stepping and the transient fallback alike, on the changes
+bench in the sign-off run of commit 0ab439d and on the whole bench in a
+design run of the design that landed, whose last node voltages were not
+numbers. Whether it converged depended on the words at the decoder's inputs
+through reset.
+
+Fix: the changes and whole benches put 1 Tohm from every node to ground
+(.option rshunt), far below any device's leakage, and the operating point
+then converges by dynamic gmin stepping (design runs at ss_cold). The changes
+bench also holds word 4 at its inputs through reset, as the whole bench does.
+
+38 No planted fault on the model
+--------------------------------
+
+Since entry 25 the planted fault of the output coil in picohenry was caught
+on peak_gain, and no planted circuit fault moved a figure of the model, while
+the specification asks for one. The model bench ran the compression
+transient beside its block decks, so a fault aimed at it cost about 45 CPU
+minutes.
+
+Fix: the model bench gives the model's own figures and its gain agreement
+from the transistor reference and the block decks alone, about 2.7 CPU
+minutes at tt, and the P1dB agreement runs on the compression bench, whose
+compression transient runs beside the model's block decks. The coil fault is
+aimed at the model's OIP3, which it takes to -6.18 dBm at tt (design run on commit
+dcd19a7).
+
+39 Planted faults that no longer applied
+----------------------------------------
+
+The CI run of commit 9f632a3 ended SIGNOFF FAIL on its faults stage: the
+planted faults crossed_cascode_on_own_output and crossed_gate_per_half no
+longer applied, because their context lines still named the 0.13 um
+cascodes. Every spec item outside the pending list was met in that run.
+
+Fix: both patches are written again against the 0.2 um cell, with the same
+change to the circuit. The compression bench also takes over the model's
+P1dB agreement, so the compression transient runs once a corner instead of
+twice; that run used 174 CPU minutes against 150.

@@ -225,6 +225,7 @@ def model_figures(settings):
 
 
 def compression_gap(settings, compression):
+    """The transistors' compression figures, the model's P1dB and their gap."""
     directory = Path(settings["SIGNOFF_DIR"])
     header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
 
@@ -232,21 +233,16 @@ def compression_gap(settings, compression):
     lines = simulate(DECKS / "operating.sp", operating, header, netlist)
     check_taps(operating / "enables_code17.txt", 0, decoder_supply(), CODES[-1])
     model = characterise(settings, operating_point(lines, operating / "run.log"))
-
-    # A P1dB that the transistors or the model do not reach is no figure, so
-    # the row on it reads as not measured, which fails it.
-    results = []
     value = model_p1db(model)
-    if value is not None:
-        results.append(("p1db_dbm", value))
+
+    # The transistors' P1dB is the locked row's figure, so a transient that
+    # does not reach it fails the bench. A model that does not reach it
+    # leaves the gap unmeasured, which fails that row.
     finish(compression)
-    try:
-        transistor = dict(compression_figures(compression.log.parent))["p1db_dbm"]
-        results.append(("p1db_transistor_dbm", transistor))
-        if value is not None:
-            results.append(("p1db_gap_db", value - transistor))
-    except MeasurementError as error:
-        print(f"model: no transistor P1dB: {error}", file=sys.stderr)
+    results = compression_figures(compression.log.parent)
+    if value is not None:
+        transistor = dict(results)["p1db_dbm"]
+        results += [("model_p1db_dbm", value), ("p1db_gap_db", value - transistor)]
     return results
 
 

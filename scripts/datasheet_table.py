@@ -34,7 +34,6 @@ NETLISTS = {
     "junction":         "extracted core",
     "cmfb_loop":        "extracted core",
     "model":            "model",
-    "model_compression":"model",
     "gm_cell":          "schematic",
     "bias_op":          "schematic",
     "startup":          "schematic",
@@ -295,6 +294,14 @@ def model_table(run, corners):
     for corner in corners:
         path = Path(run) / "spec" / "model" / corner / "command.log"
         figures = printed_figures(path)
+        # The transistors' P1dB comes from the compression bench, a command
+        # bench that runs beside the model's decks, or a plain deck before.
+        if "p1db_transistor_dbm" not in figures:
+            folder = Path(run) / "spec" / "compression" / corner
+            log = folder / "command.log" if (folder / "command.log").is_file() else folder / "post.log"
+            compression = printed_figures(log)
+            if "p1db_dbm" in compression:
+                figures["p1db_transistor_dbm"] = compression["p1db_dbm"]
         missing = [name for name, _, _ in MODEL_FIGURES if name not in figures]
         if missing:
             raise TableError(f"{path}: no figure {', '.join(missing)}")

@@ -191,7 +191,7 @@ def plot_match(run, corners, rows):
 # ------------------------------------------------------------------------------
 
 def plot_compression(run, corners, rows):
-    folder = bench_folder(run, "compression", TYPICAL)
+    folder = bench_folder(run, "compression", TYPICAL) / "compression"
     figures = bench_figures("compression", folder, decoder_supply_at(TYPICAL, corners))
     windows = log_windows(read_log(folder / "run.log"), path=folder / "run.log")
     pin = np.array([figures[f"pin_w{window['index']}_dbm"] for window in windows])

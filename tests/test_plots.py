@@ -75,7 +75,9 @@ def test_gain_map_without_a_level_fails(tmp_path, capsys):
 
 def test_compression_plot(tmp_path):
     run = tmp_path / "run"
-    write_compression(bench(run, "compression"))
+    folder = bench(run, "compression") / "compression"
+    folder.mkdir()
+    write_compression(folder)
     assert draw(run, tmp_path, "compression") == 0
     assert (tmp_path / "compression.png").stat().st_size < 150 * 1024
 
@@ -109,7 +111,8 @@ def test_missing_sweep_fails(tmp_path, capsys):
 
 def test_garbled_transient_fails(tmp_path, capsys):
     run = tmp_path / "run"
-    folder = bench(run, "compression")
+    folder = bench(run, "compression") / "compression"
+    folder.mkdir()
     write_compression(folder)
     path = folder / "compression_tran.txt"
     lines = path.read_text().splitlines()

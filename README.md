@@ -44,70 +44,81 @@ The blocks are listed in the table below, one hand-written SPICE subcircuit a fi
 
 ## 2 Results
 
-The figures are those of `signoff run signoff/pga.toml` and `signoff run signoff/gm_array.toml` in CI (`make test` on commit 492ddb2), with the transconductor array drawn and extracted and every other block on its schematic with estimated wire loads. The rows marked "model" come from the behavioural model (pga/model.py), whose parameters the model bench takes from block simulations with the core extracted at each corner.
+The figures are those of `signoff run signoff/pga.toml` and `signoff run signoff/gm_array.toml` in CI (`.ci/run`, which calls `make test`, on a clean clone of commit 9f632a3 with ../shared beside it), with the transconductor array drawn and extracted and every other block on its schematic with estimated wire loads. The rows marked "model" come from the behavioural model (pga/model.py), whose parameters the model bench takes from block simulations with the core extracted at each corner.
 
-The table gives each row at tt and at its worst corner or sample. "Extracted core" means the drawn array's joined extraction (pga/merge.py) with every other block on its schematic. The locked rows are measured in coarse state 0, and the coarse states have rows of the project's own, on the ladder bench (input_net driving the array at code 17) and on pga_core at codes 9 and 17 in states 1 and 2.
+The table gives each row at tt and at its worst corner or sample. "Extracted core" means the drawn array's joined extraction (pga/merge.py) with every other block on its schematic. The locked rows are measured in coarse state 0, and the coarse states have rows of the project's own, on the ladder bench (input_net driving the array at code 17) and on pga_core at codes 9 and 17 in states 1 and 2. Rows marked unmet stand in signoff/pending.
 
 | Row | Limit | tt | Worst | Netlist |
 |---|---|---|---|---|
-| Peak gain, code 17, 1.6 to 2.4 GHz | at least 10 dB | 11.53 dB | 10.38 dB at ss_hot | extracted core |
-| Steps at 2 GHz | 1.0 to 2.0 dB | 1.36 to 1.60 dB | 1.35 dB at ss_cold, 1.60 dB at ff_cold | extracted core |
-| Steps in the 20-sample mismatch run | 1.0 to 2.0 dB | | 1.31 to 1.71 dB | extracted core |
-| S11, every code, in band | at most -10 dB | -11.76 dB | -11.25 dB at ff_cold | extracted core |
-| Rollet K, 0.1 to 10 GHz | above 1 | 7.69 | 7.38 at ff_cold | extracted core |
-| abs(Delta), 0.1 to 10 GHz | below 1 | 0.795 | 0.808 at ff_cold | extracted core |
-| Phase step at 2 GHz (stretch) | at most 5 deg | 0.87 deg | 0.99 deg at ss_cold | extracted core |
-| Output P1dB, code 17 | at least -3 dBm | +3.63 dBm | +1.83 dBm at ss_hot | extracted core |
-| Noise figure, code 17, source at 290 K (stretch) | at most 8 dB | 5.91 dB | 6.67 dB at ss_hot | extracted core |
-| Amplitude error, whole circuit in transient | at most 1 dB | 0.09 dB | 0.29 dB at ss_cold | extracted core |
-| Supply current | at most 30 mA | 28.47 mA | | extracted core |
-| Common-mode loop phase margin | at least 45 deg | 80.1 deg | 78.6 deg at ff_cold | extracted core |
+| Peak gain, code 17, 1.6 to 2.4 GHz | at least 10 dB | 11.38 dB | 10.08 dB at ss_hot | extracted core |
+| Steps at 2 GHz | 1.0 to 2.0 dB | 1.35 to 1.60 dB | 1.34 dB at ss_cold, 1.60 dB at ss_hot | extracted core |
+| Steps in the 20-sample mismatch run | 1.0 to 2.0 dB | | 1.27 to 1.66 dB | extracted core |
+| S11, every code, in band | at most -10 dB | -11.92 dB | -11.33 dB at ff_cold | extracted core |
+| Rollet K, 0.1 to 10 GHz | above 1 | 8.77 | 8.46 at ff_cold | extracted core |
+| abs(Delta), 0.1 to 10 GHz | below 1 | 0.794 | 0.807 at ff_cold | extracted core |
+| Phase step at 2 GHz (stretch) | at most 5 deg | 0.82 deg | 0.98 deg at ss_hot | extracted core |
+| Output P1dB, code 17 | at least -3 dBm | +3.30 dBm | +1.33 dBm at ss_hot | extracted core |
+| Noise figure, code 17, source at 290 K (stretch) | at most 8 dB | 5.94 dB | 6.71 dB at ss_hot | extracted core |
+| Amplitude error, whole circuit in transient | at most 1 dB | 0.12 dB | 0.67 dB at ss_cold | extracted core |
+| Supply current | at most 30 mA | 28.60 mA | | extracted core |
+| Common-mode loop phase margin | at least 45 deg | 80.0 deg | 78.5 deg at ff_cold | extracted core |
 | Start-up current ratio, both references | 0.95 to 1.05 | | 1.000 | schematic |
-| Disabled-cell leak, 28-finger gm_cell (own row) | at most 0.005 | | 5.5e-6 at ss_cold | schematic |
-| Disabled-cell leak in the mismatch run (own row) | at most 0.05 | | 0.023 | schematic |
+| Disabled-cell leak, 28-finger gm_cell (own row) | at most 0.005 | | 3.8e-6 at ss_hot | schematic |
+| Disabled-cell leak in the mismatch run (own row) | at most 0.05 | | 0.014 | schematic |
 | Unit gm times the loop's rppd (own row) | 0.172 to 0.200 | 0.1876 | 0.1773 at ss_cold | schematic |
 | Loop current in the mismatch run (own row) | 138 to 187 uA | | 157.1 to 172.1 uA | schematic |
 | Loop current 180 ns after a 30 uA kick (own row) | within 1 % | | 2.4e-6 at ss_cold | schematic |
-| Replica input device's Vds above Vdsat (own row) | at least 50 mV | 73.4 mV | 55.9 mV at ss_cold | schematic |
-| Enabled cell's input device Vds above Vdsat, own bias (own row) | at least 50 mV | 76.5 mV | 51.9 mV at ss_cold | schematic |
-| vcas servo phase margin (own row) | at least 45 deg | 75.6 deg | 70.8 deg at ff_cold | schematic |
-| vcas pass device Vds above Vdsat (own row, unmet) | at least 0 mV | 101.5 mV | -62.0 mV at ss_hot | schematic |
-| Output common mode 1.5 ns after a code or coarse change (own row) | at most 30 mV | 13.8 mV | 26.1 mV at ss_cold | extracted core |
-| Tap gain to the gates less 13.5 n dB at 2 GHz (own row) | at most 0.15 dB | 0.042 dB | 0.101 dB at ss_hot | extracted core |
-| Spread of each tap's deviation, 1.6 to 2.4 GHz (own row) | at most 0.2 dB | 0.064 dB | 0.109 dB at ss_hot | extracted core |
+| Replica input device's Vds above Vdsat (own row) | at least 50 mV | 73.9 mV | 56.6 mV at ss_cold | schematic |
+| Enabled cell's input device Vds above Vdsat, own bias (own row) | at least 50 mV | 76.8 mV | 53.1 mV at ss_cold | schematic |
+| vcas servo phase margin (own row) | at least 45 deg | 75.0 deg | 70.2 deg at ff_cold | schematic |
+| vcas pass device Vds above Vdsat (own row, unmet) | at least 0 mV | 167.4 mV | -2.2 mV at ss_hot | schematic |
+| Output common mode 1.5 ns after a code or coarse change (own row) | at most 30 mV | 20.5 mV | 22.3 mV at ss_hot | extracted core |
+| Tap gain to the gates less 13.5 n dB at 2 GHz (own row) | at most 0.15 dB | 0.041 dB | 0.101 dB at ss_hot | extracted core |
+| Spread of each tap's deviation, 1.6 to 2.4 GHz (own row) | at most 0.2 dB | 0.062 dB | 0.103 dB at ss_hot | extracted core |
 | Isolation of an off tap path at 2.4 GHz (own row) | at least 60 dB | 79.40 dB | 77.00 dB at ss_hot | schematic |
 | Tap switch capacitance on a summing node, every state (own row) | at most 500 fF | 377 fF | 394 fF at ss_hot | schematic |
-| Coarse tap, codes 9 and 17 of states 1 and 2 against state 0, less 13.5 n dB (own row) | at most 0.15 dB | 0.042 dB | 0.101 dB at ss_hot | extracted core |
+| Coarse tap, codes 9 and 17 of states 1 and 2 against state 0, less 13.5 n dB (own row) | at most 0.15 dB | 0.041 dB | 0.103 dB at ss_hot | extracted core |
 | Coarse tap in the 20-sample mismatch run (own row) | at most 0.2 dB | | 0.029 to 0.087 dB | extracted core |
-| Junction steps at 2 GHz, code 17 of state n to code 9 of state n - 1 (own rows) | 1.0 to 2.0 dB | 1.31 dB, both | 1.31 dB at tt, 1.73 dB at ss_cold | extracted core |
-| Smallest junction step in the mismatch run (own row) | at least 1.0 dB | | 1.07 to 1.46 dB | extracted core |
-| Largest junction step in the mismatch run (own row) | at most 2.0 dB | | 1.11 to 1.50 dB | extracted core |
-| S11, codes 9 and 17 in states 1 and 2, in band (own row) | at most -10 dB | -21.93 dB | -19.28 dB at ss_hot | extracted core |
-| Rollet K, codes 9 and 17 in states 1 and 2, 0.1 to 10 GHz (own row) | above 1 | 240 | 240 at ff_cold | extracted core |
+| Junction steps at 2 GHz, code 17 of state n to code 9 of state n - 1 (own rows) | 1.0 to 2.0 dB, and 1.3 to 1.7 dB | 1.35 dB | 1.32 dB at ss_hot, 1.66 dB at ss_cold | extracted core |
+| Junction steps in the 20-sample mismatch run at tt (own rows) | 1.0 to 2.0 dB | | 1.17 to 1.48 dB | extracted core |
+| Junction steps in the 20-sample mismatch run at ss_cold (own rows, junction bench) | 1.0 to 2.0 dB | | 1.44 to 1.79 dB | extracted core |
+| Span from code 9 to code 17 at 2 GHz, every state (own rows, unmet) | 11.85 to 12.15 dB | 12.17 dB | 11.91 dB at ss_cold, 12.21 dB at ss_hot | extracted core |
+| Tap error of a state less that of the state above (own row, unmet) | at most 0.05 dB | 0.023 dB | 0.076 dB at ss_hot | extracted core |
+| S11, codes 9 and 17 in states 1 and 2, in band (own row) | at most -10 dB | -21.92 dB | -19.28 dB at ss_hot | extracted core |
+| Rollet K, codes 9 and 17 in states 1 and 2, 0.1 to 10 GHz (own row) | above 1 | 269 | 269 at tt | extracted core |
 | abs(Delta), codes 9 and 17 in states 1 and 2, 0.1 to 10 GHz (own row) | below 1 | 0.278 | 0.310 at ss_hot | extracted core |
-| Phase step at each junction, 2 GHz (own row, stretch) | at most 5 deg | 5.86 deg | 6.69 deg at ss_hot | extracted core |
-| Model gain less the transistors' at 2 GHz, 18 codes | at most 0.3 dB | 0.074 dB | 0.095 dB at ss_hot | model against extracted core |
-| OIP3, code 17, 2 GHz, tones 1 MHz apart | at least 6 dBm | 15.63 dBm | 13.41 dBm at ss_hot | model |
-| ACPR at 5 MHz, QPSK 3.84 Msym/s at -9 dBm (stretch, recorded) | no limit | -63.76 dBc | -59.11 dBc at ss_hot | model |
-| Model P1dB less the compression transient's (own row) | -1 to +1 dB | -0.09 dB | +0.30 dB at ss_cold | model against extracted core |
-| Model gain less the transistors' at 2 GHz, codes 9 and 17 in states 1 and 2 (own row) | at most 0.3 dB | 0.060 dB | 0.078 dB at ss_hot | model against extracted core |
+| Phase step at each junction, 2 GHz (own row, stretch) | at most 5 deg | 5.88 deg | 7.07 deg at ss_hot | extracted core |
+| Output above the higher level through a change, changes bench (own row, unmet) | at most 1 dB | 0.25 dB | 1.82 dB at ss_cold | extracted core |
+| Pins' envelope from its steady value through a change, changes bench (own row, unmet) | at most 1 dB | 9.52 dB | 10.84 dB at ff_cold | extracted core |
+| Output from its final level 2 ns after a change, changes bench (own row, unmet) | at most 0.5 dB | 0.50 dB | 4.29 dB at ss_cold | extracted core |
+| Deepest dip below the lower level, changes bench (own row, stretch) | no limit | 14.41 dB | 16.76 dB at ss_cold | extracted core |
+| Output above the higher level through the whole bench's coarse changes (own row, unmet) | at most 1 dB | 9.15 dB | 9.15 dB at tt | extracted core |
+| Pins' envelope through the whole bench's coarse changes (own row, unmet) | at most 1 dB | 9.54 dB | 10.96 dB at ff_cold | extracted core |
+| Output from its final level 2 ns after the whole bench's coarse changes (own row, unmet) | at most 0.5 dB | 0.42 dB | 4.15 dB at ss_cold | extracted core |
+| Deepest dip through the whole bench's coarse changes (own row, stretch) | no limit | 13.08 dB | 13.17 dB at ss_hot | extracted core |
+| Model gain less the transistors' at 2 GHz, 18 codes | at most 0.3 dB | 0.080 dB | 0.115 dB at ss_hot | model against extracted core |
+| OIP3, code 17, 2 GHz, tones 1 MHz apart | at least 6 dBm | 15.43 dBm | 12.99 dBm at ss_hot | model |
+| ACPR at 5 MHz, QPSK 3.84 Msym/s at -9 dBm (stretch, recorded) | no limit | -63.35 dBc | -58.23 dBc at ss_hot | model |
+| Model P1dB less the compression transient's (own row, compression bench) | -1 to +1 dB | +0.07 dB | +0.39 dB at ss_cold | model against extracted core |
+| Model gain less the transistors' at 2 GHz, codes 9 and 17 in states 1 and 2 (own row) | at most 0.3 dB | 0.064 dB | 0.091 dB at ss_hot | model against extracted core |
 | Decoder testbench failures | 0 | 0 | | RTL |
 | Unknown enables and tap selects through reset and release | 0 | 0 | | RTL and Yosys netlist |
 | Detailed-route violations of the decoder | 0 | 0 | | routed decoder |
-| Decoder setup slack, 5 % derate, 3.5 ns output delay | at least 0 ns | | 0.446 ns at slow, 1.058 ns at fast | routed decoder |
-| Decoder hold slack, 5 % derate | at least 0 ns | | 0.844 ns at slow, 0.937 ns at fast | routed decoder |
+| Decoder outputs that keep their delay cell, AND gate and buffer (own row) | 21 | 21 | | routed decoder |
+| Decoder setup slack, 5 % derate, 3.5 ns output delay | at least 0 ns | | 0.172 ns at slow, 0.942 ns at fast | routed decoder |
+| Decoder hold slack, 5 % derate | at least 0 ns | | 0.841 ns at slow, 0.935 ns at fast | routed decoder |
 
-The output impedance of the stage without the PA at 2 GHz and code 17 is 244 + j22 ohm at tt and 236 - j2 ohm at ss_hot (sparam bench of the sign-off run above, extracted core). The drawn core is 210.2 um by 111.6 um (23,459 um2) with 5,835 fF of extracted wiring capacitance over all its nets, and passes DRC and LVS with 864 devices (`signoff run signoff/gm_array.toml` in the same CI run). doc/gm_array.png shows it. The array's bench takes its gate, cascode and output bias from the bias block in the same deck, and because the bias block is not drawn, signoff holds the array_gm row on the schematic: 127.1 mS of transconductance at code 17 at tt, 110.7 mS at ss_hot and 143.9 mS at ff_cold, against at least 85 mS. With the drawn array extracted and the bias block on its schematic the same bench gave 127.4, 109.7 and 143.3 mS (gm_array_gm design runs on commit 7d4be1d).
+The output impedance of the stage without the PA at 2 GHz and code 17 is 247 + j17 ohm at tt and 234 - j13 ohm at ss_hot (sparam bench of the sign-off run above, extracted core). The drawn core is 214.5 um by 111.6 um (23,942 um2) with 5,992 fF of extracted wiring capacitance over all its nets, and passes DRC and LVS with 864 devices (`signoff run signoff/gm_array.toml` in the same CI run). doc/gm_array.png shows it (`make layout-picture`). The array's bench takes its gate, cascode and output bias from the bias block in the same deck, and because the bias block is not drawn, signoff holds the array_gm row on the schematic: 126.1 mS of transconductance at code 17 at tt, 109.3 mS at ss_hot and 143.4 mS at ff_cold, against at least 85 mS.
 
-Each block's shortest bench was also run at seven corner crossings outside CI (`make crossings`, doc/crossings.rst, runs on commit b80e5e0, core extracted in the RF benches). Those runs predate the coarse sub-range and were not made again. Every figure with a row met it, with the lowest band minimum 11.28 dB at ss_bcs_hot, except the vcas pass device's Vds margin, which is also unmet at ss_hot.
+Each block's shortest bench was also run at seven corner crossings outside CI (`make crossings`, doc/crossings.rst, runs on commit b80e5e0, core extracted in the RF benches). Those runs predate the coarse sub-range, the 0.2 um cascodes and the decoder's output stages, and were not made again. Every figure with a row met it, with the lowest band minimum 11.28 dB at ss_bcs_hot, except the vcas pass device's Vds margin, which is also unmet at ss_hot.
 
-The decoder registers the clamped gain and coarse words in 21 flip-flops, eighteen for the enables and three for the one-hot tap selects, and reset gives code 0 in state 2. The testbench checks all 128 words of {att, gain} in ascending, descending and fixed-seed random order, both clamps, and an asynchronous reset in the middle of a sequence. The reset test runs on the RTL and on the Yosys netlist with the kit's cell models. On the RTL, gain and clk stay unknown until after the release of rst_n. On the netlist, gain and att become known at 10 ns, inside the reset, and clk only after the release: the kit's flip-flop model turns a change of D under an unknown clock into an unknown state, which a real edge-triggered cell never does, so that run does not check an unknown word through reset. The flow starts from the same Yosys netlist that the SPICE benches simulate and adds port and fanout buffers. Each corner is timed alone on its own Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C), with the one set of parasitics that the flow extracts after routing. Every output gets 150 fF and an output delay of 3.5 ns of the 5 ns clock, which holds the enables and tap selects to the 1.5 ns after the clock edge that the architecture (jewelstep_pga architecture, section 6, Gain decoder and timing) allows. The latest output, an enable, settles 1.05 ns after the clock edge at the slow corner (1.5 ns less the setup slack). A planted fault that clamps on the top bit of the gain word (tests/faults/clamp_on_top_bit.patch) gives 48 testbench failures in the sign-off run.
+The decoder registers the clamped gain and coarse words in 21 flip-flops, eighteen for the enables and three for the one-hot tap selects, and reset gives code 0 in state 2. Each output is its register ANDed with the same register through one sg13g2_dlygate4sd1_1 and driven onto its line by an sg13g2_buf_8, so a rising output follows the falling ones by one delay cell: 0.10 to 0.15 ns at tt, 0.17 to 0.25 ns at ss_cold and 0.07 to 0.10 ns at ff_cold, and every output settles within 0.95 ns of the clock edge at ss_cold (decoder_order design bench on commit 7ec6fd1, the Yosys netlist on the kit's transistors with 150 fF on every output). The testbench checks all 128 words of {att, gain} in ascending, descending and fixed-seed random order, both clamps, an asynchronous reset in the middle of a sequence, and the order on every word that can be reached by a change whose fine and coarse parts move in opposite directions, in both directions, with a nominal 0.2 ns model of the delay cell that the testbench supplies. The reset test runs on the RTL and on the Yosys netlist with the kit's cell models. On the RTL, gain and clk stay unknown until after the release of rst_n. On the netlist, gain and att become known at 10 ns, inside the reset, and clk only after the release: the kit's flip-flop model turns a change of D under an unknown clock into an unknown state, which a real edge-triggered cell never does, so that run does not check an unknown word through reset. The flow starts from the same Yosys netlist that the SPICE benches simulate and keeps every delay cell, AND gate and buffer untouched from synthesis on. Each corner is timed alone on its own Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C), with the one set of parasitics that the flow extracts after routing. Every output gets 150 fF and an output delay of 3.5 ns of the 5 ns clock, which holds the enables and tap selects to the 1.5 ns after the clock edge that the architecture (jewelstep_pga architecture, section 6, Gain decoder and timing) allows. A planted fault that clamps on the top bit of the gain word (tests/faults/clamp_on_top_bit.patch) gives 71 testbench failures in the sign-off run.
 
-The decoder draws 220.95 uA from vddd at tt in the whole bench, whose clock runs at 5 ns with a new gain word on every edge and a new coarse word on five of them (sign-off run). It draws 111.6 uA with the clock running and a new pair of words on every fourth edge, and 60.62 uA with one clock pulse for each pair and the clock stopped in between (decoder_idd design bench at tt on commit 6aa6af8, Yosys netlist on the kit's transistors driving pga_core, core extracted); both windows end on code 13 in state 0 with fourteen enables and tap0 high.
+The decoder draws 340.2 uA from vddd at tt in the whole bench, whose clock runs at 5 ns with a new gain word on every edge and a new coarse word on five of them (sign-off run). With the output stages it draws 144.2 uA with the clock running and a new pair of words on every fourth edge, and 94.5 uA with one clock pulse for each pair and the clock stopped in between (decoder_idd design bench at tt on commit 7ec6fd1, Yosys netlist on the kit's transistors driving pga_core, core extracted).
 
-The model's P1dB at code 17 lies within 0.3 dB of the compression transient's at every corner. A model of the array's input transfer curve alone, without the output curves, read 4.86 dBm against 1.54 dBm at ss_cold (a design deck of the model bench, core extracted, not kept). The model holds the output common mode at its operating point, so it is not meant for a circuit whose PMOS sources sit at the edge of saturation (doc/failures.rst, entry 11). `make model-records` writes a power sweep of every code and a long ACPR spectrum into doc/model_records.rst.
+The model's P1dB at code 17 lies within 0.4 dB of the compression transient's at every corner. The model bench gives the model's own figures and its gain agreement from the transistor reference and block decks alone, and the compression bench runs the compression transient beside the model's block decks for the P1dB agreement, so the planted fault of the output coil in picohenry (tests/faults/peaking_coil_in_picohenry.patch) reruns only the short model bench and is caught on the model's OIP3. A model of the array's input transfer curve alone, without the output curves, read 4.86 dBm against 1.54 dBm at ss_cold (a design deck of the model bench, core extracted, not kept). The model holds the output common mode at its operating point, so it is not meant for a circuit whose PMOS sources sit at the edge of saturation (doc/failures.rst, entry 11). `make model-records` writes a power sweep of every code and a long ACPR spectrum into doc/model_records.rst; the records there were made before the 0.2 um cascodes and were not made again.
 
-Seven items stand in signoff/pending with their reasons, and CI prints that list. vcas is 17.4 mV from its final value 1.5 ns after a change of the words at tt, and 24.9 mV at ff_cold, against 2 mV (whole bench of the sign-off run, core extracted), while the amplitude error and the output common mode stay within their rows; three buffers were tried and the cause lies in the array's drivers (doc/failures.rst, entries 5, 7 and 12). The vcas pass device keeps -62.0 mV of Vds above its saturation voltage at ss_hot, out of reach with a PMOS pass device from vdd after three attempts (entry 16). The array's cascode keeps 16.3 mV at tt and -52.4 mV at ss_hot of the 50 mV that the architecture budgets under a 0.18 V output swing (bias_op, schematic), while the P1dB row holds at every corner. The array_gm row of the gm_array configuration is held on the schematic until the bias block is drawn. Three budgets of the coarse sub-range (jewelstep_pga architecture, section 11) are open: peak gain in state 0 is 10.38 dB at ss_hot against the 10.5 dB budget, though above the 10 dB row; the through loss of the state-0 path is not measured, because no bench holds the input network without its switches; and the phase step at a junction is 5.06 to 6.69 deg against 5 deg, printed by its stretch row.
+Sixteen items stand in signoff/pending with their reasons, and CI prints that list. Gain changes are not glitch-safe: the tap switches of the coarse sub-range short the outgoing tap for about 1 ns, so the pins' envelope falls by up to 10.96 dB through a coarse change, the changes into state 0 settle slowly at ss_cold (4.29 dB from the final level 2 ns after the edge), and the whole bench's change from code 0 of state 0 to code 17 of state 2 rises 9.15 dB above both levels, because the gate resonator keeps its signal after the outgoing path breaks for longer than the decoder's one delay cell holds the fine raise back. Break-before-make switches held the pins within 0.91 dB but failed the function row at ss_cold and the output common mode after a change, so they did not land (doc/failures.rst, entries 27 to 36). The span from code 9 to code 17 spreads 0.30 dB over the corners, so it misses the top of its 12.0 +- 0.15 dB window at ss_hot, and the tap difference between states 0 and 1 is 0.076 dB at ss_hot against 0.05 dB, while every junction step meets 1.3 to 1.7 dB. vcas is 18.8 mV from its final value 1.5 ns after a change of the words at tt, and 26.0 mV at ff_cold, against 2 mV; three buffers were tried and the cause lies in the array's drivers (entries 5, 7 and 12). The vcas pass device keeps -2.2 mV of Vds above its saturation voltage at ss_hot, out of reach with a PMOS pass device from vdd after three attempts (entry 16). The array's cascode keeps 15.5 mV at tt and -64.1 mV at ss_hot of the 50 mV that the architecture budgets under a 0.18 V output swing (bias_op, schematic), while the P1dB row holds at every corner. The array_gm row of the gm_array configuration is held on the schematic until the bias block is drawn. Peak gain in state 0 is 10.08 dB at ss_hot against the 10.5 dB budget of the architecture, though above the 10 dB row; the through loss of the state-0 path has no row; the phase step at a junction is 4.96 to 7.07 deg against 5 deg, printed by its stretch row; and the pins' allowed DC level and its bench are not built.
 
 ## 3 Use
 
