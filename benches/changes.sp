@@ -61,7 +61,10 @@ rsrcn s1n inn 50
 set wr_singlescale
 set wr_vecnames
 save inp inn outp outn xdut.tap0 xdut.tap1 xdut.tap2 xdut.en9 xdut.en17
-tran 2p 19n 0 5p
+* At most 10 ps a step, 50 points a period of 2 GHz. Against 5 ps the
+* windows read about 0.015 dB lower at tt and the run takes two thirds
+* of the time (design runs on commit 2b33e60).
+tran 2p 19n 0 10p
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let tap0 = v(xdut.tap0)

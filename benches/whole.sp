@@ -101,7 +101,10 @@ end
 alterparam mode = 1
 reset
 save inp inn outp outn vsupply#branch vlogic#branch xdut.xcore.vcas xdut.tap0 xdut.tap1 xdut.tap2
-tran 2p 33n 0 5p
+* At most 10 ps a step, 50 points a period of 2 GHz. Against 5 ps the
+* windows read about 0.015 dB lower at tt and the run takes two thirds
+* of the time (design runs on commit 2b33e60).
+tran 2p 33n 0 10p
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let ivdd = -i(vsupply)

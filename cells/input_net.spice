@@ -22,11 +22,19 @@ xr3n t2n  vss vss rppd w=267.1u l=2.2u b=0
 * The lower taps see a much lower source resistance than the pin (9 and 2 ohm
 * against 25 ohm), which would load the resonant gate node less than state 0
 * and shift the gain and flatness of the lower states. A series resistor
-* brings each back to about 25 ohm.
-xs1p t1p  a1p vss rppd w=38.6u l=2.2u b=0     ; 16 ohm
-xs2p t2p  a2p vss rppd w=26.3u l=2.2u b=0     ; 23 ohm
-xs1n t1n  a1n vss rppd w=38.6u l=2.2u b=0
-xs2n t2n  a2n vss rppd w=26.3u l=2.2u b=0
+* brings each back to about 25 ohm. Half of path 0's source resistance is the
+* fixed 50 ohm source, while paths 1 and 2 see rppd almost alone, so their
+* source resistance follows the rppd corner about twice as fast; each 1 ohm
+* between two paths moves their gains apart by about 0.04 dB. The resistors
+* are 1 um long, so the contact heads, which do not follow the sheet corner,
+* carry a quarter of their value, and they are sized to the middle of the
+* corners' spread rather than to tt. Tap 2 sits about 0.025 dB below tap 1,
+* which keeps the junction from state 1 to state 2 above 1.3 dB at ss_hot,
+* where the span from code 9 to code 17 is widest.
+xs1p t1p  a1p vss rppd w=20.7u l=1u b=0       ; 15.9 ohm
+xs2p t2p  a2p vss rppd w=13.85u l=1u b=0      ; 23.8 ohm
+xs1n t1n  a1n vss rppd w=20.7u l=1u b=0
+xs2n t2n  a2n vss rppd w=13.85u l=1u b=0
 
 * ------------------------------------------------------------------------------
 * T switches

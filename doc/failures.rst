@@ -695,3 +695,41 @@ Fix: both patches are written again against the 0.2 um cell, with the same
 change to the circuit. The compression bench also takes over the model's
 P1dB agreement, so the compression transient runs once a corner instead of
 twice; that run used 174 CPU minutes against 150.
+
+40 Tap difference over the corners
+----------------------------------
+
+State 1's tap error less state 0's was 0.076 dB at ss_hot and 0.070 dB at
+ss_cold against 0.05 dB (sparam of the CI run of commit 9f632a3). Half of
+path 0's source resistance is the fixed 50 ohm source, while paths 1 and 2
+see rppd almost alone, so their source resistance follows the rppd corner
+about twice as fast: 2.24 ohm above path 0's at ss_hot against 0.90 ohm at tt
+(an operating point of the ladder and its series resistors alone), and each
+ohm between two paths moves their gains apart by about 0.04 dB at 2 GHz.
+Series resistors 1 um long, whose contact heads do not follow the sheet
+corner, and sized to the middle of the corners' spread rather than to tt,
+took the difference to 0.039 dB at most; but with state 2's resistor sized
+alike the junction from state 1 to state 2 fell to 1.287 dB at ss_hot, below
+its 1.3 dB window, because the span from code 9 to code 17 is 12.21 dB there
+and the old tap errors had hidden it (sparam design runs at the four
+corners on commit 2b33e60 with the resistors changed).
+
+Fix: state 2's series resistor 13.85 um wide, so that tap 2 sits about
+0.025 dB below tap 1 at every corner; the tap difference is at most
+0.039 dB and the junction steps 1.319 to 1.633 dB in the same design runs.
+
+41 Phase lead on the lower tap paths
+------------------------------------
+
+The phase step at a junction is the fine span's phase from code 9 to
+code 17 (3.4 deg at tt) plus the lag of the lower state's tap path behind the
+upper one's, 4.86 to 6.93 deg over the corners with the tap resistors of
+entry 40 (sparam design runs). A third trial, after the two of cap_cmim across
+the upper ladder arms, put cap_cmim across the tap series resistors, 0.5 pF
+on path 1 and 0.7 pF on path 2: the step fell only to 5.34 deg at tt and
+6.39 deg at ss_hot, while the ladder bench's flatness rose to 0.50 dB at tt
+against its 0.2 dB row (sparam and ladder design runs on commit 2b33e60 with
+the resistors of entry 40).
+
+Fix: none; the capacitors were not kept, and the junction phase stands in
+signoff/pending after three recorded trials.
