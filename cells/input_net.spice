@@ -8,12 +8,14 @@
 * Tapped termination
 * ------------------------------------------------------------------------------
 * Each half runs from the pin to the centre tap, which is tied to vss so that
-* every switch channel sits at 0 V DC. rppd with its contact heads gives
-* 39.39 + 8.37 + 2.24 ohm, with the taps at 0, -13.5 and -27 dB. The on path
+* every switch channel sits at 0 V DC. The taps sit at 0, -13.5 and -27 dB.
+* The sizes were taken for 39.39 + 8.37 + 2.24 ohm, but the kit's rppd with
+* its two contact heads gives 42.10 + 8.96 + 2.40 ohm at tt (an operating
+* point of the ladder alone), 53.5 ohm a side in the same ratios. The on path
 * loads the taps slightly, by 0.02 to 0.04 dB at tt (ladder bench).
-xr1p inp  t1p vss rppd w=15.24u l=2.2u b=0    ; 39.39 ohm, pin to tap 1
-xr2p t1p  t2p vss rppd w=71.68u l=2.2u b=0    ; 8.37 ohm, tap 1 to tap 2
-xr3p t2p  vss vss rppd w=267.1u l=2.2u b=0    ; 2.24 ohm, tap 2 to the centre tap
+xr1p inp  t1p vss rppd w=15.24u l=2.2u b=0    ; 42.10 ohm at tt, pin to tap 1
+xr2p t1p  t2p vss rppd w=71.68u l=2.2u b=0    ; 8.96 ohm, tap 1 to tap 2
+xr3p t2p  vss vss rppd w=267.1u l=2.2u b=0    ; 2.40 ohm, tap 2 to the centre tap
 xr1n inn  t1n vss rppd w=15.24u l=2.2u b=0
 xr2n t1n  t2n vss rppd w=71.68u l=2.2u b=0
 xr3n t2n  vss vss rppd w=267.1u l=2.2u b=0

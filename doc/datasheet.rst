@@ -22,7 +22,7 @@ Every cell stays biased on every code. A disabled cell opens crossed cascodes
 that split its current equally between both outputs, so its signal cancels
 while the DC current and the input capacitance are the same on every code.
 
-The input is terminated in 100 ohm differential by a ladder of rppd with taps
+The input is terminated by a ladder of rppd, 2 x 53.5 ohm at tt, with taps
 at 0 dB, -13.5 dB and -27 dB, which is the coarse attenuator. A T switch a side
 feeds the selected tap to the coupling capacitor, so no switch is placed in
 series with the 100 ohm line and the termination is the same in every coarse
@@ -35,7 +35,7 @@ eighteen cell enables and the 2-bit coarse word into three tap selects.
 
 The transconductor array is the drawn core. Two copies of every cell are placed
 point-symmetric about the array centre, as shown below. The drawn array is
-214.5 um by 111.6 um (`make layout`, drawn in the CI run of commit 9f632a3).
+214.5 um by 111.6 um (`make layout`, drawn in the CI run of commit a64fad2).
 
 .. image:: gm_array.png
    :width: 90 %
@@ -49,7 +49,7 @@ The pins of the top level (the subcircuit pga) are listed in the table below.
 Pin            Direction  Supply  Description
 =============  =========  ======  ==============================================
 inp, inn       input      vdd     RF input, differential, terminated on chip by
-                                  2 x 50 ohm rppd and AC-coupled
+                                  2 x 53.5 ohm rppd (tt) and AC-coupled
 outp, outn     output     vdd     RF output to the power amplifier, differential,
                                   common mode held by the output loop
 clk            input      vddd    Decoder clock, gain word taken on the rising
@@ -139,7 +139,7 @@ ff_cold  ff       1.32 V  -40 C        bcs
 ----------------------------
 
 The electrical characteristics come from the sign-off run
-(`signoff run signoff/pga.toml`, called by `make test`) of commit 9f632a3 and
+(`signoff run signoff/pga.toml`, called by `make test`) of commit a64fad2 and
 are given in the tables below.
 
 .. include:: datasheet_table.rst
@@ -147,7 +147,7 @@ are given in the tables below.
 6 Typical curves
 ----------------
 
-Every curve comes from the same sign-off run of commit 9f632a3 and was drawn
+Every curve comes from the same sign-off run of commit a64fad2 and was drawn
 by `make plots`. Each bench simulated the extracted core, which is the drawn
 transconductor array's extraction with every other block on its schematic.
 The shaded span marks the band from 1.6 to 2.4 GHz, and dashed red lines mark

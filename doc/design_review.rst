@@ -300,8 +300,9 @@ rows that cover it.
        best width loses 1.2 dB, which takes peak gain at ss_hot from
        11.03 dB to about 9.8 dB.
      - high
-     - The termination itself is a tapped rppd ladder (39.39, 8.37 and
-       2.24 ohm a side, centre tap on vss), and a T switch a side
+     - The termination itself is a tapped rppd ladder (sized for 39.39,
+       8.37 and 2.24 ohm a side, which the kit's rppd with its contact heads
+       gives as 42.10, 8.96 and 2.40 ohm at tt; centre tap on vss), and a T switch a side
        (2 x 250 um in series, 80 um shunt) feeds the coupling capacitor
        from one tap. No switch is placed in series with the 100 ohm line,
        and the termination is the same in every state. The switches see the
@@ -380,8 +381,11 @@ signoff/pending.
      - Cascodes 0.2 um long, which cut a disabled finger's
        cross-conductance and its spread by about a sixth, and the finger
        counts solved for the conductance that centres the junction over
-       the corners (9.5 uS). The span's window is not met and stands in
-       signoff/pending.
+       the corners (9.5 uS). The tap series resistors are 1 um long, so
+       their contact heads carry a quarter of their value, and are sized to
+       the middle of the corners' spread, with tap 2 about 0.025 dB below
+       tap 1 (design failures, entry 40). The span's window is not met and
+       stands in signoff/pending.
      - sparam span_min, span_max, tap_difference, junction_window_min and
        junction_window_max at every corner; junction bench
        junction_step_min_mismatch_cold and junction_step_max_mismatch_cold
@@ -455,7 +459,9 @@ finding with the fix as built.
        can move a junction by 0.3 dB, beyond the 1.3 to 1.7 dB window.
      - medium
      - The span centred and the tap difference between adjacent states
-       held by rows of their own.
+       held by rows of their own; the tap difference is met by the tap
+       series resistors of design failures, entry 40, and the span's
+       window is not (signoff/pending).
      - sparam span_min, span_max and tap_difference at every corner.
    * - N5
      - Two more windows on the whole bench would take it past 30 minutes
