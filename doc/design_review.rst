@@ -366,9 +366,11 @@ signoff/pending.
      - A decoder whose outputs lower before they raise (N2 below). Tap
        switches that break before they make were built and measured, but
        broke the function row at ss_cold and the output common mode after
-       a change (jewelstep_pga design failures, entries 27 to 36), so the
-       switches of the coarse sub-range remain, and the envelope rows stand
-       in signoff/pending.
+       a change (jewelstep_pga design failures, entries 27 to 36); two
+       trials that break the tap side before the shunt held the pins within
+       1.0 to 3.9 dB but moved the output common mode or the overshoot
+       beyond their rows (entries 42 and 43). The switches of the coarse
+       sub-range remain, and the envelope rows stand in signoff/pending.
      - changes bench: change_overshoot, change_pin_envelope,
        change_settling and change_dip (stretch) at every corner; whole
        bench: coarse_change_overshoot, coarse_change_pin_envelope,

@@ -733,3 +733,52 @@ the resistors of entry 40).
 
 Fix: none; the capacitors were not kept, and the junction phase stands in
 signoff/pending after three recorded trials.
+
+42 Tap side emptied by a pulse before the shunt
+-----------------------------------------------
+
+A trial of the tap switches emptied each path's tap-side series gates at
+once when its select fell, by two 16 um NMOS in series gated by the
+inverted select and by the select through a slow inverter pair (0.3 to
+0.5 ns), and turned the shunts on from a NOR of the select and that delayed
+select, so that an outgoing path never joined its tap to vss; the sum-side
+gates still fell through their 2 kohm feeds. On the changes bench the pins'
+envelope departed 2.14 dB at tt, 3.94 dB at ff_cold and 1.00 dB at ss_cold
+and ss_hot (against 9.52 to 10.84 dB), the output settled within 0.15 dB at
+tt and 1.36 dB at ss_cold, and rose at most 1.66 dB above the higher level,
+at ff_cold. But the whole bench's output common mode was 44.3 mV (ss_cold)
+and 67.8 mV (ff_cold) from its final value 1.5 ns after the coarse changes,
+against 30 mV, and its change from code 0 of state 0 to code 17 of state 2
+rose 13.04 dB at ff_cold (design runs of the changes and whole benches on
+commit af1e738 with the switch changed). The fast turn-off sends the
+tap-side devices' channel charge through the sum-side devices, still on,
+into the summing nodes within about 0.15 ns, a common-mode kick at the
+gates; and on the changes into state 0 the outgoing path's sum-side device
+and shunt load the summing node while path 0 makes from the pin, which took
+the pins 1.9 to 3.9 dB down.
+
+Fix: none; the trial was not kept (entry 43).
+
+43 Shunt held off by the tap-side gate
+--------------------------------------
+
+A second trial kept the 2 kohm feeds alone and turned each shunt on from a
+NOR of the select and the path's tap-side series gate, so the shunt waits
+until that gate has fallen through its feed. The pins then held within
+1.49 dB at tt, 2.21 dB at ff_cold and 1.02 dB at ss_cold, the output settled
+within 0.76 dB at ss_cold, and the whole bench's common mode met its row
+(24.1 mV at ss_cold, 13.9 mV at ff_cold); but the output rose 6.67 dB above
+the higher level at tt and 8.15 dB at ff_cold on the changes bench, and
+20.12 dB at ff_cold on the whole bench's change from code 0 of state 0 to
+code 17 of state 2 (design runs on commit af1e738 with the switch changed).
+With the shunt on only after both series devices of the outgoing path are
+off, nothing loads the summing node after a break, the gate resonator keeps
+the outgoing state's signal, and the fine raise lands on it.
+
+Fix: none; the switches are those of commit a16f2a3. Entries 27 and 42 to
+43 together show that the early shunt, through the outgoing sum-side device,
+is what empties the gate resonator and holds the overshoot, while the same
+path loads the pin when path 0 makes. A switch that empties the resonator
+without the taps, for example a short differential pulse across the summing
+nodes before the make, with its channel charge balanced between the sides,
+is not built.

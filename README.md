@@ -118,7 +118,7 @@ The decoder draws 339.7 uA from vddd at tt in the whole bench, whose clock runs 
 
 The model's P1dB at code 17 lies within 0.4 dB of the compression transient's at every corner. The model bench gives the model's own figures and its gain agreement from the transistor reference and block decks alone, and the compression bench runs the compression transient beside the model's block decks for the P1dB agreement, so the planted fault of the output coil in picohenry (tests/faults/peaking_coil_in_picohenry.patch) reruns only the short model bench and is caught on the model's OIP3, -5.85 to -10.36 dBm over the corners against at least 6 dBm (sign-off run). A model of the array's input transfer curve alone, without the output curves, read 4.86 dBm against 1.54 dBm at ss_cold (a design deck of the model bench, core extracted, not kept). The model holds the output common mode at its operating point, so it is not meant for a circuit whose PMOS sources sit at the edge of saturation (doc/failures.rst, entry 11). `make model-records` writes a power sweep of every code and a long ACPR spectrum into doc/model_records.rst; the records there were made before the 0.2 um cascodes and were not made again.
 
-Fifteen items stand in signoff/pending with their reasons, and CI prints that list. Gain changes are not glitch-safe: the tap switches of the coarse sub-range short the outgoing tap for about 1 ns, so the pins' envelope falls by up to 10.96 dB through a coarse change, the changes into state 0 settle slowly at ss_cold (4.35 dB from the final level 2 ns after the edge), and the whole bench's change from code 0 of state 0 to code 17 of state 2 rises 9.15 dB above both levels, because the gate resonator keeps its signal after the outgoing path breaks for longer than the decoder's one delay cell holds the fine raise back. Break-before-make switches held the pins within 0.91 dB but failed the function row at ss_cold and the output common mode after a change, so they did not land (doc/failures.rst, entries 27 to 36). The span from code 9 to code 17 spreads 0.30 dB over the corners, so it misses the top of its 12.0 +- 0.15 dB window at ss_hot and tt, while every junction step meets 1.3 to 1.7 dB and the tap difference between adjacent states is at most 0.039 dB. vcas is 18.8 mV from its final value 1.5 ns after a change of the words at tt, and 26.0 mV at ff_cold, against 2 mV; three buffers were tried and the cause lies in the array's drivers (entries 5, 7 and 12). The vcas pass device keeps -2.2 mV of Vds above its saturation voltage at ss_hot, out of reach with a PMOS pass device from vdd after three attempts (entry 16). The array's cascode keeps 15.5 mV at tt and -64.1 mV at ss_hot of the 50 mV that the architecture budgets under a 0.18 V output swing (bias_op, schematic), while the P1dB row holds at every corner. The array_gm row of the gm_array configuration is held on the schematic until the bias block is drawn. Peak gain in state 0 is 10.08 dB at ss_hot against the 10.5 dB budget of the architecture, though above the 10 dB row; the through loss of the state-0 path has no row; the phase step at a junction is 4.86 to 6.93 deg against 5 deg, printed by its stretch row, after three recorded trials (doc/failures.rst, entry 41); and the pins' allowed DC level and its bench are not built.
+Fifteen items stand in signoff/pending with their reasons, and CI prints that list. Gain changes are not glitch-safe: the tap switches of the coarse sub-range short the outgoing tap for about 1 ns, so the pins' envelope falls by up to 10.96 dB through a coarse change, the changes into state 0 settle slowly at ss_cold (4.35 dB from the final level 2 ns after the edge), and the whole bench's change from code 0 of state 0 to code 17 of state 2 rises 9.15 dB above both levels, because the gate resonator keeps its signal after the outgoing path breaks for longer than the decoder's one delay cell holds the fine raise back. Break-before-make switches held the pins within 0.91 dB but failed the function row at ss_cold and the output common mode after a change, so they did not land (doc/failures.rst, entries 27 to 36), and two later trials that break the tap side before the shunt held the pins within 1.0 to 3.9 dB but took the output common mode or the overshoot beyond their rows (entries 42 and 43, design runs). The span from code 9 to code 17 spreads 0.30 dB over the corners, so it misses the top of its 12.0 +- 0.15 dB window at ss_hot and tt, while every junction step meets 1.3 to 1.7 dB and the tap difference between adjacent states is at most 0.039 dB. vcas is 18.8 mV from its final value 1.5 ns after a change of the words at tt, and 26.0 mV at ff_cold, against 2 mV; three buffers were tried and the cause lies in the array's drivers (entries 5, 7 and 12). The vcas pass device keeps -2.2 mV of Vds above its saturation voltage at ss_hot, out of reach with a PMOS pass device from vdd after three attempts (entry 16). The array's cascode keeps 15.5 mV at tt and -64.1 mV at ss_hot of the 50 mV that the architecture budgets under a 0.18 V output swing (bias_op, schematic), while the P1dB row holds at every corner. The array_gm row of the gm_array configuration is held on the schematic until the bias block is drawn. Peak gain in state 0 is 10.08 dB at ss_hot against the 10.5 dB budget of the architecture, though above the 10 dB row; the through loss of the state-0 path has no row; the phase step at a junction is 4.86 to 6.93 deg against 5 deg, printed by its stretch row, after three recorded trials (doc/failures.rst, entry 41); and the pins' allowed DC level and its bench are not built.
 
 ## 3 Use
 
