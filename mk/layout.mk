@@ -4,7 +4,10 @@
 
 LAYOUT_BUILD  := build/layout
 LAYOUT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# KLayout's Python module comes from requirements.txt into build/venv, whose
+# python3 leads PATH in every recipe, so the layout needs no Python of the
+# machine's own.
+LAYOUT_PYTHON ?= python3
 LAYOUT_INPUTS := scripts/draw_gm_array.py pga/slices.py pga/fingers.py cells/gm_cell.spice
 
 .PHONY: layout layout-picture
@@ -15,7 +18,7 @@ layout: $(LAYOUT_BUILD)/gm_array.gds build/pex/gm_array.spice
 # GDS
 # ------------------------------------------------------------------------------
 
-$(LAYOUT_BUILD)/gm_array.gds: $(LAYOUT_INPUTS)
+$(LAYOUT_BUILD)/gm_array.gds: $(LAYOUT_INPUTS) | $(VENV_READY)
 	mkdir -p $(@D)
 	KLAYOUT_PATH=$(LAYOUT_KLAYOUT) $(LAYOUT_PYTHON) scripts/draw_gm_array.py $@
 

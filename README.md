@@ -140,4 +140,4 @@ The datasheet is doc/datasheet.rst. `make plots` and `make datasheet-table` draw
 
 The decoder has targets of its own. `make logic-bench` runs the testbench and `make logic-reset` the reset test in Icarus. `make routed` takes the Yosys netlist through the kit's OpenROAD flow into build/flow, in about a minute on two cores, and `make logic-flow` prints its route violations and slack.
 
-The project also needs ngspice 45, Yosys with read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts in FLOW_HOME, the IHP SG13G2 kit in PDK_ROOT, Python 3 with numpy, matplotlib and pytest, KLayout's Python module in PYTHON_EXE, and GNU make.
+The project also needs ngspice 45, Yosys with read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts in FLOW_HOME, the IHP SG13G2 kit in PDK_ROOT, Python 3 with numpy, matplotlib, pytest and KLayout's Python module (requirements.txt, which make installs into build/venv), and GNU make.
