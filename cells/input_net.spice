@@ -21,10 +21,11 @@ xr2n t1n  t2n vss rppd w=71.68u l=2.2u b=0
 xr3n t2n  vss vss rppd w=267.1u l=2.2u b=0
 
 * Tap series resistors
-* The lower taps see a much lower source resistance than the pin (9 and 2 ohm
-* against 25 ohm), which would load the resonant gate node less than state 0
-* and shift the gain and flatness of the lower states. A series resistor
-* brings each back to about 25 ohm. Half of path 0's source resistance is the
+* The lower taps see a much lower source resistance than the pin (10.1 and
+* 2.4 ohm against 25.8 ohm at tt, an operating point of the ladder alone),
+* which would load the resonant gate node less than state 0 and shift the
+* gain and flatness of the lower states. A series resistor brings each back
+* to about 26 ohm. Half of path 0's source resistance is the
 * fixed 50 ohm source, while paths 1 and 2 see rppd almost alone, so their
 * source resistance follows the rppd corner about twice as fast; each 1 ohm
 * between two paths moves their gains apart by about 0.04 dB. The resistors

@@ -22,7 +22,8 @@ Every cell stays biased on every code. A disabled cell opens crossed cascodes
 that split its current equally between both outputs, so its signal cancels
 while the DC current and the input capacitance are the same on every code.
 
-The input is terminated by a ladder of rppd, 2 x 53.5 ohm at tt, with taps
+The input is terminated by a ladder of rppd, 2 x 53.5 ohm at tt (an operating
+point of the ladder alone, schematic), with taps
 at 0 dB, -13.5 dB and -27 dB, which is the coarse attenuator. A T switch a side
 feeds the selected tap to the coupling capacitor, so no switch is placed in
 series with the 100 ohm line and the termination is the same in every coarse

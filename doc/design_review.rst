@@ -302,7 +302,8 @@ rows that cover it.
      - high
      - The termination itself is a tapped rppd ladder (sized for 39.39,
        8.37 and 2.24 ohm a side, which the kit's rppd with its contact heads
-       gives as 42.10, 8.96 and 2.40 ohm at tt; centre tap on vss), and a T switch a side
+       gives as 42.10, 8.96 and 2.40 ohm at tt in an operating point of the
+       ladder alone on its schematic; centre tap on vss), and a T switch a side
        (2 x 250 um in series, 80 um shunt) feeds the coupling capacitor
        from one tap. No switch is placed in series with the 100 ohm line,
        and the termination is the same in every state. The switches see the

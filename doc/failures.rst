@@ -712,7 +712,7 @@ took the difference to 0.039 dB at most; but with state 2's resistor sized
 alike the junction from state 1 to state 2 fell to 1.287 dB at ss_hot, below
 its 1.3 dB window, because the span from code 9 to code 17 is 12.21 dB there
 and the old tap errors had hidden it (sparam design runs at the four
-corners on commit 2b33e60 with the resistors changed).
+corners on commit 2b33e60 with the resistors changed, core extracted).
 
 Fix: state 2's series resistor 13.85 um wide, so that tap 2 sits about
 0.025 dB below tap 1 at every corner; the tap difference is at most
@@ -729,7 +729,7 @@ the upper ladder arms, put cap_cmim across the tap series resistors, 0.5 pF
 on path 1 and 0.7 pF on path 2: the step fell only to 5.34 deg at tt and
 6.39 deg at ss_hot, while the ladder bench's flatness rose to 0.50 dB at tt
 against its 0.2 dB row (sparam and ladder design runs on commit 2b33e60 with
-the resistors of entry 40).
+the resistors of entry 40, core extracted).
 
 Fix: none; the capacitors were not kept, and the junction phase stands in
 signoff/pending after three recorded trials.
@@ -750,7 +750,7 @@ at ff_cold. But the whole bench's output common mode was 44.3 mV (ss_cold)
 and 67.8 mV (ff_cold) from its final value 1.5 ns after the coarse changes,
 against 30 mV, and its change from code 0 of state 0 to code 17 of state 2
 rose 13.04 dB at ff_cold (design runs of the changes and whole benches on
-commit af1e738 with the switch changed). The fast turn-off sends the
+commit af1e738 with the switch changed, core extracted). The fast turn-off sends the
 tap-side devices' channel charge through the sum-side devices, still on,
 into the summing nodes within about 0.15 ns, a common-mode kick at the
 gates; and on the changes into state 0 the outgoing path's sum-side device
@@ -770,7 +770,8 @@ within 0.76 dB at ss_cold, and the whole bench's common mode met its row
 (24.1 mV at ss_cold, 13.9 mV at ff_cold); but the output rose 6.67 dB above
 the higher level at tt and 8.15 dB at ff_cold on the changes bench, and
 20.12 dB at ff_cold on the whole bench's change from code 0 of state 0 to
-code 17 of state 2 (design runs on commit af1e738 with the switch changed).
+code 17 of state 2 (design runs on commit af1e738 with the switch changed,
+core extracted).
 With the shunt on only after both series devices of the outgoing path are
 off, nothing loads the summing node after a break, the gate resonator keeps
 the outgoing state's signal, and the fine raise lands on it.
