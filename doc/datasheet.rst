@@ -49,12 +49,16 @@ The pins of the top level (the subcircuit pga) are listed in the table below.
 =============  =========  ======  ==============================================
 Pin            Direction  Supply  Description
 =============  =========  ======  ==============================================
-inp, inn       input      vdd     RF input, differential, terminated on chip by
-                                  2 x 53.5 ohm rppd (tt) and AC-coupled
+inp, inn       input      vdd     RF input, differential, 2 x 53.5 ohm rppd
+                                  (tt) from each pin to vss. The source must
+                                  sit at 0 V DC or be coupled through a series
+                                  capacitor.
 outp, outn     output     vdd     RF output to the power amplifier, differential,
                                   common mode held by the output loop
 clk            input      vddd    Decoder clock, gain word taken on the rising
-                                  edge
+                                  edge. The figures assume a clock edge of
+                                  50 ps from 100 ohm. A slower clock, such as
+                                  one sg13g2_buf_1, delays every gain change.
 rst_n          input      vddd    Asynchronous reset, active low, sets code 0
                                   and coarse state 2
 gain0..gain4   input      vddd    Gain word, gain0 is the least significant bit
@@ -80,7 +84,8 @@ cell later (0.10 to 0.15 ns at tt and at most 0.25 ns at ss_cold, decoder_order
 design bench on commit 7ec6fd1, the decoder on the kit's transistors). A change
 therefore lowers the gain before it raises it, whichever of its fine and
 coarse parts lowers. Every enable and tap select must settle within 1.5 ns of
-the edge.
+the edge. With a slower clock the output reaches its new level later, and at
+ss_cold the amplitude read 2 ns after the edge then fails the 1 dB row.
 
 A coarse change is not yet glitch-safe. For about 1 ns after the tap selects
 change, the outgoing path shorts its tap, so the pins' envelope falls by up
@@ -120,12 +125,19 @@ Level  Nominal   att  gain  Level  Nominal   att  gain
 17     -15.0 dB  2    17    35     +12.0 dB  0    17
 =====  ========  ===  ====  =====  ========  ===  ====
 
+The junction steps hold 1.3 to 1.7 dB at the corners of section 4 only. At
+85 C they fall below 1.0 dB with fast transistors at 1.2 V or less, typical
+transistors at 1.08 V, or slow transistors with best-case passives. This case
+is listed as unmet, and no sign-off run covers it.
+
 4 Operating conditions
 ----------------------
 
 Every figure in this datasheet is given at the corners listed in the table
 below. Passives name the rppd, MIM and HBT model corners together. The mismatch
-run has 20 samples with fixed seeds at tt.
+run has 20 samples with fixed seeds at tt. The input is characterised with the
+source at 0 V DC, and a source at a DC level fails the peak-gain row at
+ss_hot.
 
 =======  =======  ======  ===========  ========
 Corner   Process  Supply  Temperature  Passives
@@ -141,7 +153,8 @@ ff_cold  ff       1.32 V  -40 C        bcs
 
 The electrical characteristics come from the sign-off run
 (`signoff run signoff/pga.toml`, called by `make test`) of commit a64fad2 and
-are given in the tables below.
+are given in the tables below. The whole-circuit rows read each code's
+amplitude 2 to 5 ns after its clock edge.
 
 .. include:: datasheet_table.rst
 

@@ -344,9 +344,9 @@ words 0, 1, 0, 2, 3 and 0), and its amplitude row holds each window within
 The design with the coarse sub-range was reviewed from its netlists, benches,
 pending list and the outputs of its sign-off run, with one junction deck on
 the extracted core at tt. Five findings came back (jewelstep_pga design
-review, Review of the coarse sub-range as built). Three of them are taken
-here; the pin's DC path (G3) and the records (G5) are open and stand in
-signoff/pending.
+review, Review of the coarse sub-range as built). Four of them are taken
+here. The bench of the pin's DC path (G3) and the records (G5) are open and
+stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -393,6 +393,13 @@ signoff/pending.
        junction_window_max at every corner; junction bench
        junction_step_min_mismatch_cold and junction_step_max_mismatch_cold
        in 20 samples at ss_cold.
+   * - G3
+     - Each pin reaches vss through the ladder, while the datasheet called
+       the input AC-coupled.
+     - medium
+     - The pin table states the DC path and asks for 0 V DC or a series
+       capacitor.
+     - signoff/pending (pin_dc_level), with no bench yet.
    * - G4
      - No planted circuit fault moves a figure of the model, while the
        specification asks for one.

@@ -110,7 +110,7 @@ The table gives each row at tt and at its worst corner or sample. "Extracted cor
 
 The output impedance of the stage without the PA at 2 GHz and code 17 is 247 + j17 ohm at tt and 234 - j13 ohm at ss_hot (sparam bench of the sign-off run above, extracted core). The drawn core is 214.5 um by 111.6 um (23,942 um2) with 5,992 fF of extracted wiring capacitance over all its nets, and passes DRC and LVS with 864 devices (`signoff run signoff/gm_array.toml` in the same CI run). doc/gm_array.png shows it (`make layout-picture`). The array's bench takes its gate, cascode and output bias from the bias block in the same deck, and because the bias block is not drawn, signoff holds the array_gm row on the schematic: 126.1 mS of transconductance at code 17 at tt, 109.3 mS at ss_hot and 143.4 mS at ff_cold, against at least 85 mS.
 
-Each block's shortest bench was also run at seven corner crossings outside CI (`make crossings`, doc/crossings.rst, runs on commit b80e5e0, core extracted in the RF benches). Those runs predate the coarse sub-range, the 0.2 um cascodes and the decoder's output stages, and were not made again. Every figure with a row met it, with the lowest band minimum 11.28 dB at ss_bcs_hot, except the vcas pass device's Vds margin, which is also unmet at ss_hot.
+Each block's shortest bench was also run at seven corner crossings outside CI (`make crossings`, doc/crossings.rst, runs on commit b80e5e0, core extracted in the RF benches). Those runs predate the coarse sub-range, the 0.2 um cascodes and the decoder's output stages, and were not made again on the present design. In them every figure with a row met it, with the lowest band minimum 11.28 dB at ss_bcs_hot, except the vcas pass device's Vds margin, which is also unmet at ss_hot. They did not cover the junction steps between coarse states, which fail their rows at some crossings at 85 C and stand in signoff/pending (junction_crossings).
 
 The decoder registers the clamped gain and coarse words in 21 flip-flops, eighteen for the enables and three for the one-hot tap selects, and reset gives code 0 in state 2. Each output is its register ANDed with the same register through one sg13g2_dlygate4sd1_1 and driven onto its line by an sg13g2_buf_8, so a rising output follows the falling ones by one delay cell: 0.10 to 0.15 ns at tt, 0.17 to 0.25 ns at ss_cold and 0.07 to 0.10 ns at ff_cold, and every output settles within 0.95 ns of the clock edge at ss_cold (decoder_order design bench on commit 7ec6fd1, the Yosys netlist on the kit's transistors with 150 fF on every output). The testbench checks all 128 words of {att, gain} in ascending, descending and fixed-seed random order, both clamps, an asynchronous reset in the middle of a sequence, and the order on every word that can be reached by a change whose fine and coarse parts move in opposite directions, in both directions, with a nominal 0.2 ns model of the delay cell that the testbench supplies. The reset test runs on the RTL and on the Yosys netlist with the kit's cell models. On the RTL, gain and clk stay unknown until after the release of rst_n. On the netlist, gain and att become known at 10 ns, inside the reset, and clk only after the release: the kit's flip-flop model turns a change of D under an unknown clock into an unknown state, which a real edge-triggered cell never does, so that run does not check an unknown word through reset. The flow starts from the same Yosys netlist that the SPICE benches simulate and keeps every delay cell, AND gate and buffer untouched from synthesis on. Each corner is timed alone on its own Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C), with the one set of parasitics that the flow extracts after routing. Every output gets 150 fF and an output delay of 3.5 ns of the 5 ns clock, which holds the enables and tap selects to the 1.5 ns after the clock edge that the architecture (jewelstep_pga architecture, section 6, Gain decoder and timing) allows. A planted fault that clamps on the top bit of the gain word (tests/faults/clamp_on_top_bit.patch) gives 71 testbench failures in the sign-off run.
 
@@ -118,7 +118,7 @@ The decoder draws 339.7 uA from vddd at tt in the whole bench, whose clock runs 
 
 The model's P1dB at code 17 lies within 0.4 dB of the compression transient's at every corner. The model bench gives the model's own figures and its gain agreement from the transistor reference and block decks alone, and the compression bench runs the compression transient beside the model's block decks for the P1dB agreement, so the planted fault of the output coil in picohenry (tests/faults/peaking_coil_in_picohenry.patch) reruns only the short model bench and is caught on the model's OIP3, -5.85 to -10.36 dBm over the corners against at least 6 dBm (sign-off run). A model of the array's input transfer curve alone, without the output curves, read 4.86 dBm against 1.54 dBm at ss_cold (a design deck of the model bench, core extracted, not kept). The model holds the output common mode at its operating point, so it is not meant for a circuit whose PMOS sources sit at the edge of saturation (doc/failures.rst, entry 11). `make model-records` writes a power sweep of every code and a long ACPR spectrum into doc/model_records.rst; the records there were made before the 0.2 um cascodes and were not made again.
 
-Fifteen items stand in signoff/pending with their reasons, and CI prints that list. Gain changes are not glitch-safe: the tap switches of the coarse sub-range short the outgoing tap for about 1 ns, so the pins' envelope falls by up to 10.96 dB through a coarse change, the changes into state 0 settle slowly at ss_cold (4.35 dB from the final level 2 ns after the edge), and the whole bench's change from code 0 of state 0 to code 17 of state 2 rises 9.15 dB above both levels, because the gate resonator keeps its signal after the outgoing path breaks for longer than the decoder's one delay cell holds the fine raise back. Break-before-make switches held the pins within 0.91 dB but failed the function row at ss_cold and the output common mode after a change, so they did not land (doc/failures.rst, entries 27 to 36), and two later trials that break the tap side before the shunt held the pins within 1.0 to 3.9 dB but took the output common mode or the overshoot beyond their rows (entries 42 and 43, design runs). The span from code 9 to code 17 spreads 0.30 dB over the corners, so it misses the top of its 12.0 +- 0.15 dB window at ss_hot and tt, while every junction step meets 1.3 to 1.7 dB and the tap difference between adjacent states is at most 0.039 dB. vcas is 18.8 mV from its final value 1.5 ns after a change of the words at tt, and 26.0 mV at ff_cold, against 2 mV; three buffers were tried and the cause lies in the array's drivers (entries 5, 7 and 12). The vcas pass device keeps -2.2 mV of Vds above its saturation voltage at ss_hot, out of reach with a PMOS pass device from vdd after three attempts (entry 16). The array's cascode keeps 15.5 mV at tt and -64.1 mV at ss_hot of the 50 mV that the architecture budgets under a 0.18 V output swing (bias_op, schematic), while the P1dB row holds at every corner. The array_gm row of the gm_array configuration is held on the schematic until the bias block is drawn. Peak gain in state 0 is 10.08 dB at ss_hot against the 10.5 dB budget of the architecture, though above the 10 dB row; the through loss of the state-0 path has no row; the phase step at a junction is 4.86 to 6.93 deg against 5 deg, printed by its stretch row, after three recorded trials (doc/failures.rst, entry 41); and the pins' allowed DC level and its bench are not built.
+Sixteen items stand in signoff/pending with their reasons, and CI prints that list. Gain changes are not glitch-safe: the tap switches of the coarse sub-range short the outgoing tap for about 1 ns, so the pins' envelope falls by up to 10.96 dB through a coarse change, the changes into state 0 settle slowly at ss_cold (4.35 dB from the final level 2 ns after the edge), and the whole bench's change from code 0 of state 0 to code 17 of state 2 rises 9.15 dB above both levels, because the gate resonator keeps its signal after the outgoing path breaks for longer than the decoder's one delay cell holds the fine raise back. Break-before-make switches held the pins within 0.91 dB but failed the function row at ss_cold and the output common mode after a change, so they did not land (doc/failures.rst, entries 27 to 36), and two later trials that break the tap side before the shunt held the pins within 1.0 to 3.9 dB but took the output common mode or the overshoot beyond their rows (entries 42 and 43, design runs). The span from code 9 to code 17 spreads 0.30 dB over the corners, so it misses the top of its 12.0 +- 0.15 dB window at ss_hot and tt, while every junction step meets 1.3 to 1.7 dB at the four sign-off corners, and fails below 1.0 dB at some hot crossings (signoff/pending). The tap difference between adjacent states is at most 0.039 dB. vcas is 18.8 mV from its final value 1.5 ns after a change of the words at tt, and 26.0 mV at ff_cold, against 2 mV; three buffers were tried and the cause lies in the array's drivers (entries 5, 7 and 12). The vcas pass device keeps -2.2 mV of Vds above its saturation voltage at ss_hot, out of reach with a PMOS pass device from vdd after three attempts (entry 16). The array's cascode keeps 15.5 mV at tt and -64.1 mV at ss_hot of the 50 mV that the architecture budgets under a 0.18 V output swing (bias_op, schematic), while the P1dB row holds at every corner. The array_gm row of the gm_array configuration is held on the schematic until the bias block is drawn. Peak gain in state 0 is 10.08 dB at ss_hot against the 10.5 dB budget of the architecture, though above the 10 dB row; the through loss of the state-0 path has no row; the phase step at a junction is 4.86 to 6.93 deg against 5 deg, printed by its stretch row, after three recorded trials (doc/failures.rst, entry 41); and a source with a DC level takes peak gain at ss_hot below the 10 dB row, so the source must sit at 0 V DC or be coupled through a series capacitor, and no bench holds the RF rows at a DC level.
 
 ## 3 Use
 
