@@ -85,7 +85,8 @@ design bench on commit 7ec6fd1, the decoder on the kit's transistors). A change
 therefore lowers the gain before it raises it, whichever of its fine and
 coarse parts lowers. Every enable and tap select must settle within 1.5 ns of
 the edge. With a slower clock the output reaches its new level later, and at
-ss_cold the amplitude read 2 ns after the edge then fails the 1 dB row.
+ss_cold the amplitude read 2 ns after the edge then fails the 1 dB row. No
+sign-off run covers a slower clock.
 
 A coarse change is not yet glitch-safe. For about 1 ns after the tap selects
 change, the outgoing path shorts its tap, so the pins' envelope falls by up
@@ -137,7 +138,7 @@ Every figure in this datasheet is given at the corners listed in the table
 below. Passives name the rppd, MIM and HBT model corners together. The mismatch
 run has 20 samples with fixed seeds at tt. The input is characterised with the
 source at 0 V DC, and a source at a DC level fails the peak-gain row at
-ss_hot.
+ss_hot, a case that no sign-off run covers.
 
 =======  =======  ======  ===========  ========
 Corner   Process  Supply  Temperature  Passives
